@@ -1,0 +1,565 @@
+namespace eval ratio {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable corners {tt ss ff}
+    variable corner_files {tt nom ss high ff low}
+    variable parasitic_keys {plate bottom top node}
+    variable thesis_x 2.464
+    variable usage "usage: tclsh design/ratio.tcl ?-parasitic FILE? ?-design FILE? ?-tcl?"
+}
+
+# value checks
+
+# Values are converted with scan because expr reads a leading zero as octal
+# ("010" is 8).
+proc ratio::number {value what} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "$what is not a number: \"$value\""
+    }
+    scan $value %g result
+    if {$result == Inf || $result == -Inf} {
+        error "$what is out of range: \"$value\""
+    }
+    return $result
+}
+
+proc ratio::integer {value what} {
+    if {![regexp {^[-+]?[0-9]+$} $value]} {
+        error "$what is not an integer: \"$value\""
+    }
+    scan $value %d result
+    return $result
+}
+
+proc ratio::read_text {path what} {
+    if {![file isfile $path]} {
+        error "$what $path not found"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# design window, equations 5.8 to 5.19
+
+proc ratio::window {{params {n 8 m 1 n_msb 1 r_msb 2 epsilon 0.05}}} {
+    set keys {n m n_msb r_msb epsilon}
+    if {[catch {dict size $params}]} {
+        error "window parameters are not a dict: \"$params\""
+    }
+    foreach key [dict keys $params] {
+        if {$key ni $keys} {
+            error "unknown window parameter \"$key\""
+        }
+    }
+    foreach key $keys {
+        if {![dict exists $params $key]} {
+            error "missing window parameter \"$key\""
+        }
+    }
+
+    set n [integer [dict get $params n] "n"]
+    set m [integer [dict get $params m] "m"]
+    set n_msb [integer [dict get $params n_msb] "n_msb"]
+    set r_msb [number [dict get $params r_msb] "r_msb"]
+    set epsilon [number [dict get $params epsilon] "epsilon"]
+
+    if {$n < 1} {
+        error "n must be at least 1, got $n"
+    }
+    if {$m < 0} {
+        error "m must not be negative, got $m"
+    }
+    if {$n_msb < 1 || $n_msb > $n} {
+        error "n_msb must lie in 1 to n = $n, got $n_msb"
+    }
+    if {$m + $n - $n_msb < 1} {
+        error "m + n - n_msb must be at least 1, so that one C-xC link remains"
+    }
+    if {$epsilon <= 0} {
+        error "epsilon must be above 0, got $epsilon"
+    }
+    if {$r_msb <= 1} {
+        error "r_msb must be above 1, got $r_msb"
+    }
+
+    set r_max [expr {(2.0 + 2.0 * $epsilon) / (1.0 + 2.0 * $epsilon)}]
+    set r_min [expr {exp((($n - 1) * log(2.0) + (1 - $n_msb) * log($r_msb))
+                         / double($m + $n - $n_msb))}]
+    if {$r_min >= $r_max} {
+        error [format "empty window: r_min %.6f is not below r_max %.6f" $r_min $r_max]
+    }
+    set r_nom [expr {($r_min + $r_max) / 2.0}]
+    set r_geo [expr {sqrt($r_min * $r_max)}]
+    if {$r_nom <= 1} {
+        error [format "r_nom %.6f is not above 1, so no C-xC ratio fits" $r_nom]
+    }
+    set x [expr {((1.0 + 2.0 / ($r_nom - 1.0)) ** 2 - 1.0) / 4.0}]
+    set cimp [expr {(sqrt(4.0 * $x + 1.0) - 1.0) / 2.0}]
+
+    return [dict create r_max $r_max r_min $r_min r_nom $r_nom r_geo $r_geo \
+                x $x cimp $cimp]
+}
+
+# MIM unit from the kit
+
+proc ratio::kit_param {text name path} {
+    set lines [regexp -all -inline -line "^\\s*\\.param\\s+$name\\s*=.*\$" $text]
+    if {[llength $lines] == 0} {
+        error "$path has no $name"
+    }
+    if {[llength $lines] > 1} {
+        error "$path sets $name more than once"
+    }
+    set line [lindex $lines 0]
+
+    # only the corner part in braces counts, the Monte Carlo tail is dropped
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set pattern "=\\s*\\{\\s*($number)\\s*(?:\\+\\s*corner_factor\\s*\\*\\s*($number)\\s*)?\\}"
+    if {![regexp $pattern $line -> base delta]} {
+        error "can't parse $name in $path: $line"
+    }
+    set value [number $base "$name in $path"]
+    if {$delta ne ""} {
+        set value [expr {$value + [number $delta "$name in $path"]}]
+    }
+    return $value
+}
+
+proc ratio::unit_ff {corner {w 4} {l 4} {folder ""}} {
+    variable corner_files
+    if {![dict exists $corner_files $corner]} {
+        error "unknown corner \"$corner\", expected tt, ss or ff"
+    }
+    set w [number $w "unit width"]
+    set l [number $l "unit length"]
+    if {$w <= 0 || $l <= 0} {
+        error "unit size must be positive, got $w x $l um"
+    }
+
+    if {$folder eq ""} {
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+            error "PDK_ROOT is not set, so the MIM parameters of the kit can't be read"
+        }
+        set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
+    }
+    set path [file join $folder parameters_cap_[dict get $corner_files $corner].spice]
+    set text [read_text $path "kit parameter file"]
+
+    set ca [kit_param $text sw_cap_mim_ca $path]
+    set dw [expr {[kit_param $text sw_cap_mim_dw $path] * 1e6}]
+    if {$ca <= 0} {
+        error "sw_cap_mim_ca in $path is not positive: $ca"
+    }
+    if {$w + $dw <= 0 || $l + $dw <= 0} {
+        error "unit of $w x $l um vanishes with dw = $dw um"
+    }
+    return [expr {$ca * ($w + $dw) * ($l + $dw) * 1e15}]
+}
+
+# extracted unit parasitics
+
+proc ratio::check_parasitic {par what} {
+    variable parasitic_keys
+    if {[catch {dict size $par}]} {
+        error "$what is not a dict: \"$par\""
+    }
+    foreach key [dict keys $par] {
+        if {$key ni $parasitic_keys} {
+            error "$what has unknown key \"$key\""
+        }
+    }
+    set result {}
+    foreach key $parasitic_keys {
+        if {![dict exists $par $key]} {
+            error "$what has no \"$key\""
+        }
+        set value [number [dict get $par $key] "$what, $key"]
+        if {$value < 0} {
+            error "$what, $key is negative: $value"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+proc ratio::parasitic {path} {
+    variable parasitic_keys
+    set text [read_text $path "parasitic file"]
+    set par {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S+)$} $line -> key value]} {
+            error "$path:$line_number: expected \"key value\", got \"$line\""
+        }
+        if {$key ni $parasitic_keys} {
+            error "$path:$line_number: unknown key \"$key\""
+        }
+        if {[dict exists $par $key]} {
+            error "$path:$line_number: \"$key\" is given twice"
+        }
+        dict set par $key $value
+    }
+    return [check_parasitic $par "parasitic file $path"]
+}
+
+# linear solve
+
+# Gaussian elimination with partial pivoting. rhs holds one row per
+# equation and one column per right-hand side, and the result has the same
+# shape. Entries are made double first because expr divides integers as
+# integers.
+proc ratio::gauss {matrix rhs} {
+    set size [llength $matrix]
+    set count [llength [lindex $rhs 0]]
+    set rows {}
+    set scale 0.0
+    for {set i 0} {$i < $size} {incr i} {
+        set row {}
+        foreach value [concat [lindex $matrix $i] [lindex $rhs $i]] {
+            lappend row [expr {double($value)}]
+        }
+        foreach value [lrange $row 0 $size-1] {
+            set scale [expr {max($scale, abs($value))}]
+        }
+        lappend rows $row
+    }
+    set width [expr {$size + $count}]
+
+    # elimination
+    for {set col 0} {$col < $size} {incr col} {
+        set pivot $col
+        for {set i [expr {$col + 1}]} {$i < $size} {incr i} {
+            if {abs([lindex $rows $i $col]) > abs([lindex $rows $pivot $col])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $rows $pivot $col]) <= 1e-12 * $scale} {
+            error "ladder matrix is singular"
+        }
+        if {$pivot != $col} {
+            set swap [lindex $rows $pivot]
+            lset rows $pivot [lindex $rows $col]
+            lset rows $col $swap
+        }
+        set top [lindex $rows $col]
+        set diagonal [lindex $top $col]
+        for {set i [expr {$col + 1}]} {$i < $size} {incr i} {
+            set row [lindex $rows $i]
+            set factor [expr {[lindex $row $col] / $diagonal}]
+            if {$factor == 0} {
+                continue
+            }
+            for {set j $col} {$j < $width} {incr j} {
+                lset row $j [expr {[lindex $row $j] - $factor * [lindex $top $j]}]
+            }
+            lset rows $i $row
+        }
+    }
+
+    # back substitution
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set row [lindex $rows $i]
+        for {set r 0} {$r < $count} {incr r} {
+            set sum [lindex $row [expr {$size + $r}]]
+            for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+                set sum [expr {$sum - [lindex $row $j] * $solution($j,$r)}]
+            }
+            set solution($i,$r) [expr {$sum / [lindex $row $i]}]
+        }
+    }
+    set result {}
+    for {set i 0} {$i < $size} {incr i} {
+        set row {}
+        for {set r 0} {$r < $count} {incr r} {
+            lappend row $solution($i,$r)
+        }
+        lappend result $row
+    }
+    return $result
+}
+
+# ladder
+
+proc ratio::stamp {matrixName i j value} {
+    upvar 1 $matrixName matrix
+    lset matrix $i $i [expr {[lindex $matrix $i $i] + $value}]
+    if {$j ne ""} {
+        lset matrix $j $j [expr {[lindex $matrix $j $j] + $value}]
+        lset matrix $i $j [expr {[lindex $matrix $i $j] - $value}]
+        lset matrix $j $i [expr {[lindex $matrix $j $i] - $value}]
+    }
+}
+
+# Weights w0 to w10 at top for a unit MIM of unit fF. A shunt bottom plate
+# sits on its driven net, so its parasitic never enters the matrix.
+proc ratio::weights {a b term pairs par unit} {
+    set a [number $a "a"]
+    set b [number $b "b"]
+    set term [number $term "term"]
+    set pairs [integer $pairs "pairs"]
+    set unit [number $unit "unit capacitance"]
+    if {$a <= 0 || $b <= 0} {
+        error "a and b must be positive, got a $a b $b"
+    }
+    if {$term < 0 || $pairs < 0} {
+        error "term and pairs must not be negative, got term $term pairs $pairs"
+    }
+    if {$unit <= 0} {
+        error "unit capacitance must be positive, got $unit"
+    }
+    set par [check_parasitic $par "parasitics"]
+    set plate [dict get $par plate]
+    set bottom [dict get $par bottom]
+    set top [dict get $par top]
+    set node [dict get $par node]
+
+    set u [expr {$unit + $plate}]
+    set last 10
+    set size [expr {$last + 1 + $pairs}]
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+
+    # shunt C and fixed node load
+    for {set k 0} {$k <= $last} {incr k} {
+        stamp matrix $k "" [expr {$a * $u + $a * $top + $node}]
+    }
+
+    # series xC, top plate on the lower node
+    for {set k 0} {$k < $last} {incr k} {
+        stamp matrix $k [expr {$k + 1}] [expr {$b * $u}]
+        stamp matrix $k "" [expr {$b * $top}]
+        stamp matrix [expr {$k + 1}] "" [expr {$b * $bottom}]
+    }
+
+    # termination, parallel units then series pairs
+    stamp matrix 0 "" [expr {$term * ($u + $bottom)}]
+    for {set p 0} {$p < $pairs} {incr p} {
+        set mid [expr {$last + 1 + $p}]
+        stamp matrix 0 $mid $u
+        stamp matrix 0 "" $top
+        stamp matrix $mid "" [expr {$u + 2.0 * $bottom}]
+    }
+
+    # one right-hand side per bit step
+    set rhs [lrepeat $size [lrepeat [expr {$last + 1}] 0.0]]
+    for {set k 0} {$k <= $last} {incr k} {
+        lset rhs $k $k [expr {$a * $u}]
+    }
+    return [lindex [gauss $matrix $rhs] $last]
+}
+
+proc ratio::ladder {a b term pairs par corner {w 4} {l 4} {folder ""}} {
+    return [weights $a $b $term $pairs $par [unit_ff $corner $w $l $folder]]
+}
+
+proc ratio::ratios {weights} {
+    if {[llength $weights] < 2} {
+        error "need at least two weights, got [llength $weights]"
+    }
+    set result {}
+    set previous [number [lindex $weights 0] "w0"]
+    for {set k 1} {$k < [llength $weights]} {incr k} {
+        set weight [number [lindex $weights $k] "w$k"]
+        if {$previous == 0} {
+            error "w[expr {$k - 1}] is zero"
+        }
+        lappend result [expr {$weight / $previous}]
+        set previous $weight
+    }
+    return $result
+}
+
+proc ratio::extremes {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    set low [number [lindex $values 0] "value"]
+    set high $low
+    foreach value $values {
+        set value [number $value "value"]
+        if {$value < $low} {
+            set low $value
+        }
+        if {$value > $high} {
+            set high $value
+        }
+    }
+    return [list $low $high]
+}
+
+# command line
+
+# The design file is sourced in its own interpreter so that it can't
+# redefine anything here.
+proc ratio::design {path} {
+    if {![file isfile $path]} {
+        error "design file $path not found"
+    }
+    set child [interp create]
+    try {
+        $child eval [list source $path]
+        set design {}
+        foreach key {a b term pairs unit_w unit_l} {
+            if {![$child eval [list info exists ::ladder($key)]]} {
+                error "$path does not set ladder($key)"
+            }
+            dict set design $key [$child eval [list set ::ladder($key)]]
+        }
+    } finally {
+        interp delete $child
+    }
+
+    foreach key {a b term pairs} {
+        dict set design $key [integer [dict get $design $key] "$path: ladder($key)"]
+    }
+    foreach key {unit_w unit_l} {
+        dict set design $key [number [dict get $design $key] "$path: ladder($key)"]
+    }
+    dict with design {
+        if {$a < 1 || $b < 1} {
+            error "$path: a and b must be at least one unit, got a $a b $b"
+        }
+        if {$term < 0 || $pairs < 0} {
+            error "$path: term and pairs must not be negative, got term $term pairs $pairs"
+        }
+        if {$unit_w <= 0 || $unit_l <= 0} {
+            error "$path: unit size must be positive, got $unit_w x $unit_l um"
+        }
+    }
+    return $design
+}
+
+proc ratio::report {params window design par units results parasitic_path design_path} {
+    variable corners
+    variable thesis_x
+    set lines {}
+    dict with window {}
+
+    lappend lines "window, [join $params { }]"
+    lappend lines [format "  %-9s %10.6f   eq 5.8" r_max $r_max]
+    lappend lines [format "  %-9s %10.6f   eq 5.13" r_min $r_min]
+    lappend lines [format "  %-9s %10.6f   eq 5.14" r_nom $r_nom]
+    lappend lines [format "  %-9s %10.6f   eq 5.15" r_geo $r_geo]
+    lappend lines [format "  %-9s %10.6f   eq 5.18" C_imp/C $cimp]
+    lappend lines [format "  %-9s %10.6f   eq 5.19, thesis %.3f, difference %+.6f" \
+                       x $x $thesis_x [expr {$x - $thesis_x}]]
+    lappend lines ""
+
+    lappend lines "design $design_path"
+    lappend lines [format "  a %d  b %d  term %d  pairs %d  unit %g x %g um" \
+                       [dict get $design a] [dict get $design b] \
+                       [dict get $design term] [dict get $design pairs] \
+                       [dict get $design unit_w] [dict get $design unit_l]]
+    set text "  unit MIM"
+    foreach corner $corners {
+        append text [format "  %s %.3f fF" $corner [dict get $units $corner]]
+    }
+    lappend lines $text
+    lappend lines "parasitic $parasitic_path"
+    set text " "
+    dict for {key value} $par {
+        append text [format " %s %g" $key $value]
+    }
+    lappend lines "$text fF"
+    lappend lines ""
+
+    # per link
+    lappend lines [format "%4s %10s %10s %10s %10s %9s %9s" \
+                       link tt ss ff centre offset% spread%]
+    for {set k 0} {$k < 10} {incr k} {
+        set row {}
+        foreach corner $corners {
+            lappend row [lindex [dict get $results $corner] $k]
+        }
+        lassign $row tt ss ff
+        lassign [extremes $row] low high
+        set centre [expr {($ss + $ff) / 2.0}]
+        lappend lines [format "%4d %10.6f %10.6f %10.6f %10.6f %+9.3f %9.3f" \
+                           [expr {$k + 1}] $tt $ss $ff $centre \
+                           [expr {100.0 * ($centre - $r_nom) / $r_nom}] \
+                           [expr {100.0 * ($high - $low) / $r_nom}]]
+    }
+    lappend lines ""
+
+    # per corner, a negative margin is outside the window
+    lappend lines [format "%6s %10s %10s %11s %11s  %s" \
+                       corner min max min-r_min r_max-max window]
+    foreach corner $corners {
+        lassign [extremes [dict get $results $corner]] low high
+        set below [expr {$low - $r_min}]
+        set above [expr {$r_max - $high}]
+        set verdict [expr {$below >= 0 && $above >= 0 ? "inside" : "outside"}]
+        lappend lines [format "%6s %10.6f %10.6f %+11.6f %+11.6f  %s" \
+                           $corner $low $high $below $above $verdict]
+    }
+    return [join $lines \n]
+}
+
+proc ratio::main {argv} {
+    variable root
+    variable corners
+    variable usage
+
+    set parasitic_path [file join $root build ratio parasitic.txt]
+    set design_path [file join $root design ladder.tcl]
+    set tcl_mode 0
+    while {[llength $argv]} {
+        set argv [lassign $argv option]
+        switch -- $option {
+            -parasitic - -design {
+                if {[llength $argv] == 0} {
+                    error "option $option needs a file name\n$usage"
+                }
+                set argv [lassign $argv value]
+                if {$option eq "-parasitic"} {
+                    set parasitic_path $value
+                } else {
+                    set design_path $value
+                }
+            }
+            -tcl {
+                set tcl_mode 1
+            }
+            default {
+                error "unknown option \"$option\"\n$usage"
+            }
+        }
+    }
+
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so the MIM parameters of the kit can't be read"
+    }
+    info default window params params
+    set window [window $params]
+    set design [design $design_path]
+    set par [parasitic $parasitic_path]
+
+    set units {}
+    set results {}
+    foreach corner $corners {
+        set unit [unit_ff $corner [dict get $design unit_w] [dict get $design unit_l]]
+        dict set units $corner $unit
+        set weights [weights [dict get $design a] [dict get $design b] \
+                         [dict get $design term] [dict get $design pairs] $par $unit]
+        dict set results $corner [ratios $weights]
+    }
+
+    if {$tcl_mode} {
+        return [dict merge $results \
+                    [dict create r_min [dict get $window r_min] r_max [dict get $window r_max]]]
+    }
+    return [report $params $window $design $par $units $results $parasitic_path $design_path]
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {ratio::main $::argv} output]} {
+        puts stderr "ratio: $output"
+        exit 1
+    }
+    puts $output
+}

@@ -1,0 +1,17 @@
+# draws one cell and writes its gds; run by make with CELL set
+set here [file dirname [info script]]
+if {[catch {
+    source [file join $here common.tcl]
+    iwacx::require_kit
+    set cell $::env(CELL)
+    source [file join $here $cell.tcl]
+    ${cell}::main
+    iwacx::write $cell
+    if {[info exists ::env(DRC)] && [iwacx::drc_count $cell] > 0} {
+        error "magic drc errors in $cell"
+    }
+} message]} {
+    puts stderr "error: $message"
+    exit 1
+}
+exit 0
