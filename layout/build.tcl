@@ -4,7 +4,14 @@ if {[catch {
     source [file join $here common.tcl]
     iwacx::require_kit
     set cell $::env(CELL)
-    source [file join $here $cell.tcl]
+    foreach script [lsort [glob [file join $here *.tcl]]] {
+        if {[file tail $script] ni {build.tcl common.tcl}} {
+            source $script
+        }
+    }
+    if {[info procs ${cell}::main] eq ""} {
+        error "no layout script draws $cell"
+    }
     ${cell}::main
     iwacx::write $cell
     if {[info exists ::env(DRC)] && [iwacx::drc_count $cell] > 0} {

@@ -1,12 +1,16 @@
-# one 4 um by 4 um mim unit on a 6.2 um by 6.0 um pitch
+# one 4 um by 4 um mim unit on a 7.1 um by 6.0 um pitch
 #
 # the top plate (capm, met4) reaches the cell's bottom edge as a met4 band,
 # the bottom plate (met3) ends in the generator's met4 strip on the right.
 # top: down (band), up (to the band of the row above) or tie (to the strip)
-# bottom: none, up (strip to the row above) or tie (vias to the met1 shield)
+# bottom: none, up (strip to the row above), bus (via2 to a met2 bus across
+# the cell) or tie (vias to the met1 shield)
+#
+# neighbours keep 1.44 um of met3 from each other's capm (capm.11 asks 1.34),
+# so units of different nets can sit side by side without joins.
 
 namespace eval cap_unit {
-    variable cx 3.1
+    variable cx 3.55
     variable cy 3.24
 }
 
@@ -24,7 +28,7 @@ proc cap_unit::draw {top bottom} {
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
         return $name
     }
-    if {$top ni {down up tie} || $bottom ni {none up tie}} {
+    if {$top ni {down up tie} || $bottom ni {none up bus tie}} {
         error "cap_unit: no flavour $top/$bottom"
     }
     iwacx::new_cell $name
@@ -48,6 +52,10 @@ proc cap_unit::draw {top bottom} {
     switch $bottom {
         up {
             iwacx::rect metal4 [expr {$cx + 2.43}] [expr {$cy + 2.0}] [expr {$cx + 2.91}] $iwacx::pitch_y
+        }
+        bus {
+            iwacx::via via2 [expr {$cx + 1.85}] [expr {$cy + 1.0}]
+            iwacx::rect metal2 0 [expr {$cy + 0.75}] $iwacx::pitch_x [expr {$cy + 1.25}]
         }
         tie {
             iwacx::stack [expr {$cx + 1.85}] [expr {$cy - 1.2}] 1 3

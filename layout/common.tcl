@@ -1,11 +1,31 @@
 # shared drawing helpers for the iwacx layout scripts, all sizes in um
 
 namespace eval iwacx {
-    variable pitch_x 6.2
+    variable pitch_x 7.1
     variable pitch_y 6.0
     variable unit_w 4.0
     variable unit_l 4.0
     variable band_h 0.7
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# unit counts from design/ladder.tcl, read in a child interpreter
+proc iwacx::design {key} {
+    variable root
+    set child [interp create]
+    try {
+        $child eval [list source [file join $root design ladder.tcl]]
+        if {![$child eval [list info exists ::ladder($key)]]} {
+            error "design/ladder.tcl does not set ladder($key)"
+        }
+        set value [$child eval [list set ::ladder($key)]]
+    } finally {
+        interp delete $child
+    }
+    if {![string is integer -strict $value] || $value < 0} {
+        error "ladder($key) is not a count: \"$value\""
+    }
+    return $value
 }
 
 proc iwacx::require_kit {} {
@@ -28,13 +48,15 @@ proc iwacx::erase_rect {layer x1 y1 x2 y2} {
     erase $layer
 }
 
-# pad of 0.5 um on both metals around a 0.3 um cut area
+# magic draws a via as its cut with the metal enclosure, so via3 is larger
 proc iwacx::via {kind x y} {
     set lower [dict get {via1 metal1 via2 metal2 via3 metal3} $kind]
     set upper [dict get {via1 metal2 via2 metal3 via3 metal4} $kind]
-    rect $lower [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect $upper [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect $kind [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    set cut [expr {[dict get {via1 0.3 via2 0.3 via3 0.4} $kind] / 2.0}]
+    set pad [expr {[dict get {via1 0.5 via2 0.5 via3 0.6} $kind] / 2.0}]
+    rect $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect $kind [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
 }
 
 # stacked vias between two metal levels at one point
@@ -55,7 +77,7 @@ proc iwacx::pin {name layer x1 y1 x2 y2} {
 
 proc iwacx::place {cell inst x y} {
     box ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child ll
+    getcell $cell child 0 0
     identify $inst
     select clear
 }

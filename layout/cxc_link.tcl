@@ -1,0 +1,141 @@
+# one row of the ladder: reset device, node band, units, p bus and shield
+#
+# x runs from the device column (0 to 6.0) over the left dummy column to the
+# array at x0 and on over the right dummy column, as the ladder places it.
+# the node is the met4 band along the row's lower edge; the reset nfet's
+# drain reaches it through a via stack at (4.85, 2.35).
+
+namespace eval cxc_link {
+    variable device_w 6.0
+    variable x0 [expr {6.0 + $iwacx::pitch_x}]
+    variable shield_x 5.5
+    variable landing_x 4.85
+    variable landing_y 2.35
+}
+
+proc cxc_link::right_edge {count} {
+    variable x0
+    return [expr {$x0 + ($count + 1) * $iwacx::pitch_x}]
+}
+
+# nfet_01v8_lvt, drain to the band, source to the vcm line, gate to the rst
+# line, li guard ring tied to the shield
+proc cxc_link::reset_device {} {
+    variable landing_x
+    variable landing_y
+    variable shield_x
+    set ox 2.5
+    set oy 1.5
+
+    box ${ox}um ${oy}um ${ox}um ${oy}um
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt reset w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 full_metal 1
+    select clear
+
+    # vcm and rst lines
+    iwacx::rect metal2 0.3 0 0.9 $iwacx::pitch_y
+    iwacx::rect metal2 1.3 0 1.9 $iwacx::pitch_y
+
+    # source down and over to vcm
+    iwacx::rect metal1 [expr {$ox + 0.455}] [expr {$oy - 0.4}] [expr {$ox + 0.685}] [expr {$oy + 0.6}]
+    iwacx::rect metal1 0.35 [expr {$oy - 0.4}] [expr {$ox + 0.685}] [expr {$oy - 0.1}]
+    iwacx::via via1 0.6 [expr {$oy - 0.25}]
+
+    # gate up and over to rst
+    iwacx::rect metal1 [expr {$ox + 0.645}] [expr {$oy + 1.7}] [expr {$ox + 0.935}] [expr {$oy + 2.9}]
+    iwacx::rect metal1 1.35 [expr {$oy + 2.6}] [expr {$ox + 0.935}] [expr {$oy + 2.9}]
+    iwacx::via via1 1.6 [expr {$oy + 2.75}]
+
+    # drain to the band
+    iwacx::rect metal1 [expr {$ox + 0.895}] [expr {$landing_y - 0.15}] $landing_x [expr {$landing_y + 0.15}]
+    iwacx::stack $landing_x $landing_y 1 4
+    iwacx::rect metal4 [expr {$landing_x - 0.25}] 0 [expr {$landing_x + 0.25}] $landing_y
+
+    # guard ring to the shield
+    set ring_x [expr {$ox + 1.58}]
+    set tie_y [expr {$oy + 1.6}]
+    iwacx::rect viali [expr {$ring_x - 0.085}] [expr {$tie_y - 0.085}] [expr {$ring_x + 0.085}] [expr {$tie_y + 0.085}]
+    iwacx::rect metal1 [expr {$ring_x - 0.115}] [expr {$tie_y - 0.15}] [expr {$shield_x + 0.5}] [expr {$tie_y + 0.15}]
+}
+
+# columns: {top bottom} per array column, as cap_unit::draw takes them
+# options: device (reset nfet and band), next (strap for the strips going up),
+# vss_band (band tied to the shield)
+proc cxc_link::draw {name columns args} {
+    variable x0
+    variable shield_x
+    variable landing_x
+    set options [dict merge {device 0 next 0 vss_band 0} $args]
+    set count [llength $columns]
+    set right [right_edge $count]
+
+    cap_xunit::draw ${name}_units $columns
+    iwacx::new_cell $name
+    iwacx::place ${name}_units units $x0 0
+
+    set last_down -1
+    set last_up -1
+    set first_bus -1
+    set index 0
+    foreach column $columns {
+        lassign $column top bottom
+        if {$top eq "down"} {
+            set last_down $index
+        }
+        if {$bottom eq "up"} {
+            set last_up $index
+        }
+        if {$bottom eq "bus" && $first_bus < 0} {
+            set first_bus $index
+        }
+        incr index
+    }
+    set band_end [expr {$x0 + ($last_down + 1) * $iwacx::pitch_x}]
+
+    if {[dict get $options device]} {
+        reset_device
+        iwacx::rect metal4 [expr {$landing_x - 0.25}] 0 $band_end $iwacx::band_h
+    }
+
+    # p bus on to the right edge, under the right dummy column
+    if {$first_bus >= 0} {
+        set bus_y [expr {$cap_unit::cy + 0.75}]
+        iwacx::rect metal2 [expr {$x0 + $count * $iwacx::pitch_x}] $bus_y $right [expr {$bus_y + 0.5}]
+    }
+
+    if {[dict get $options next] && $last_up >= 0} {
+        iwacx::rect metal4 $x0 $iwacx::pitch_y [expr {$x0 + ($last_up + 1) * $iwacx::pitch_x}] \
+            [expr {$iwacx::pitch_y + $iwacx::band_h}]
+    }
+
+    # band of the termination row on vss, tied down at every unit
+    if {[dict get $options vss_band]} {
+        for {set i 0} {$i <= $last_down} {incr i} {
+            iwacx::stack [expr {$x0 + $i * $iwacx::pitch_x + 5.3}] 0.35 1 4
+        }
+    }
+
+    iwacx::rect metal1 $shield_x 0 $right $iwacx::pitch_y
+    return $name
+}
+
+proc cxc_link::shunt_columns {a b} {
+    return [concat [lrepeat $b {down up}] [lrepeat $a {down bus}]]
+}
+
+# standalone link with the ladder's unit counts; the strap along the top edge
+# stands in for the next row's band
+proc cxc_link::main {} {
+    variable landing_x
+    variable shield_x
+    set columns [shunt_columns [iwacx::design a] [iwacx::design b]]
+    draw cxc_link $columns device 1 next 1
+    load cxc_link
+    set right [right_edge [llength $columns]]
+    set bus_y [expr {$cap_unit::cy + 0.75}]
+    iwacx::pin p metal2 [expr {$right - 0.5}] $bus_y $right [expr {$bus_y + 0.5}]
+    iwacx::pin node metal4 5.5 0.1 6.0 0.6
+    iwacx::pin next metal4 14.0 6.1 14.5 6.6
+    iwacx::pin vcm metal2 0.3 0 0.9 0.5
+    iwacx::pin rst metal2 1.3 0 1.9 0.5
+    iwacx::pin vss metal1 [expr {$shield_x + 1.0}] 5.0 [expr {$shield_x + 1.5}] 5.5
+}
