@@ -58,13 +58,12 @@ proc cxc_link::reset_device {} {
 }
 
 # columns: {top bottom} per array column, as cap_unit::draw takes them
-# options: device (reset nfet and band), next (strap for the strips going up),
-# vss_band (band tied to the shield)
+# options: device (reset nfet and band), next (strap for the strips going up)
 proc cxc_link::draw {name columns args} {
     variable x0
     variable shield_x
     variable landing_x
-    set options [dict merge {device 0 next 0 vss_band 0} $args]
+    set options [dict merge {device 0 next 0} $args]
     set count [llength $columns]
     set right [right_edge $count]
 
@@ -78,7 +77,7 @@ proc cxc_link::draw {name columns args} {
     set index 0
     foreach column $columns {
         lassign $column top bottom
-        if {$top eq "down"} {
+        if {$top in {down both}} {
             set last_down $index
         }
         if {$bottom eq "up"} {
@@ -105,13 +104,6 @@ proc cxc_link::draw {name columns args} {
     if {[dict get $options next] && $last_up >= 0} {
         iwacx::rect metal4 $x0 $iwacx::pitch_y [expr {$x0 + ($last_up + 1) * $iwacx::pitch_x}] \
             [expr {$iwacx::pitch_y + $iwacx::band_h}]
-    }
-
-    # band of the termination row on vss, tied down at every unit
-    if {[dict get $options vss_band]} {
-        for {set i 0} {$i <= $last_down} {incr i} {
-            iwacx::stack [expr {$x0 + $i * $iwacx::pitch_x + 5.3}] 0.35 1 4
-        }
     }
 
     iwacx::rect metal1 $shield_x 0 $right $iwacx::pitch_y

@@ -1,0 +1,48 @@
+# the ladder: dummy ring, termination row, links b0 to b9, the top row with
+# node 10, and the replica row, all on one met1 shield
+
+namespace eval cxc_ladder {}
+
+proc cxc_ladder::main {} {
+    set a [iwacx::design a]
+    set b [iwacx::design b]
+    set term [iwacx::design term]
+    set rep [iwacx::design rep]
+    set cols [expr {$a + $b}]
+    if {$term > $cols || $rep > $cols} {
+        error "termination ($term) and replica ($rep) must fit a row of $cols units"
+    }
+    set pitch_y $iwacx::pitch_y
+
+    # rows
+    dummy_ring::draw dummy_ring $cols 13
+    cxc_link::draw cxc_term [concat [lrepeat $term {down up}] [lrepeat [expr {$cols - $term}] {both tie}]]
+    cxc_link::draw cxc_link [cxc_link::shunt_columns $a $b] device 1 next 1
+    cxc_link::draw cxc_top [concat [lrepeat $b {tie tie}] [lrepeat $a {down bus}]] device 1
+    cxc_link::draw cxc_rep [concat [lrepeat $rep {down tie}] [lrepeat [expr {$cols - $rep}] {tie tie}]] \
+        device 1
+
+    iwacx::new_cell cxc_ladder
+    iwacx::place dummy_ring ring 0 0
+    iwacx::place cxc_term term 0 $pitch_y
+    for {set k 0} {$k < 10} {incr k} {
+        iwacx::place cxc_link link_$k 0 [expr {($k + 2) * $pitch_y}]
+    }
+    iwacx::place cxc_top link_10 0 [expr {12 * $pitch_y}]
+    iwacx::place cxc_rep replica 0 [expr {13 * $pitch_y}]
+
+    # ports
+    set right [cxc_link::right_edge $cols]
+    for {set k 0} {$k <= 10} {incr k} {
+        set y [expr {($k + 2) * $pitch_y + $cap_unit::cy + 0.75}]
+        iwacx::pin p\[$k\] metal2 [expr {$right - 0.5}] $y $right [expr {$y + 0.5}]
+    }
+    set y [expr {12 * $pitch_y}]
+    iwacx::pin top metal4 5.5 [expr {$y + 0.1}] 6.0 [expr {$y + 0.6}]
+    set y [expr {13 * $pitch_y}]
+    iwacx::pin rep metal4 5.5 [expr {$y + 0.1}] 6.0 [expr {$y + 0.6}]
+    set y [expr {2 * $pitch_y}]
+    iwacx::pin vcm metal2 0.3 $y 0.9 [expr {$y + 0.5}]
+    iwacx::pin rst metal2 1.3 $y 1.9 [expr {$y + 0.5}]
+    iwacx::pin vss metal1 [expr {$cxc_link::x0 - 1.0}] 3.0 [expr {$cxc_link::x0 - 0.5}] 3.5
+}
