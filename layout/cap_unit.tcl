@@ -2,8 +2,7 @@
 #
 # the top plate (capm, met4) reaches the cell's bottom edge as a met4 band,
 # the bottom plate (met3) ends in the generator's met4 strip on the right.
-# top: down (band), up (to the band of the row above), tie (to the strip) or
-# both (band and strip, which puts the band on the shield through the unit)
+# top: down (band), up (to the band of the row above) or tie (to the strip)
 # bottom: none, up (strip to the row above), bus (via2 to a met2 bus across
 # the cell) or tie (vias to the met1 shield)
 #
@@ -29,7 +28,7 @@ proc cap_unit::draw {top bottom} {
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
         return $name
     }
-    if {$top ni {down up tie both} || $bottom ni {none up bus tie}} {
+    if {$top ni {down up tie} || $bottom ni {none up bus tie}} {
         error "cap_unit: no flavour $top/$bottom"
     }
     iwacx::new_cell $name
@@ -39,7 +38,7 @@ proc cap_unit::draw {top bottom} {
 
     set band $iwacx::band_h
     switch $top {
-        down - both {
+        down {
             iwacx::rect metal4 0 0 $iwacx::pitch_x $band
             iwacx::rect metal4 [expr {$cx - 2.0}] [expr {$band - 0.1}] [expr {$cx + 0.5}] [expr {$cy - 1.7}]
         }
@@ -48,7 +47,7 @@ proc cap_unit::draw {top bottom} {
         up {
             iwacx::rect metal4 [expr {$cx - 2.0}] [expr {$cy + 1.7}] [expr {$cx + 0.5}] $iwacx::pitch_y
         }
-        tie - both {
+        tie {
             iwacx::rect metal4 [expr {$cx + 1.0}] [expr {$cy - 0.6}] [expr {$cx + 2.5}] [expr {$cy + 0.6}]
         }
     }

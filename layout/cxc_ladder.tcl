@@ -1,5 +1,8 @@
-# the ladder: dummy ring, termination row, links b0 to b9, the top row with
-# node 10, and the replica row, all on one met1 shield
+# the ladder: dummy ring, termination row, links b0 to b9 and the top row
+# with node 10 and the replica units, all on one met1 shield
+#
+# the replica units sit in the top row where the links have their xc, with
+# top plates up to a band of their own along the ring's upper row
 
 namespace eval cxc_ladder {}
 
@@ -9,18 +12,18 @@ proc cxc_ladder::main {} {
     set term [iwacx::design term]
     set rep [iwacx::design rep]
     set cols [expr {$a + $b}]
-    if {$term > $cols || $rep > $cols} {
-        error "termination ($term) and replica ($rep) must fit a row of $cols units"
+    if {$term > $cols || $rep > $b} {
+        error "termination ($term) must fit $cols units and the replica ($rep) $b units"
     }
     set pitch_y $iwacx::pitch_y
 
     # rows
-    dummy_ring::draw dummy_ring $cols 13
-    cxc_link::draw cxc_term [concat [lrepeat $term {down up}] [lrepeat [expr {$cols - $term}] {both tie}]]
+    dummy_ring::draw dummy_ring $cols 12
+    cxc_link::draw cxc_term [concat [lrepeat $term {down tie}] [lrepeat [expr {$cols - $term}] {tie tie}]] \
+        band_up 1
     cxc_link::draw cxc_link [cxc_link::shunt_columns $a $b] device 1 next 1
-    cxc_link::draw cxc_top [concat [lrepeat $b {tie tie}] [lrepeat $a {down bus}]] device 1
-    cxc_link::draw cxc_rep [concat [lrepeat $rep {down tie}] [lrepeat [expr {$cols - $rep}] {tie tie}]] \
-        device 1
+    cxc_link::draw cxc_top [concat [lrepeat $rep {up tie}] [lrepeat [expr {$b - $rep}] {tie tie}] \
+                                [lrepeat $a {down bus}]] device 1 above 1
 
     iwacx::new_cell cxc_ladder
     iwacx::place dummy_ring ring 0 0
@@ -29,7 +32,6 @@ proc cxc_ladder::main {} {
         iwacx::place cxc_link link_$k 0 [expr {($k + 2) * $pitch_y}]
     }
     iwacx::place cxc_top link_10 0 [expr {12 * $pitch_y}]
-    iwacx::place cxc_rep replica 0 [expr {13 * $pitch_y}]
 
     # ports
     set right [cxc_link::right_edge $cols]

@@ -20,20 +20,20 @@ proc cxc_link::right_edge {count} {
 
 # nfet_01v8_lvt, drain to the band, source to the vcm line, gate to the rst
 # line, li guard ring tied to the shield
-proc cxc_link::reset_device {} {
+proc cxc_link::reset_device {name {y 0}} {
     variable landing_x
-    variable landing_y
     variable shield_x
     set ox 2.5
-    set oy 1.5
+    set oy [expr {$y + 1.5}]
+    set landing_y [expr {$y + $cxc_link::landing_y}]
 
     box ${ox}um ${oy}um ${ox}um ${oy}um
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt reset w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 full_metal 1
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 full_metal 1
     select clear
 
     # vcm and rst lines
-    iwacx::rect metal2 0.3 0 0.9 $iwacx::pitch_y
-    iwacx::rect metal2 1.3 0 1.9 $iwacx::pitch_y
+    iwacx::rect metal2 0.3 $y 0.9 [expr {$y + $iwacx::pitch_y}]
+    iwacx::rect metal2 1.3 $y 1.9 [expr {$y + $iwacx::pitch_y}]
 
     # source down and over to vcm
     iwacx::rect metal1 [expr {$ox + 0.455}] [expr {$oy - 0.4}] [expr {$ox + 0.685}] [expr {$oy + 0.6}]
@@ -48,7 +48,7 @@ proc cxc_link::reset_device {} {
     # drain to the band
     iwacx::rect metal1 [expr {$ox + 0.895}] [expr {$landing_y - 0.15}] $landing_x [expr {$landing_y + 0.15}]
     iwacx::stack $landing_x $landing_y 1 4
-    iwacx::rect metal4 [expr {$landing_x - 0.25}] 0 [expr {$landing_x + 0.25}] $landing_y
+    iwacx::rect metal4 [expr {$landing_x - 0.25}] $y [expr {$landing_x + 0.25}] $landing_y
 
     # guard ring to the shield
     set ring_x [expr {$ox + 1.58}]
@@ -58,12 +58,14 @@ proc cxc_link::reset_device {} {
 }
 
 # columns: {top bottom} per array column, as cap_unit::draw takes them
-# options: device (reset nfet and band), next (strap for the strips going up)
+# options: device (reset nfet and band), next (strap for the strips going up),
+# above (a second reset nfet and band one row up, for top plates going up),
+# band_up (band run left and up the device column to the next row's landing)
 proc cxc_link::draw {name columns args} {
     variable x0
     variable shield_x
     variable landing_x
-    set options [dict merge {device 0 next 0} $args]
+    set options [dict merge {device 0 next 0 above 0 band_up 0} $args]
     set count [llength $columns]
     set right [right_edge $count]
 
@@ -73,32 +75,47 @@ proc cxc_link::draw {name columns args} {
 
     set last_down -1
     set last_up -1
-    set first_bus -1
+    set last_top_up -1
+    set last_bus -1
     set index 0
     foreach column $columns {
         lassign $column top bottom
         if {$top in {down both}} {
             set last_down $index
         }
+        if {$top eq "up"} {
+            set last_top_up $index
+        }
         if {$bottom eq "up"} {
             set last_up $index
         }
-        if {$bottom eq "bus" && $first_bus < 0} {
-            set first_bus $index
+        if {$bottom eq "bus"} {
+            set last_bus $index
         }
         incr index
     }
     set band_end [expr {$x0 + ($last_down + 1) * $iwacx::pitch_x}]
+    set pitch_y $iwacx::pitch_y
+    set band_h $iwacx::band_h
 
     if {[dict get $options device]} {
-        reset_device
-        iwacx::rect metal4 [expr {$landing_x - 0.25}] 0 $band_end $iwacx::band_h
+        reset_device reset
+        iwacx::rect metal4 [expr {$landing_x - 0.25}] 0 $band_end $band_h
+    }
+    if {[dict get $options above]} {
+        reset_device reset_above $pitch_y
+        iwacx::rect metal4 [expr {$landing_x - 0.25}] $pitch_y \
+            [expr {$x0 + ($last_top_up + 1) * $iwacx::pitch_x}] [expr {$pitch_y + $band_h}]
+    }
+    if {[dict get $options band_up]} {
+        iwacx::rect metal4 [expr {$landing_x - 0.25}] 0 $band_end $band_h
+        iwacx::rect metal4 [expr {$landing_x - 0.25}] 0 [expr {$landing_x + 0.25}] [expr {$pitch_y + $band_h}]
     }
 
     # p bus on to the right edge, under the right dummy column
-    if {$first_bus >= 0} {
+    if {$last_bus >= 0} {
         set bus_y [expr {$cap_unit::cy + 0.75}]
-        iwacx::rect metal2 [expr {$x0 + $count * $iwacx::pitch_x}] $bus_y $right [expr {$bus_y + 0.5}]
+        iwacx::rect metal2 [expr {$x0 + ($last_bus + 1) * $iwacx::pitch_x}] $bus_y $right [expr {$bus_y + 0.5}]
     }
 
     if {[dict get $options next] && $last_up >= 0} {
@@ -106,7 +123,8 @@ proc cxc_link::draw {name columns args} {
             [expr {$iwacx::pitch_y + $iwacx::band_h}]
     }
 
-    iwacx::rect metal1 $shield_x 0 $right $iwacx::pitch_y
+    set shield_top [expr {[dict get $options above] ? 2 * $pitch_y : $pitch_y}]
+    iwacx::rect metal1 $shield_x 0 $right $shield_top
     return $name
 }
 

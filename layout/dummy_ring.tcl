@@ -31,7 +31,7 @@ proc dummy_ring::draw {name cols rows} {
 
 proc dummy_ring::main {} {
     set cols [expr {[iwacx::design a] + [iwacx::design b]}]
-    draw dummy_ring $cols 13
+    draw dummy_ring $cols 12
     load dummy_ring
     iwacx::pin vss metal1 [expr {$cxc_link::x0 - 1.0}] 3.0 [expr {$cxc_link::x0 - 0.5}] 3.5
 }

@@ -3,12 +3,14 @@
 .subckt cxc_ladder p[10] p[9] p[8] p[7] p[6] p[5] p[4] p[3] p[2] p[1] p[0] top rep rst vcm vss
 xring vss dummy_ring
 
-* termination, 5 units to vss, and 10 dummies
-xt1 vss n0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xt2 vss n0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xt3 vss n0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xt4 vss n0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xt5 vss n0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* termination, 7 units from n0 to vss, and 12 dummies
+xt1 n0 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xt2 n0 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xt3 n0 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xt4 n0 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xt5 n0 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xt6 n0 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xt7 n0 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xtd1 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xtd2 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xtd3 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -19,6 +21,8 @@ xtd7 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xtd8 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xtd9 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xtd10 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xtd11 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xtd12 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * links
 xl0 p[0] n0 n1 rst vcm vss cxc_link
@@ -32,25 +36,13 @@ xl7 p[7] n7 n8 rst vcm vss cxc_link
 xl8 p[8] n8 n9 rst vcm vss cxc_link
 xl9 p[9] n9 top rst vcm vss cxc_link
 
-* node 10, 4 shunt units and 11 dummies
+* node 10, 5 shunt units, and the replica of 13 units to vss with 1 dummies
 xc1 top p[10] sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc2 top p[10] sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc3 top p[10] sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc4 top p[10] sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcd1 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcd2 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcd3 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcd4 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcd5 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcd6 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcd7 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcd8 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcd9 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcd10 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcd11 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc5 top p[10] sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xm10 top rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-
-* replica, 9 units to vss and 6 dummies
 xr1 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xr2 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xr3 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -60,11 +52,10 @@ xr6 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xr7 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xr8 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xr9 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xr10 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xr11 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xr12 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xr13 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xrd1 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xrd2 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xrd3 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xrd4 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xrd5 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xrd6 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xm11 rep rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 .ends

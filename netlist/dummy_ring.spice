@@ -1,4 +1,4 @@
-* dummy ring of 60 units around the 15 by 13 array of the ladder, both plates on vss
+* dummy ring of 66 units around the 19 by 12 array of the ladder, both plates on vss
 .subckt dummy_ring vss
 xd1 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xd2 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -60,4 +60,10 @@ xd57 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xd58 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xd59 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xd60 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xd61 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xd62 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xd63 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xd64 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xd65 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xd66 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 .ends
