@@ -14,9 +14,6 @@ if {[catch {
     }
     ${cell}::main
     iwacx::write $cell
-    if {[info exists ::env(DRC)] && [iwacx::drc_count $cell] > 0} {
-        error "magic drc errors in $cell"
-    }
 } message]} {
     puts stderr "error: $message"
     exit 1

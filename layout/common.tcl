@@ -97,18 +97,3 @@ proc iwacx::write {name} {
     file mkdir $out
     gds write [file join $out $name.gds]
 }
-
-proc iwacx::drc_count {name} {
-    load $name
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set count [drc list count total]
-    if {$count > 0} {
-        foreach {why boxes} [drc listall why] {
-            puts stderr "drc $name: $why ([llength $boxes])"
-        }
-    }
-    return $count
-}

@@ -1,0 +1,43 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS = cap_unit cap_xunit cxc_link dummy_ring cxc_ladder
+SOURCES = $(wildcard layout/*.tcl) design/ladder.tcl
+GDS = $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all gds ratio test signoff weights clean
+.DELETE_ON_ERROR:
+
+all: gds build/ratio/parasitic.txt
+
+gds: $(GDS)
+
+build/gds/%.gds: $(SOURCES)
+	@mkdir -p build/gds build/magic
+	CELL=$* $(MAGIC) layout/build.tcl > build/magic/$*.out 2>&1 || { cat build/magic/$*.out; exit 1; }
+
+# the sign-off's own extraction, as its benches simulate it
+build/extracted/cxc_ladder.spice: build/gds/cxc_ladder.gds $(wildcard netlist/*.spice) signoff/cxdac.toml
+	signoff extract signoff/cxdac.toml cxc_ladder
+
+build/ratio/parasitic.txt: build/extracted/cxc_ladder.spice design/parasitic.tcl design/ladder.tcl
+	tclsh design/parasitic.tcl
+
+ratio: build/ratio/parasitic.txt
+	tclsh design/ratio.tcl
+
+# weights bench at the three corners, no mismatch, for the comparison with make ratio
+weights: all
+	signoff sim signoff/cxdac.toml weights --samples 0
+
+test: all
+	tests/run.sh
+
+signoff: all
+	signoff run signoff/cxdac.toml
+	signoff run signoff/rom.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+# test case: the replica count is missing
+set ladder(a) 5
+set ladder(b) 14
+set ladder(term) 7
+set ladder(pairs) 0

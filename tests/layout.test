@@ -1,0 +1,109 @@
+package require tcltest 2.5
+namespace import tcltest::test
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set out [file join $root build test layout]
+file mkdir $out
+
+trace add execution tcltest::cleanupTests enter \
+    [list apply {args {set ::failed $::tcltest::numTests(Failed)}}]
+trace add execution tcltest::cleanupTests leave \
+    [list apply {args {if {$::failed > 0} {exit 1}}}]
+
+# runs magic on a script with extra environment, returns exit status and output
+# env is restored key by key, because unsetting the whole array unlinks it
+# from the process environment
+proc magic_run {script settings} {
+    dict set settings GDS_DIR $::out
+    set saved {}
+    dict for {key value} $settings {
+        if {[info exists ::env($key)]} {
+            dict set saved $key $::env($key)
+        }
+        set ::env($key) $value
+    }
+    try {
+        set status [catch {exec magic -dnull -noconsole -rcfile $::rc $script 2>@1} output]
+    } finally {
+        dict for {key value} $settings {
+            if {[dict exists $saved $key]} {
+                set ::env($key) [dict get $saved $key]
+            } else {
+                unset ::env($key)
+            }
+        }
+    }
+    return [list $status $output]
+}
+
+proc build {cell args} {
+    magic_run [file join $::root layout build.tcl] [concat [list CELL $cell] $args]
+}
+
+proc probe {call args} {
+    magic_run [file join $::cases layout_probe.tcl] [concat [list PROBE $call] $args]
+}
+
+proc said {result pattern} {
+    lassign $result status output
+    expr {$status != 0 && [string match $pattern $output]}
+}
+
+test layout-1.1 {the unit cell builds on sky130A} -body {
+    file delete [file join $out cap_unit.gds]
+    lassign [build cap_unit PDK sky130A] status output
+    list $status [file exists [file join $out cap_unit.gds]]
+} -result {0 1}
+
+test layout-1.2 {a kit other than sky130A is refused} -body {
+    file delete [file join $out cap_unit.gds]
+    set result [build cap_unit PDK nokit]
+    list [said $result "*sky130A only, not 'nokit'*"] [file exists [file join $out cap_unit.gds]]
+} -result {1 0}
+
+test layout-1.3 {a cell that no script draws fails} -body {
+    said [build no_such_cell] "*no layout script draws no_such_cell*"
+} -result 1
+
+test layout-2.1 {an unknown plate flavour fails} -body {
+    said [probe {cap_unit::draw sideways none}] "*no flavour sideways/none*"
+} -result 1
+
+test layout-2.2 {an unknown bottom flavour fails} -body {
+    said [probe {cap_unit::draw down sideways}] "*no flavour down/sideways*"
+} -result 1
+
+test layout-2.3 {cap_xunit joins only neighbours} -body {
+    said [probe {cap_xunit::draw probe_row {{down none} {down none} {down none}} {{0 2}}}] \
+        "*only neighbours can be joined*"
+} -result 1
+
+test layout-3.1 {unit counts come from the design file} -body {
+    lassign [probe {iwacx::design b}] status output
+    list $status [regexp {result: 14} $output]
+} -result {0 1}
+
+test layout-3.2 {a count that is not a number fails} -body {
+    said [probe {iwacx::design a} PROBE_ROOT [file join $cases layout_design_bad]] \
+        "*ladder(a) is not a count*"
+} -result 1
+
+test layout-3.3 {a missing count fails} -body {
+    said [probe {iwacx::design rep} PROBE_ROOT [file join $cases layout_design_missing]] \
+        "*does not set ladder(rep)*"
+} -result 1
+
+test layout-3.4 {a termination wider than the array fails} -body {
+    said [probe {cxc_ladder::main} PROBE_ROOT [file join $cases layout_design_wide]] \
+        "*termination (20) must fit 19 units*"
+} -result 1
+
+test layout-3.5 {a replica wider than the xc columns fails} -body {
+    said [probe {cxc_ladder::main} PROBE_ROOT [file join $cases layout_design_replica]] \
+        "*replica (15) 14 units*"
+} -result 1
+
+tcltest::cleanupTests

@@ -1,0 +1,85 @@
+# runs every test file and cross-check, prints one line per failure and
+# "N passed, N failed"; a failure listed in signoff/pending as
+# iwacx:test:NAME is counted but does not fail the run
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+set suites {tests/ratio.test tests/parasitic.test tests/layout.test tests/agree.test}
+set checks {
+    weights_agree {make --no-print-directory weights > build/weights.out 2>&1 && tclsh check/agree.tcl}
+}
+
+proc listed {} {
+    set names {}
+    if {![file exists signoff/pending]} {
+        return $names
+    }
+    set channel [open signoff/pending r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^iwacx:test:(\S+)} $line -> name]} {
+            lappend names $name
+        }
+    }
+    close $channel
+    return $names
+}
+
+set passed 0
+set failed 0
+set failures {}
+
+foreach suite $suites {
+    set status [catch {exec tclsh $suite 2>@1} output]
+    puts $output
+    if {![regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} \
+              $output -> total pass skip fail]} {
+        # a suite that dies before its summary counts as one failure
+        incr failed
+        lappend failures $suite
+        continue
+    }
+    if {$skip > 0} {
+        incr failed $skip
+        lappend failures "$suite: $skip skipped"
+    }
+    incr passed $pass
+    incr failed $fail
+    foreach {- name} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $output] {
+        lappend failures $name
+    }
+    if {$fail == 0 && $status != 0} {
+        incr failed
+        lappend failures "$suite: exit status without a failed test"
+    }
+}
+
+foreach {name command} $checks {
+    set status [catch {exec sh -c $command 2>@1} output]
+    puts $output
+    if {$status == 0} {
+        incr passed
+    } else {
+        incr failed
+        lappend failures $name
+    }
+}
+
+set unlisted {}
+set known [listed]
+foreach failure $failures {
+    if {$failure in $known} {
+        puts "listed miss: $failure"
+    } else {
+        puts "FAILED: $failure"
+        lappend unlisted $failure
+    }
+}
+foreach name $known {
+    if {$name ni $failures} {
+        puts "FAILED: $name is listed in signoff/pending but passes"
+        lappend unlisted $name
+    }
+}
+puts "$passed passed, $failed failed"
+exit [expr {[llength $unlisted] > 0}]
