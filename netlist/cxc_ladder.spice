@@ -36,7 +36,7 @@ xl7 p[7] n7 n8 rst vcm vss cxc_link
 xl8 p[8] n8 n9 rst vcm vss cxc_link
 xl9 p[9] n9 top rst vcm vss cxc_link
 
-* node 10, 5 shunt units, and the replica of 13 units to vss with 1 dummies
+* node 10, 5 shunt units, and the replica of 13 units to vss and one dummy
 xc1 top p[10] sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc2 top p[10] sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc3 top p[10] sky130_fd_pr__cap_mim_m3_1 w=4 l=4
