@@ -7,7 +7,7 @@ CELLS = cap_unit cap_xunit cxc_link dummy_ring cxc_ladder
 SOURCES = $(wildcard layout/*.tcl) design/ladder.tcl
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all gds ratio test signoff weights clean
+.PHONY: all gds ratio device test signoff weights clean
 .DELETE_ON_ERROR:
 
 all: gds build/ratio/parasitic.txt
@@ -27,6 +27,10 @@ build/ratio/parasitic.txt: build/extracted/cxc_ladder.spice design/parasitic.tcl
 
 ratio: build/ratio/parasitic.txt
 	tclsh design/ratio.tcl
+
+# reset device drain capacitance per corner; rewrites the committed design/device.txt
+device:
+	tclsh design/device.tcl
 
 # weights bench at the three corners, no mismatch, for the comparison with make ratio
 weights: all

@@ -161,7 +161,7 @@ proc agree::main {argv} {
     puts "weights bench agrees with design/ratio.tcl at [join $corners {, }]"
 }
 
-if {[info script] eq $::argv0} {
+if {[info exists ::argv0] && [info script] eq $::argv0} {
     if {[catch {agree::main $::argv} message]} {
         puts stderr "agree: $message"
         exit 1

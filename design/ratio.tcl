@@ -2,9 +2,16 @@ namespace eval ratio {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corners {tt ss ff}
     variable corner_files {tt nom ss high ff low}
-    variable parasitic_keys {plate bottom top node}
+    variable parasitic_keys {}
+    foreach key {xc_plate c_plate cross vss} {
+        set last [expr {$key in {xc_plate cross} ? 9 : 10}]
+        for {set k 0} {$k <= $last} {incr k} {
+            lappend parasitic_keys $key$k
+        }
+    }
+    unset key last k
     variable thesis_x 2.464
-    variable usage "usage: tclsh design/ratio.tcl ?-parasitic FILE? ?-design FILE? ?-tcl?"
+    variable usage "usage: tclsh design/ratio.tcl ?-parasitic FILE? ?-device FILE? ?-design FILE? ?-tcl?"
 }
 
 # value checks
@@ -157,7 +164,7 @@ proc ratio::unit_ff {corner {w 4} {l 4} {folder ""}} {
     return [expr {$ca * ($w + $dw) * ($l + $dw) * 1e15}]
 }
 
-# extracted unit parasitics
+# extracted wiring parasitics
 
 proc ratio::check_parasitic {par what} {
     variable parasitic_keys
@@ -183,10 +190,10 @@ proc ratio::check_parasitic {par what} {
     return $result
 }
 
-proc ratio::parasitic {path} {
-    variable parasitic_keys
-    set text [read_text $path "parasitic file"]
-    set par {}
+# "key value" lines with # comments, every key once
+proc ratio::key_values {path what keys} {
+    set text [read_text $path $what]
+    set result {}
     set line_number 0
     foreach line [split $text \n] {
         incr line_number
@@ -197,15 +204,39 @@ proc ratio::parasitic {path} {
         if {![regexp {^(\S+)\s+(\S+)$} $line -> key value]} {
             error "$path:$line_number: expected \"key value\", got \"$line\""
         }
-        if {$key ni $parasitic_keys} {
+        if {$key ni $keys} {
             error "$path:$line_number: unknown key \"$key\""
         }
-        if {[dict exists $par $key]} {
+        if {[dict exists $result $key]} {
             error "$path:$line_number: \"$key\" is given twice"
         }
-        dict set par $key $value
+        dict set result $key $value
     }
+    return $result
+}
+
+proc ratio::parasitic {path} {
+    variable parasitic_keys
+    set par [key_values $path "parasitic file" $parasitic_keys]
     return [check_parasitic $par "parasitic file $path"]
+}
+
+# drain capacitance of the reset device on each node, in fF per corner
+proc ratio::device {path} {
+    variable corners
+    set values [key_values $path "device file" $corners]
+    set result {}
+    foreach corner $corners {
+        if {![dict exists $values $corner]} {
+            error "device file $path has no \"$corner\""
+        }
+        set value [number [dict get $values $corner] "device file $path, $corner"]
+        if {$value < 0} {
+            error "device file $path, $corner is negative: $value"
+        }
+        dict set result $corner $value
+    }
+    return $result
 }
 
 # linear solve
@@ -296,14 +327,18 @@ proc ratio::stamp {matrixName i j value} {
     }
 }
 
-# Weights w0 to w10 at top for a unit MIM of unit fF. A shunt bottom plate
-# sits on its driven net, so its parasitic never enters the matrix.
-proc ratio::weights {a b term pairs par unit} {
+# weights w0 to w10 at top for a unit MIM of unit fF and a reset device
+# drain of device fF on every node. The driven nets p[k] are ground in the
+# matrix, so wiring to p[k] loads node k and a bit step also injects
+# through it. xc_plate and c_plate are per unit of their link, cross and
+# vss are whole.
+proc ratio::weights {a b term pairs par unit {device 0}} {
     set a [number $a "a"]
     set b [number $b "b"]
     set term [number $term "term"]
     set pairs [integer $pairs "pairs"]
     set unit [number $unit "unit capacitance"]
+    set device [number $device "device capacitance"]
     if {$a <= 0 || $b <= 0} {
         error "a and b must be positive, got a $a b $b"
     }
@@ -313,48 +348,45 @@ proc ratio::weights {a b term pairs par unit} {
     if {$unit <= 0} {
         error "unit capacitance must be positive, got $unit"
     }
+    if {$device < 0} {
+        error "device capacitance must not be negative, got $device"
+    }
     set par [check_parasitic $par "parasitics"]
-    set plate [dict get $par plate]
-    set bottom [dict get $par bottom]
-    set top [dict get $par top]
-    set node [dict get $par node]
 
-    set u [expr {$unit + $plate}]
     set last 10
     set size [expr {$last + 1 + $pairs}]
     set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set rhs [lrepeat $size [lrepeat [expr {$last + 1}] 0.0]]
 
-    # shunt C and fixed node load
+    # shunt C, wiring to ground, the device, and one right-hand side per bit
     for {set k 0} {$k <= $last} {incr k} {
-        stamp matrix $k "" [expr {$a * $u + $a * $top + $node}]
+        set shunt [expr {$a * ($unit + [dict get $par c_plate$k])}]
+        stamp matrix $k "" [expr {$shunt + [dict get $par vss$k] + $device}]
+        lset rhs $k $k $shunt
     }
 
-    # series xC, top plate on the lower node
+    # series xC, and the wiring from p[k] to node k + 1
     for {set k 0} {$k < $last} {incr k} {
-        stamp matrix $k [expr {$k + 1}] [expr {$b * $u}]
-        stamp matrix $k "" [expr {$b * $top}]
-        stamp matrix [expr {$k + 1}] "" [expr {$b * $bottom}]
+        set next [expr {$k + 1}]
+        stamp matrix $k $next [expr {$b * ($unit + [dict get $par xc_plate$k])}]
+        set cross [dict get $par cross$k]
+        stamp matrix $next "" $cross
+        lset rhs $next $k $cross
     }
 
     # termination, parallel units then series pairs
-    stamp matrix 0 "" [expr {$term * ($u + $bottom)}]
+    stamp matrix 0 "" [expr {$term * $unit}]
     for {set p 0} {$p < $pairs} {incr p} {
         set mid [expr {$last + 1 + $p}]
-        stamp matrix 0 $mid $u
-        stamp matrix 0 "" $top
-        stamp matrix $mid "" [expr {$u + 2.0 * $bottom}]
+        stamp matrix 0 $mid $unit
+        stamp matrix $mid "" $unit
     }
 
-    # one right-hand side per bit step
-    set rhs [lrepeat $size [lrepeat [expr {$last + 1}] 0.0]]
-    for {set k 0} {$k <= $last} {incr k} {
-        lset rhs $k $k [expr {$a * $u}]
-    }
     return [lindex [gauss $matrix $rhs] $last]
 }
 
-proc ratio::ladder {a b term pairs par corner {w 4} {l 4} {folder ""}} {
-    return [weights $a $b $term $pairs $par [unit_ff $corner $w $l $folder]]
+proc ratio::ladder {a b term pairs par corner {device 0} {w 4} {l 4} {folder ""}} {
+    return [weights $a $b $term $pairs $par [unit_ff $corner $w $l $folder] $device]
 }
 
 proc ratio::ratios {weights} {
@@ -434,7 +466,7 @@ proc ratio::design {path} {
     return $design
 }
 
-proc ratio::report {params window design par units results parasitic_path design_path} {
+proc ratio::report {params window design par units devices results paths} {
     variable corners
     variable thesis_x
     set lines {}
@@ -450,22 +482,32 @@ proc ratio::report {params window design par units results parasitic_path design
                        x $x $thesis_x [expr {$x - $thesis_x}]]
     lappend lines ""
 
-    lappend lines "design $design_path"
+    lappend lines "design [dict get $paths design]"
     lappend lines [format "  a %d  b %d  term %d  pairs %d  unit %g x %g um" \
                        [dict get $design a] [dict get $design b] \
                        [dict get $design term] [dict get $design pairs] \
                        [dict get $design unit_w] [dict get $design unit_l]]
-    set text "  unit MIM"
-    foreach corner $corners {
-        append text [format "  %s %.3f fF" $corner [dict get $units $corner]]
+    foreach {name values} [list "unit MIM" $units "reset drain" $devices] {
+        set text [format "  %-11s" $name]
+        foreach corner $corners {
+            append text [format "  %s %.3f fF" $corner [dict get $values $corner]]
+        }
+        lappend lines $text
     }
-    lappend lines $text
-    lappend lines "parasitic $parasitic_path"
-    set text " "
-    dict for {key value} $par {
-        append text [format " %s %g" $key $value]
+    lappend lines "device [dict get $paths device]"
+    lappend lines "parasitic [dict get $paths parasitic], fF, xc_plate and c_plate per unit"
+    lappend lines [format "  %4s %9s %9s %9s %9s" node xc_plate c_plate cross vss]
+    for {set k 0} {$k <= 10} {incr k} {
+        set row [format "  %4d" $k]
+        foreach key {xc_plate c_plate cross vss} {
+            if {[dict exists $par $key$k]} {
+                append row [format " %9.4f" [dict get $par $key$k]]
+            } else {
+                append row [format " %9s" -]
+            }
+        }
+        lappend lines $row
     }
-    lappend lines "$text fF"
     lappend lines ""
 
     # per link
@@ -505,22 +547,20 @@ proc ratio::main {argv} {
     variable corners
     variable usage
 
-    set parasitic_path [file join $root build ratio parasitic.txt]
-    set design_path [file join $root design ladder.tcl]
+    set paths [dict create \
+                   parasitic [file join $root build ratio parasitic.txt] \
+                   device [file join $root design device.txt] \
+                   design [file join $root design ladder.tcl]]
     set tcl_mode 0
     while {[llength $argv]} {
         set argv [lassign $argv option]
         switch -- $option {
-            -parasitic - -design {
+            -parasitic - -device - -design {
                 if {[llength $argv] == 0} {
                     error "option $option needs a file name\n$usage"
                 }
                 set argv [lassign $argv value]
-                if {$option eq "-parasitic"} {
-                    set parasitic_path $value
-                } else {
-                    set design_path $value
-                }
+                dict set paths [string range $option 1 end] $value
             }
             -tcl {
                 set tcl_mode 1
@@ -536,27 +576,32 @@ proc ratio::main {argv} {
     }
     info default window params params
     set window [window $params]
-    set design [design $design_path]
-    set par [parasitic $parasitic_path]
+    set design [design [dict get $paths design]]
+    set par [parasitic [dict get $paths parasitic]]
+    set devices [device [dict get $paths device]]
 
     set units {}
     set results {}
+    set all_weights {}
     foreach corner $corners {
         set unit [unit_ff $corner [dict get $design unit_w] [dict get $design unit_l]]
         dict set units $corner $unit
         set weights [weights [dict get $design a] [dict get $design b] \
-                         [dict get $design term] [dict get $design pairs] $par $unit]
+                         [dict get $design term] [dict get $design pairs] $par $unit \
+                         [dict get $devices $corner]]
+        dict set all_weights $corner $weights
         dict set results $corner [ratios $weights]
     }
 
     if {$tcl_mode} {
         return [dict merge $results \
-                    [dict create r_min [dict get $window r_min] r_max [dict get $window r_max]]]
+                    [dict create r_min [dict get $window r_min] r_max [dict get $window r_max] \
+                         weights $all_weights]]
     }
-    return [report $params $window $design $par $units $results $parasitic_path $design_path]
+    return [report $params $window $design $par $units $devices $results $paths]
 }
 
-if {[info script] eq $::argv0} {
+if {[info exists ::argv0] && [info script] eq $::argv0} {
     if {[catch {ratio::main $::argv} output]} {
         puts stderr "ratio: $output"
         exit 1

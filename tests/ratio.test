@@ -24,6 +24,18 @@ proc within {expected actual} {
 }
 tcltest::customMatch within within
 
+# every value of a list within the tolerance of one value
+proc within_all {expected actual} {
+    lassign $expected value tolerance
+    foreach item $actual {
+        if {![string is double -strict $item] || abs($item - $value) > $tolerance} {
+            return 0
+        }
+    }
+    expr {[llength $actual] > 0}
+}
+tcltest::customMatch within-all within_all
+
 proc deviation {values reference} {
     set worst 0.0
     foreach value $values {
@@ -54,8 +66,26 @@ proc window_with {args} {
 }
 
 set defaults {n 8 m 1 n_msb 1 r_msb 2 epsilon 0.05}
-set zero {plate 0 bottom 0 top 0 node 0}
-set good {plate 1.74 bottom 2.0 top 0.39 node 3.0}
+# a per-link dict from per-link lists, or from one value for every link
+proc per_link {xc_plate c_plate cross vss} {
+    set par {}
+    foreach key {xc_plate c_plate cross vss} {
+        set last [expr {$key in {xc_plate cross} ? 9 : 10}]
+        set values [set $key]
+        if {[llength $values] == 1} {
+            set values [lrepeat [expr {$last + 1}] $values]
+        }
+        for {set k 0} {$k <= $last} {incr k} {
+            dict set par $key$k [lindex $values $k]
+        }
+    }
+    return $par
+}
+
+set zero [per_link 0 0 0 0]
+set good [per_link [concat 2.61 [lrepeat 9 2.83]] 2.23 1.38 \
+              {37.72 32.15 29.10 29.10 29.10 29.10 29.10 29.10 29.10 29.11 40.25}]
+set devices {tt 0.6316 ss 0.7044 ff 0.5616}
 set ideal [ratio::window]
 
 # window
@@ -220,8 +250,15 @@ test ratio-unit-10 {an unset PDK_ROOT fails} -setup {
 # parasitic file
 
 test ratio-parasitic-1 {a good file} -body {
-    ratio::parasitic [file join $cases ratio_parasitic_good.txt]
-} -result {plate 1.74 bottom 2.0 top 0.39 node 3.0}
+    set read [ratio::parasitic [file join $cases ratio_parasitic_good.txt]]
+    set same [expr {[lsort [dict keys $read]] eq [lsort [dict keys $good]]}]
+    dict for {key value} $good {
+        if {[dict get $read $key] != $value} {
+            set same 0
+        }
+    }
+    set same
+} -result 1
 
 test ratio-parasitic-2 {a missing file fails} -body {
     ratio::parasitic [file join $cases ratio_parasitic_absent.txt]
@@ -229,19 +266,81 @@ test ratio-parasitic-2 {a missing file fails} -body {
 
 test ratio-parasitic-3 {a missing key fails} -body {
     ratio::parasitic [file join $cases ratio_parasitic_missing_key.txt]
-} -returnCodes error -match glob -result {*has no "node"*}
+} -returnCodes error -match glob -result {*has no "vss10"*}
 
 test ratio-parasitic-4 {a non-numeric value fails} -body {
     ratio::parasitic [file join $cases ratio_parasitic_nonnumeric.txt]
-} -returnCodes error -match glob -result {*bottom is not a number*}
+} -returnCodes error -match glob -result {*cross4 is not a number*}
 
-test ratio-parasitic-5 {an unknown key fails} -body {
+test ratio-parasitic-5 {an unknown key fails with its line} -body {
     ratio::parasitic [file join $cases ratio_parasitic_unknown_key.txt]
-} -returnCodes error -match glob -result {*unknown key "shield"*}
+} -returnCodes error -match glob -result {*ratio_parasitic_unknown_key.txt:43: unknown key "vss11"*}
 
-test ratio-parasitic-6 {a negative value fails} -body {
+test ratio-parasitic-6 {a value of -0.001 fails} -body {
     ratio::parasitic [file join $cases ratio_parasitic_negative.txt]
-} -returnCodes error -match glob -result {*top is negative*}
+} -returnCodes error -match glob -result {*vss3 is negative*}
+
+test ratio-parasitic-7 {a value of 0 passes} -body {
+    dict get [ratio::parasitic [file join $cases ratio_parasitic_zero.txt]] vss3
+} -result 0.0
+
+test ratio-parasitic-8 {a key given twice fails with its line} -body {
+    ratio::parasitic [file join $cases ratio_parasitic_twice.txt]
+} -returnCodes error -match glob -result {*ratio_parasitic_twice.txt:43: "c_plate3" is given twice*}
+
+test ratio-parasitic-9 {a garbled line fails with its line} -body {
+    ratio::parasitic [file join $cases ratio_parasitic_garbled.txt]
+} -returnCodes error -match glob -result {*ratio_parasitic_garbled.txt:1: expected "key value"*}
+
+test ratio-parasitic-10 {the old unit keys fail} -body {
+    ratio::check_parasitic {plate 1.74 bottom 2.0 top 0.39 node 3.0} "old"
+} -returnCodes error -match glob -result {*unknown key "plate"*}
+
+test ratio-parasitic-11 {the per-unit keys of one value for all links fail} -body {
+    ratio::parasitic [file join $cases ratio_parasitic_per_unit.txt]
+} -returnCodes error -match glob -result {*ratio_parasitic_per_unit.txt:1: unknown key "xc_plate"*}
+
+test ratio-parasitic-12 {xc_plate10 and cross10 do not exist} -body {
+    ratio::check_parasitic [dict replace $good cross10 1.0] "extra"
+} -returnCodes error -match glob -result {*unknown key "cross10"*}
+
+# device file
+
+test ratio-device-1 {a good file} -body {
+    ratio::device [file join $cases ratio_device_good.txt]
+} -result {tt 0.6316 ss 0.7044 ff 0.5616}
+
+test ratio-device-2 {a missing file fails} -body {
+    ratio::device [file join $cases ratio_device_absent.txt]
+} -returnCodes error -match glob -result {*device file * not found*}
+
+test ratio-device-3 {a missing corner fails} -body {
+    ratio::device [file join $cases ratio_device_missing.txt]
+} -returnCodes error -match glob -result {*has no "ff"*}
+
+test ratio-device-4 {a garbled line fails with its line} -body {
+    ratio::device [file join $cases ratio_device_garbled.txt]
+} -returnCodes error -match glob -result {*ratio_device_garbled.txt:3: expected "key value"*}
+
+test ratio-device-5 {a value of -0.001 fails} -body {
+    ratio::device [file join $cases ratio_device_negative.txt]
+} -returnCodes error -match glob -result {*ss is negative*}
+
+test ratio-device-6 {a value of 0 passes} -body {
+    dict get [ratio::device [file join $cases ratio_device_zero.txt]] ss
+} -result 0.0
+
+test ratio-device-7 {a corner the cxdac corners do not have fails} -body {
+    ratio::device [file join $cases ratio_device_unknown.txt]
+} -returnCodes error -match glob -result {*:4: unknown key "sf"*}
+
+test ratio-device-8 {a corner given twice fails} -body {
+    ratio::device [file join $cases ratio_device_twice.txt]
+} -returnCodes error -match glob -result {*:4: "tt" is given twice*}
+
+test ratio-device-9 {a non-numeric value fails} -body {
+    ratio::device [file join $cases ratio_device_nonnumeric.txt]
+} -returnCodes error -match glob -result {*ss is not a number*}
 
 # linear solve
 
@@ -302,33 +401,125 @@ test ratio-ladder-6 {doubling the unit and every parasitic leaves weights unchan
         [ratio::weights 4 12 5 1 $good 34.4]
 } -match within -result {0 1e-12}
 
-test ratio-ladder-7 {a larger node parasitic raises every interior ratio} -body {
+# the load L below node k is term at node 0 and b (a + L) / (a + b + L)
+# above, and w(k+1)/w(k) = (a + b + L) / b. With a 1 and b 2 only term 1
+# keeps L at 1, so every ratio is 2.
+test ratio-ladder-7 {a 1, b 2, term 1 without parasitics gives every ratio 2} -body {
+    deviation [ratio::ratios [ratio::weights 1 2 1 0 $zero 34.4]] 2.0
+} -match within -result {0 1e-9}
+
+test ratio-ladder-8 {a 1, b 2, term 2 gives 2.5 and 2.1 on the two lowest links} -body {
+    set ratios [ratio::ratios [ratio::weights 1 2 2 0 $zero 34.4]]
+    expr {max(abs([lindex $ratios 0] - 2.5), abs([lindex $ratios 1] - 2.1))}
+} -match within -result {0 1e-9}
+
+test ratio-ladder-9 {cross injection raises w0 to w9 over the same C as plain load, w10 equal} -body {
+    set cross 1.16
+    set injected [ratio::weights 4 11 5 0 [per_link 0 0 $cross 0] 34.4]
+    set loaded [ratio::weights 4 11 5 0 [per_link 0 0 0 [concat 0 [lrepeat 10 $cross]]] 34.4]
+    list [all_below [lrange $loaded 0 9] [lrange $injected 0 9]] \
+        [expr {abs([lindex $injected 10] / [lindex $loaded 10] - 1.0) < 1e-12}]
+} -result {1 1}
+
+test ratio-ladder-10 {cross lowers w10, which it only loads, and raises w9} -body {
+    set without [ratio::weights 4 11 5 0 $zero 34.4]
+    set with [ratio::weights 4 11 5 0 [per_link 0 0 1.16 0] 34.4]
+    list [expr {[lindex $with 10] < [lindex $without 10]}] \
+        [expr {[lindex $with 9] > [lindex $without 9]}]
+} -result {1 1}
+
+test ratio-ladder-11 {without cross a large vss5 leaves w5/w4 and below, raises w6/w5 and above, less at each step} -body {
+    set low [ratio::ratios [ratio::weights 4 11 5 0 $zero 34.4]]
+    set high [ratio::ratios [ratio::weights 4 11 5 0 [dict replace $zero vss5 100.0] 34.4]]
+    set rises [lmap a [lrange $low 5 9] b [lrange $high 5 9] {expr {$b - $a}}]
+    set same [deviation [lmap a [lrange $low 0 4] b [lrange $high 0 4] {expr {$b - $a}}] 0.0]
+    list [expr {$same < 1e-12}] [all_below {0 0 0 0 0} $rises] \
+        [all_below [lrange $rises 1 end] [lrange $rises 0 end-1]]
+} -result {1 1 1}
+
+test ratio-ladder-12 {with cross a large vss5 raises w5/w4 slightly and w6/w5 ten times more, leaves w4/w3 and below} -body {
+    set low [ratio::ratios [ratio::weights 4 11 5 0 $good 34.4]]
+    set high [ratio::ratios [ratio::weights 4 11 5 0 [dict replace $good vss5 100.0] 34.4]]
+    set below [lmap a [lrange $low 0 3] b [lrange $high 0 3] {expr {abs($b - $a)}}]
+    set lower [expr {[lindex $high 4] - [lindex $low 4]}]
+    set upper [expr {[lindex $high 5] - [lindex $low 5]}]
+    list [expr {[deviation $below 0.0] < 1e-12}] [expr {$lower > 0}] [expr {$upper > 10.0 * $lower}]
+} -result {1 1 1}
+
+test ratio-ladder-13 {larger vss on every interior node raises every interior ratio} -body {
     set low [ratio::ratios [ratio::weights 4 12 5 1 $good 34.4]]
-    set high [ratio::ratios [ratio::weights 4 12 5 1 [dict replace $good node 6.0] 34.4]]
-    all_below [lrange $low 1 8] [lrange $high 1 8]
-} -result 1
-
-test ratio-ladder-8 {a node parasitic on the ideal ladder raises every interior ratio} -body {
-    dict with ideal {
-        set low [ratio::ratios [ratio::weights 1 $x $cimp 0 $zero 34.4]]
-        set high [ratio::ratios [ratio::weights 1 $x $cimp 0 [dict replace $zero node 1.0] 34.4]]
+    set more $good
+    for {set k 1} {$k <= 9} {incr k} {
+        dict set more vss$k [expr {[dict get $good vss$k] + 3.0}]
     }
+    set high [ratio::ratios [ratio::weights 4 12 5 1 $more 34.4]]
     all_below [lrange $low 1 8] [lrange $high 1 8]
 } -result 1
 
-test ratio-ladder-9 {ss ratios lie below ff ratios with parasitics} -body {
+test ratio-ladder-14 {ss ratios lie below ff ratios with parasitics} -body {
     set ss [ratio::ratios [ratio::ladder 4 12 5 1 $good ss]]
     set ff [ratio::ratios [ratio::ladder 4 12 5 1 $good ff]]
     all_below $ss $ff
 } -result 1
 
-test ratio-ladder-10 {a bad parasitic dict fails} -body {
-    ratio::weights 4 12 5 1 {plate 1 bottom 2 top 0.4} 34.4
-} -returnCodes error -match glob -result {*has no "node"*}
+test ratio-ladder-15 {a bad parasitic dict fails} -body {
+    ratio::weights 4 12 5 1 [dict remove $good vss7] 34.4
+} -returnCodes error -match glob -result {*has no "vss7"*}
 
-test ratio-ladder-11 {a fractional pair count fails} -body {
+test ratio-ladder-16 {a fractional pair count fails} -body {
     ratio::weights 4 12 5 0.5 $zero 34.4
 } -returnCodes error -match glob -result {*pairs is not an integer*}
+
+test ratio-ladder-17 {a parasitic of -0.001 fails} -body {
+    ratio::weights 4 12 5 1 [dict replace $good cross7 -0.001] 34.4
+} -returnCodes error -match glob -result {*cross7 is negative*}
+
+test ratio-ladder-18 {a parasitic of 0 passes} -body {
+    llength [ratio::weights 4 12 5 1 [dict replace $good cross7 0] 34.4]
+} -result 11
+
+# with c_plate = xc_plate = 10 fF per unit on every link and no other
+# wiring, every unit of C and xC is 40 fF, so 4 termination units of 30 fF
+# are 3 of 40 fF
+test ratio-ladder-19 {a uniform per-link case equals the ladder of the per-unit model} -body {
+    relative_deviation [ratio::weights 1 2 4 0 [per_link 10 10 0 0] 30.0] \
+        [ratio::weights 1 2 3 0 $zero 40.0]
+} -match within -result {0 1e-12}
+
+# from the load rule above: with xc_plate3 at one unit the series C of link
+# 3 is 4 units, so w4/w3 = (1 + 4 + 1) / 4 and the load below node 4 is
+# 4 * 2 / 6, so w5/w4 = (1 + 2 + 4/3) / 2; links below are untouched
+test ratio-ladder-20 {xc_plate acts on its own link only} -body {
+    set ratios [ratio::ratios [ratio::weights 1 2 1 0 \
+                                   [per_link {0 0 0 10 0 0 0 0 0 0} 0 0 0] 10.0]]
+    list [deviation [lrange $ratios 0 2] 2.0] [expr {[lindex $ratios 3] - 1.5}] \
+        [expr {[lindex $ratios 4] - 13.0 / 6.0}]
+} -match within-all -result {0 1e-9}
+
+test ratio-ladder-21 {the device adds to every node as vss does} -body {
+    set vss {37.72 32.15 29.10 29.10 29.10 29.10 29.10 29.10 29.10 29.11 40.25}
+    set more [lmap value $vss {expr {$value + 0.7}}]
+    relative_deviation [ratio::weights 5 14 7 0 $good 34.4 0.7] \
+        [ratio::weights 5 14 7 0 [per_link [concat 2.61 [lrepeat 9 2.83]] 2.23 1.38 $more] 34.4]
+} -match within -result {0 1e-12}
+
+test ratio-ladder-22 {a larger device lowers every interior ratio less than it lowers w10} -body {
+    set without [ratio::weights 5 14 7 0 $good 34.4 0]
+    set with [ratio::weights 5 14 7 0 $good 34.4 10.0]
+    all_below [lmap a $with b $without {expr {$a / $b}}] [lrepeat 11 1.0]
+} -result 1
+
+test ratio-ladder-23 {a device of -0.001 fF fails} -body {
+    ratio::weights 5 14 7 0 $good 34.4 -0.001
+} -returnCodes error -match glob -result {*device capacitance must not be negative*}
+
+test ratio-ladder-24 {a device of 0 passes} -body {
+    llength [ratio::weights 5 14 7 0 $good 34.4 0]
+} -result 11
+
+test ratio-ladder-25 {a non-numeric device fails} -body {
+    ratio::weights 5 14 7 0 $good 34.4 0.7fF
+} -returnCodes error -match glob -result {*device capacitance is not a number*}
 
 test ratio-ratios-1 {ratios of adjacent weights} -body {
     ratio::ratios {1 2 6}
@@ -367,8 +558,10 @@ proc run {args} {
     return [list 0 $output]
 }
 
+set device_good [file join $cases ratio_device_good.txt]
+
 test ratio-cli-1 {a missing parasitic file exits non-zero} -body {
-    run -parasitic [file join $cases ratio_parasitic_absent.txt] \
+    run -parasitic [file join $cases ratio_parasitic_absent.txt] -device $device_good \
         -design [file join $cases ratio_design_a4b12.tcl]
 } -match glob -result {1 {ratio: parasitic file * not found}}
 
@@ -377,23 +570,50 @@ test ratio-cli-2 {an unknown option exits non-zero} -body {
 } -result 1
 
 test ratio-cli-3 {a missing design file exits non-zero} -body {
-    run -parasitic [file join $cases ratio_parasitic_good.txt] \
+    run -parasitic [file join $cases ratio_parasitic_good.txt] -device $device_good \
         -design [file join $cases ratio_design_absent.tcl]
 } -match glob -result {1 {ratio: design file * not found}}
 
 test ratio-cli-4 {the report has ten links} -body {
-    lassign [run -parasitic [file join $cases ratio_parasitic_good.txt] \
+    lassign [run -parasitic [file join $cases ratio_parasitic_good.txt] -device $device_good \
                  -design [file join $cases ratio_design_a4b12.tcl]] status output
-    list $status [regexp -all -line {^\s+([1-9]|10)\s+[0-9.]+\s+[0-9.]+\s+[0-9.]+\s} $output]
+    list $status [regexp -all -line {^\s+([1-9]|10)(\s+[0-9]+\.[0-9]{6}){4}\s} $output]
 } -result {0 10}
 
 test ratio-cli-5 {the Tcl mode matches the library} -body {
-    lassign [run -tcl -parasitic [file join $cases ratio_parasitic_good.txt] \
+    lassign [run -tcl -parasitic [file join $cases ratio_parasitic_good.txt] -device $device_good \
                  -design [file join $cases ratio_design_a4b12.tcl]] status output
-    set expected [ratio::ratios [ratio::ladder 4 12 5 1 $good ff]]
+    set expected [ratio::ladder 4 12 5 1 $good ff [dict get $devices ff]]
+    set weights [dict get $output weights]
     list $status [lsort [dict keys $output]] [llength [dict get $output tt]] \
-        [relative_deviation [dict get $output ff] $expected] \
+        [lsort [dict keys $weights]] [llength [dict get $weights ss]] \
+        [relative_deviation [dict get $weights ff] $expected] \
+        [relative_deviation [dict get $output ff] [ratio::ratios $expected]] \
         [expr {[dict get $output r_min] == [dict get $ideal r_min]}]
-} -result {0 {ff r_max r_min ss tt} 10 0.0 1}
+} -result {0 {ff r_max r_min ss tt weights} 10 {ff ss tt} 11 0.0 0.0 1}
+
+test ratio-cli-6 {a missing device file exits non-zero} -body {
+    run -parasitic [file join $cases ratio_parasitic_good.txt] \
+        -device [file join $cases ratio_device_absent.txt] \
+        -design [file join $cases ratio_design_a4b12.tcl]
+} -match glob -result {1 {ratio: device file * not found}}
+
+test ratio-cli-7 {the corners take their own device value} -body {
+    lassign [run -tcl -parasitic [file join $cases ratio_parasitic_good.txt] -device $device_good \
+                 -design [file join $cases ratio_design_a4b12.tcl]] status output
+    set worst 0.0
+    foreach corner {tt ss ff} {
+        set expected [ratio::ladder 4 12 5 1 $good $corner [dict get $devices $corner]]
+        set worst [expr {max($worst, [relative_deviation [dict get $output weights $corner] $expected])}]
+    }
+    set worst
+} -result 0.0
+
+test ratio-cli-8 {the report names the device file and its three values} -body {
+    lassign [run -parasitic [file join $cases ratio_parasitic_good.txt] -device $device_good \
+                 -design [file join $cases ratio_design_a4b12.tcl]] status output
+    list [regexp -line {reset drain\s+tt 0\.632 fF\s+ss 0\.704 fF\s+ff 0\.562 fF} $output] \
+        [regexp -line {^device .*ratio_device_good\.txt$} $output]
+} -result {1 1}
 
 tcltest::cleanupTests

@@ -1,0 +1,109 @@
+package require tcltest 2.5
+namespace import tcltest::test
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root design device.tcl]
+
+# tcltest exits 0 even after a failure, so the count is kept and becomes
+# the exit status
+trace add execution tcltest::cleanupTests enter \
+    [list apply {args {set ::failed $::tcltest::numTests(Failed)}}]
+trace add execution tcltest::cleanupTests leave \
+    [list apply {args {if {$::failed > 0} {exit 1}}}]
+
+proc log {name} {
+    ratio::read_text [file join $::cases device_log_$name.txt] "log"
+}
+
+# log parser
+
+test device-parse-1 {a good log} -body {
+    device::parse [log good] good
+} -result 0.7043753
+
+test device-parse-2 {no cdrain fails} -body {
+    device::parse [log missing] missing
+} -returnCodes error -result {missing: no cdrain}
+
+test device-parse-3 {cdrain printed twice fails} -body {
+    device::parse [log twice] twice
+} -returnCodes error -result {twice: cdrain is printed twice}
+
+test device-parse-4 {a garbled value fails} -body {
+    device::parse [log garbled] garbled
+} -returnCodes error -match glob -result {garbled: cdrain is not a number*}
+
+test device-parse-5 {a reference of the wrong sign fails} -body {
+    device::parse [log ref_sign] sign
+} -returnCodes error -match glob -result {sign: the 10 fF reference reads -10 fF}
+
+test device-parse-6 {a reference 0.11 % high fails} -body {
+    device::parse [log ref_over] over
+} -returnCodes error -match glob -result {over: the 10 fF reference reads 10.011 fF}
+
+test device-parse-7 {a reference 0.09 % high passes} -body {
+    device::parse [log ref_under] under
+} -result 0.7043753
+
+test device-parse-8 {a reference 0.11 % low fails} -body {
+    device::parse [log ref_low] low
+} -returnCodes error -match glob -result {low: the 10 fF reference reads 9.9889 fF}
+
+test device-parse-9 {a negative cdrain fails} -body {
+    device::parse [log negative] negative
+} -returnCodes error -match glob -result {negative: cdrain is not positive*}
+
+test device-parse-10 {an empty log fails} -body {
+    device::parse "" empty
+} -returnCodes error -result {empty: no cdrain}
+
+# deck
+
+test device-deck-1 {the corner sets the section, temperature and vdd} -body {
+    set deck [split [device::deck "title\nbody" ss] \n]
+    list [lindex $deck 0] [lindex [lindex $deck 1] end] [lindex $deck 2] [lindex $deck 3] [lindex $deck end]
+} -result {{title at ss} ss {.temp 125} {.param vdd=1.62} body}
+
+test device-deck-2 {ff is cold and high} -body {
+    lrange [split [device::deck "title\nbody" ff] \n] 2 3
+} -result {{.temp -40} {.param vdd=1.98}}
+
+test device-deck-3 {an unknown corner fails} -body {
+    device::deck "title\nbody" sf
+} -returnCodes error -result {unknown corner "sf"}
+
+test device-deck-4 {an unset PDK_ROOT fails} -setup {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+} -body {
+    device::deck "title\nbody" tt
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -result {PDK_ROOT is not set}
+
+# the committed file against a fresh run of ngspice
+
+test device-run-1 {design/device.txt matches a run of design/device.sp to 0.1 %} -setup {
+    set work [file join $root build tests device]
+    file delete -force $work
+    set out [file join $work device.txt]
+} -body {
+    file mkdir $work
+    device::main [list -out $out -work $work]
+    set fresh [ratio::device $out]
+    set committed [ratio::device [file join $root design device.txt]]
+    set worst 0.0
+    foreach corner {tt ss ff} {
+        set worst [expr {max($worst, abs([dict get $fresh $corner] / [dict get $committed $corner] - 1.0))}]
+    }
+    expr {$worst <= 0.001}
+} -result 1
+
+test device-run-2 {the drain is smallest cold and largest hot} -body {
+    set committed [ratio::device [file join $root design device.txt]]
+    dict with committed {expr {$ff < $tt && $tt < $ss}}
+} -result 1
+
+tcltest::cleanupTests
