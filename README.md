@@ -1,0 +1,107 @@
+# iwacx
+
+iwacx is a library of SKY130 layout primitives, drawn in Magic Tcl, and an
+8-bit C-xC capacitive DAC tiled from them for charge-redistribution SAR
+converters. The DAC is calibrated by Bit Weight Estimation. Its switch
+drivers, a StrongARM comparator, the estimation engine in Tcl and a 16 by 12
+weight ROM complete the block, and every part is designed at transistor level
+and checked after extraction.
+
+The capacitor ladder `cxc_ladder` and its primitives are built and signed
+off. The DAC block, the comparator, the ROM and the calibration loop are not
+built yet. Every row, cell, bench and fault still missing is listed in
+`signoff/pending`, which CI prints.
+
+## Requirements
+
+The flow needs Magic 8.3, ngspice, Tcl 8.6 with tcllib, GNU make, patch, the
+sky130A PDK under `PDK_ROOT` (default `/opt/pdk`) and `signoff`, the
+project's sign-off command. `signoff` is required. Its last line is the
+verdict, and only a last line `SIGNOFF PASS` means signed off. A last line
+`SIGNOFF OPEN` means that every failing item is a row of `signoff/pending`.
+
+## Use
+
+On a fresh machine, two commands build and test the project:
+
+| command | does |
+| --- | --- |
+| `make` | draws every cell to `build/gds`, extracts `cxc_ladder` and writes its per-link parasitics to `build/ratio/parasitic.txt` |
+| `make test` | runs the tests and the bench against hand calculation comparison, and ends in a line `N passed, N failed` |
+
+Other targets:
+
+| command | does |
+| --- | --- |
+| `make ratio` | prints the link-ratio window of the thesis and the ten link ratios of the drawn ladder at tt, ss and ff |
+| `make weights` | runs the `weights` bench at the three corners without mismatch |
+| `make signoff` | runs `signoff run` on `signoff/cxdac.toml` and `signoff/rom.toml` |
+| `make device` | reruns `design/device.sp` and rewrites `design/device.txt` |
+
+`.ci/run` is what CI runs on a fresh clone. It installs missing packages,
+then runs `make`, `make test` and both sign-off configurations, prints
+`signoff/pending` and the wall time of each stage.
+
+## Cells
+
+| cell | contents |
+| --- | --- |
+| `cap_unit` | one 4 um by 4 um `sky130_fd_pr__cap_mim_m3_1`, plates strapped to the cell edges |
+| `cap_xunit` | a row of three units in parallel |
+| `cxc_link` | one link: a shunt C of 5 units, a series xC of 14 units, the `nfet_01v8_lvt` reset device from the node to `vcm`, and a met1 shield on `vss` under every floating plate and route |
+| `dummy_ring` | 66 dummy units around the array, both plates on `vss` |
+| `cxc_ladder` | the termination, eleven links, the replica `rep`, the dummy ring and the shield |
+
+Each cell has a Magic script in `layout/` and a hand-written netlist of the
+same name in `netlist/`. The unit counts are set once in `design/ladder.tcl`.
+
+### cxc_ladder ports
+
+| port | direction | function |
+| --- | --- | --- |
+| `p[10:0]` | in | bottom plates of the shunt C of each link, driven between `vss` and `vdd` |
+| `top` | inout | node 10, the DAC output to the comparator |
+| `rep` | inout | replica of `top` for the comparator's other input |
+| `rst` | in | gate of the reset devices, high resets every node to `vcm` |
+| `vcm` | in | reset level, vdd/2 |
+| `vss` | supply | ground, dummies and shield |
+
+## Ladder design
+
+`design/ratio.tcl` computes the link-ratio window from the thesis
+parameters n = 8, m = 1, n_msb = 1, r_msb = 2 and epsilon = 0.05, after
+*Design and Implementation of a Digitally Compensated N-Bit C-xC SAR ADC
+Model*, sections 5.2.2 and 5.2.3: r_min 1.834008, r_max 1.909091, r_nom
+1.871549 and x 2.463867.
+The ladder uses a = 5 and b = 14 units with a termination of seven whole
+units, and `rep` is made of 13 units. The ratios come from the extracted
+parasitic of each link, the MIM corner parameters of the kit and the drain
+capacitance of the reset device at each corner (`design/device.txt`).
+
+Link ratios of the `weights` bench on the extracted ladder, from
+`signoff run signoff/cxdac.toml` at commit 41d450a:
+
+| link | tt | ss | ff |
+| --- | --- | --- | --- |
+| 1 | 1.8921 | 1.8882 | 1.8977 |
+| 2 | 1.8855 | 1.8771 | 1.8961 |
+| 3 | 1.8806 | 1.8713 | 1.8921 |
+| 4 | 1.8792 | 1.8696 | 1.8910 |
+| 5 | 1.8789 | 1.8691 | 1.8907 |
+| 6 | 1.8787 | 1.8689 | 1.8906 |
+| 7 | 1.8787 | 1.8689 | 1.8906 |
+| 8 | 1.8787 | 1.8688 | 1.8906 |
+| 9 | 1.8787 | 1.8688 | 1.8906 |
+| 10 | 1.8524 | 1.8463 | 1.8597 |
+
+| figure | value | limit |
+| --- | --- | --- |
+| `ratio_min` | 1.8463 at ss | at least 1.834008 |
+| `ratio_max` | 1.8977 at ff | at most 1.909091 |
+| `ratio_min_mc` | 1.8502, 30 samples at tt | at least 1.834008 |
+| `ratio_max_mc` | 1.8942, 30 samples at tt | at most 1.909091 |
+| `cxc_ladder` area | 13,003 um2 | |
+
+`make ratio` agrees with the bench within 0.05 % on every ratio at every
+corner in the `weights_agree` check of `make test`, against a limit of
+0.5 %.
