@@ -366,38 +366,19 @@ proc parasitic::write {path par netlist_path} {
 proc parasitic::main {argv} {
     variable root
     variable usage
-    set netlist_path [file join $root build extracted cxc_ladder.spice]
-    set design_path [file join $root design ladder.tcl]
-    set out_path [file join $root build ratio parasitic.txt]
-    while {[llength $argv]} {
-        set argv [lassign $argv option]
-        if {$option ni {-netlist -design -out}} {
-            error "unknown option \"$option\"\n$usage"
-        }
-        if {[llength $argv] == 0} {
-            error "option $option needs a file name\n$usage"
-        }
-        set argv [lassign $argv value]
-        set [string range $option 1 end]_path $value
-    }
+    set paths [ratio::options $argv [dict create \
+                   netlist [file join $root build extracted cxc_ladder.spice] \
+                   design [file join $root design ladder.tcl] \
+                   out [file join $root build ratio parasitic.txt]] $usage]
+    set netlist_path [dict get $paths netlist]
+    set design_path [dict get $paths design]
+    set out_path [dict get $paths out]
 
     set par [from_netlist $netlist_path [ratio::design $design_path]]
     write $out_path $par $netlist_path
 
     set lines [list "netlist $netlist_path" "design $design_path" ""]
-    lappend lines [format "  %4s %9s %9s %9s %9s  fF, xc_plate and c_plate per unit" \
-                       node xc_plate c_plate cross vss]
-    for {set k 0} {$k <= 10} {incr k} {
-        set row [format "  %4d" $k]
-        foreach key {xc_plate c_plate cross vss} {
-            if {[dict exists $par $key$k]} {
-                append row [format " %9.4f" [dict get $par $key$k]]
-            } else {
-                append row [format " %9s" -]
-            }
-        }
-        lappend lines $row
-    }
+    lappend lines "per link, fF, xc_plate and c_plate per unit" {*}[ratio::parasitic_table $par]
     lappend lines "" {*}[summary $par]
     lappend lines "" "wrote $out_path"
     return [join $lines \n]

@@ -176,16 +176,56 @@ proc ratio::check_parasitic {par what} {
             error "$what has unknown key \"$key\""
         }
     }
+    return [amounts $par $parasitic_keys $what]
+}
+
+# every key present, a number and not negative
+proc ratio::amounts {values keys what} {
     set result {}
-    foreach key $parasitic_keys {
-        if {![dict exists $par $key]} {
+    foreach key $keys {
+        if {![dict exists $values $key]} {
             error "$what has no \"$key\""
         }
-        set value [number [dict get $par $key] "$what, $key"]
+        set value [number [dict get $values $key] "$what, $key"]
         if {$value < 0} {
             error "$what, $key is negative: $value"
         }
         dict set result $key $value
+    }
+    return $result
+}
+
+# per-link table of a parasitic dict
+proc ratio::parasitic_table {par} {
+    set lines [list [format "  %4s %9s %9s %9s %9s" node xc_plate c_plate cross vss]]
+    for {set k 0} {$k <= 10} {incr k} {
+        set row [format "  %4d" $k]
+        foreach key {xc_plate c_plate cross vss} {
+            if {[dict exists $par $key$k]} {
+                append row [format " %9.4f" [dict get $par $key$k]]
+            } else {
+                append row [format " %9s" -]
+            }
+        }
+        lappend lines $row
+    }
+    return $lines
+}
+
+# -name value options over defaults
+proc ratio::options {argv defaults usage} {
+    set result $defaults
+    while {[llength $argv]} {
+        set argv [lassign $argv option]
+        set name [string range $option 1 end]
+        if {[string index $option 0] ne "-" || ![dict exists $defaults $name]} {
+            error "unknown option \"$option\"\n$usage"
+        }
+        if {[llength $argv] == 0} {
+            error "option $option needs a file name\n$usage"
+        }
+        set argv [lassign $argv value]
+        dict set result $name $value
     }
     return $result
 }
@@ -225,18 +265,7 @@ proc ratio::parasitic {path} {
 proc ratio::device {path} {
     variable corners
     set values [key_values $path "device file" $corners]
-    set result {}
-    foreach corner $corners {
-        if {![dict exists $values $corner]} {
-            error "device file $path has no \"$corner\""
-        }
-        set value [number [dict get $values $corner] "device file $path, $corner"]
-        if {$value < 0} {
-            error "device file $path, $corner is negative: $value"
-        }
-        dict set result $corner $value
-    }
-    return $result
+    return [amounts $values $corners "device file $path"]
 }
 
 # linear solve
@@ -496,19 +525,7 @@ proc ratio::report {params window design par units devices results paths} {
     }
     lappend lines "device [dict get $paths device]"
     lappend lines "parasitic [dict get $paths parasitic], fF, xc_plate and c_plate per unit"
-    lappend lines [format "  %4s %9s %9s %9s %9s" node xc_plate c_plate cross vss]
-    for {set k 0} {$k <= 10} {incr k} {
-        set row [format "  %4d" $k]
-        foreach key {xc_plate c_plate cross vss} {
-            if {[dict exists $par $key$k]} {
-                append row [format " %9.4f" [dict get $par $key$k]]
-            } else {
-                append row [format " %9s" -]
-            }
-        }
-        lappend lines $row
-    }
-    lappend lines ""
+    lappend lines {*}[parasitic_table $par] ""
 
     # per link
     lappend lines [format "%4s %10s %10s %10s %10s %9s %9s" \

@@ -141,7 +141,10 @@ Second review
      - ``reset`` gets a droop row at ss and ff, 125 C, over a whole conversion
        and the lowest-node calibration state; ``calib`` runs once at ff,
        125 C.
-     - Not built yet (``iwacx:bench:reset``).
+     - Still open. ``bench/reset_leak.sp`` (ngspice, the drawn reset device
+       alone at ff, 125 C) gives 32.7 nA from a node at -0.18 V and 0.55 nA
+       from a node at 0 V, against the 4 nA budget, so the case holds. The
+       fix and the droop row come with ``cxdac`` (``iwacx:bench:reset``).
    * - 5
      - ``settle`` times one b10 edge, while the pfet and nfet of a switch
        differ two to three times in resistance.

@@ -83,6 +83,22 @@ test device-deck-4 {an unset PDK_ROOT fails} -setup {
     set ::env(PDK_ROOT) $saved
 } -returnCodes error -result {PDK_ROOT is not set}
 
+# command line
+
+test device-cli-1 {an unknown option exits non-zero} -body {
+    catch {exec [info nameofexecutable] [file join $root design device.tcl] -corner tt 2>@1} output
+    list [string match "device: unknown option*" $output]
+} -result 1
+
+test device-cli-2 {a missing deck exits non-zero and writes nothing} -setup {
+    set out [file join $root build tests device_absent.txt]
+    file delete $out
+} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root design device.tcl] \
+                           -deck [file join $cases device_absent.sp] -out $out 2>@1} output]
+    list $status [file exists $out] [string match "device: deck * not found*" $output]
+} -result {1 0 1}
+
 # the committed file against a fresh run of ngspice
 
 test device-run-1 {design/device.txt matches a run of design/device.sp to 0.1 %} -setup {

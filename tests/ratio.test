@@ -543,6 +543,24 @@ test ratio-extremes-4 {an empty list fails} -body {
     ratio::extremes {}
 } -returnCodes error -match glob -result {*no values*}
 
+# options
+
+test ratio-options-1 {a given option replaces its default} -body {
+    ratio::options {-out b.txt} {deck a.sp out a.txt} usage
+} -result {deck a.sp out b.txt}
+
+test ratio-options-2 {an unknown option fails} -body {
+    ratio::options {-corner tt} {deck a.sp out a.txt} usage
+} -returnCodes error -result "unknown option \"-corner\"\nusage"
+
+test ratio-options-3 {an option without a value fails} -body {
+    ratio::options {-out} {deck a.sp out a.txt} usage
+} -returnCodes error -match glob -result {option -out needs a file name*}
+
+test ratio-options-4 {a bare word fails though it names a default} -body {
+    ratio::options {out b.txt} {deck a.sp out a.txt} usage
+} -returnCodes error -match glob -result {unknown option "out"*}
+
 # command line
 
 proc run {args} {

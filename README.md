@@ -27,7 +27,7 @@ On a fresh machine, two commands build and test the project:
 | command | does |
 | --- | --- |
 | `make` | draws every cell to `build/gds`, extracts `cxc_ladder` and writes its per-link parasitics to `build/ratio/parasitic.txt` |
-| `make test` | runs the tests and the bench against hand calculation comparison, and ends in a line `N passed, N failed` |
+| `make test` | runs the tests and the `weights_agree` comparison of bench and hand calculation, and ends in a line `N passed, N failed` |
 
 Other targets:
 
@@ -102,6 +102,6 @@ Link ratios of the `weights` bench on the extracted ladder, from
 | `ratio_max_mc` | 1.8942, 30 samples at tt | at most 1.909091 |
 | `cxc_ladder` area | 13,003 um2 | |
 
-`make ratio` agrees with the bench within 0.05 % on every ratio at every
-corner in the `weights_agree` check of `make test`, against a limit of
-0.5 %.
+In the `weights_agree` check of `make test` at commit 41d450a, `make ratio`
+agrees with the bench within 0.05 % on every ratio at every corner (worst
++0.042 % on link 1 at ss), against a limit of 0.5 %.
