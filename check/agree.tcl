@@ -1,6 +1,8 @@
 # compares the weights bench with the hand calculation of design/ratio.tcl:
 # every ratio within 0.5 % and every weight within 1 % at each corner
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] design ratio.tcl]
+
 namespace eval agree {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corners {tt ss ff}
@@ -45,18 +47,6 @@ proc agree::read_log {path} {
     return $result
 }
 
-proc agree::ratios {weights} {
-    set result {}
-    for {set k 1} {$k < [llength $weights]} {incr k} {
-        set below [lindex $weights $k-1]
-        if {$below == 0} {
-            error "w[expr {$k - 1}] is zero"
-        }
-        lappend result [expr {double([lindex $weights $k]) / $below}]
-    }
-    return $result
-}
-
 # relative errors of bench against model, and the index of the worst
 proc agree::errors {bench model} {
     if {[llength $bench] != [llength $model] || [llength $bench] == 0} {
@@ -96,10 +86,12 @@ proc agree::compare {bench model} {
         set bench_weights [dict get $bench $corner]
         set model_weights [dict get $model $corner]
         lassign [errors $bench_weights $model_weights] weight_errors worst_weight
-        lassign [errors [ratios $bench_weights] [ratios $model_weights]] ratio_errors worst_ratio
+        set bench_ratios [ratio::ratios $bench_weights]
+        set model_ratios [ratio::ratios $model_weights]
+        lassign [errors $bench_ratios $model_ratios] ratio_errors worst_ratio
 
         set k 0
-        foreach error $ratio_errors bench_ratio [ratios $bench_weights] model_ratio [ratios $model_weights] {
+        foreach error $ratio_errors bench_ratio $bench_ratios model_ratio $model_ratios {
             incr k
             set verdict ok
             if {abs($error) > $ratio_tolerance} {
@@ -126,14 +118,7 @@ proc agree::compare {bench model} {
 }
 
 proc agree::model {} {
-    variable root
-    set child [interp create]
-    try {
-        $child eval [list source [file join $root design ratio.tcl]]
-        set result [$child eval {ratio::main -tcl}]
-    } finally {
-        interp delete $child
-    }
+    set result [ratio::main -tcl]
     if {![dict exists $result weights]} {
         error "design/ratio.tcl gave no weights"
     }

@@ -465,7 +465,7 @@ proc ratio::design {path} {
     try {
         $child eval [list source $path]
         set design {}
-        foreach key {a b term pairs unit_w unit_l} {
+        foreach key {a b term pairs rep unit_w unit_l} {
             if {![$child eval [list info exists ::ladder($key)]]} {
                 error "$path does not set ladder($key)"
             }
@@ -475,7 +475,7 @@ proc ratio::design {path} {
         interp delete $child
     }
 
-    foreach key {a b term pairs} {
+    foreach key {a b term pairs rep} {
         dict set design $key [integer [dict get $design $key] "$path: ladder($key)"]
     }
     foreach key {unit_w unit_l} {
@@ -485,8 +485,8 @@ proc ratio::design {path} {
         if {$a < 1 || $b < 1} {
             error "$path: a and b must be at least one unit, got a $a b $b"
         }
-        if {$term < 0 || $pairs < 0} {
-            error "$path: term and pairs must not be negative, got term $term pairs $pairs"
+        if {$term < 0 || $pairs < 0 || $rep < 0} {
+            error "$path: term, pairs and rep must not be negative, got term $term pairs $pairs rep $rep"
         }
         if {$unit_w <= 0 || $unit_l <= 0} {
             error "$path: unit size must be positive, got $unit_w x $unit_l um"

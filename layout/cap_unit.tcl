@@ -33,7 +33,7 @@ proc cap_unit::draw {top bottom} {
     }
     iwacx::new_cell $name
     box [expr {$cx - 2.93}]um [expr {$cy - 2.2}]um [expr {$cx - 2.93}]um [expr {$cy - 2.2}]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 mim w $iwacx::unit_w l $iwacx::unit_l nx 1 ny 1
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 mim w [iwacx::design unit_w] l [iwacx::design unit_l] nx 1 ny 1
     select clear
 
     set band $iwacx::band_h

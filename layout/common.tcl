@@ -1,31 +1,18 @@
 # shared drawing helpers for the iwacx layout scripts, all sizes in um
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] design ratio.tcl]
+
 namespace eval iwacx {
     variable pitch_x 7.1
     variable pitch_y 6.0
-    variable unit_w 4.0
-    variable unit_l 4.0
     variable band_h 0.7
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# unit counts from design/ladder.tcl, read in a child interpreter
+# unit counts from design/ladder.tcl, read as design/ratio.tcl reads them
 proc iwacx::design {key} {
     variable root
-    set child [interp create]
-    try {
-        $child eval [list source [file join $root design ladder.tcl]]
-        if {![$child eval [list info exists ::ladder($key)]]} {
-            error "design/ladder.tcl does not set ladder($key)"
-        }
-        set value [$child eval [list set ::ladder($key)]]
-    } finally {
-        interp delete $child
-    }
-    if {![string is integer -strict $value] || $value < 0} {
-        error "ladder($key) is not a count: \"$value\""
-    }
-    return $value
+    return [dict get [ratio::design [file join $root design ladder.tcl]] $key]
 }
 
 proc iwacx::require_kit {} {

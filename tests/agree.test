@@ -93,7 +93,7 @@ test agree-2.3 {a negative error counts by its size} -body {
 
 test agree-3.1 {a bench log reads eleven weights} -body {
     set weights [agree::read_log [file join $cases agree_log_good.txt]]
-    list [llength $weights] [format %.6f [lindex [agree::ratios $weights] 3]]
+    list [llength $weights] [format %.6f [lindex [ratio::ratios $weights] 3]]
 } -result {11 1.870000}
 
 test agree-3.2 {a missing log fails} -body {
@@ -117,7 +117,7 @@ test agree-3.6 {a twelfth weight fails} -body {
 } -returnCodes error -match glob -result {*weights beyond w10*}
 
 test agree-3.7 {a zero weight fails} -body {
-    agree::ratios {1.0 0 2.0}
+    ratio::ratios {1.0 0 2.0}
 } -returnCodes error -match glob -result {*w1 is zero*}
 
 test agree-3.8 {lists of unequal length fail} -body {

@@ -88,7 +88,7 @@ test layout-3.1 {unit counts come from the design file} -body {
 
 test layout-3.2 {a count that is not a number fails} -body {
     said [probe {iwacx::design a} PROBE_ROOT [file join $cases layout_design_bad]] \
-        "*ladder(a) is not a count*"
+        "*ladder(a) is not an integer*"
 } -result 1
 
 test layout-3.3 {a missing count fails} -body {

@@ -543,6 +543,40 @@ test ratio-extremes-4 {an empty list fails} -body {
     ratio::extremes {}
 } -returnCodes error -match glob -result {*no values*}
 
+# design file
+
+proc design_case {name} {
+    ratio::design [file join $::cases ratio_design_$name.tcl]
+}
+
+test ratio-design-1 {a good file} -body {
+    design_case a4b12
+} -result {a 4 b 12 term 5 pairs 1 rep 12 unit_w 4.0 unit_l 4.0}
+
+test ratio-design-2 {a missing file fails} -body {
+    design_case absent
+} -returnCodes error -match glob -result {design file * not found}
+
+test ratio-design-3 {a missing rep fails} -body {
+    design_case no_rep
+} -returnCodes error -match glob -result {*does not set ladder(rep)}
+
+test ratio-design-4 {a rep of -1 fails} -body {
+    design_case rep_negative
+} -returnCodes error -match glob -result {*must not be negative*rep -1}
+
+test ratio-design-5 {a rep of 0 passes} -body {
+    dict get [design_case rep_zero] rep
+} -result 0
+
+test ratio-design-6 {a fractional b fails} -body {
+    design_case fraction
+} -returnCodes error -match glob -result {*ladder(b) is not an integer: "12.5"}
+
+test ratio-design-7 {an a of 0 fails} -body {
+    design_case a_zero
+} -returnCodes error -match glob -result {*a and b must be at least one unit*}
+
 # options
 
 test ratio-options-1 {a given option replaces its default} -body {

@@ -4,3 +4,4 @@ set ladder(term) 5
 set ladder(pairs) 1
 set ladder(unit_w) 4
 set ladder(unit_l) 4
+set ladder(rep) 12

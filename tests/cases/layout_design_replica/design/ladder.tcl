@@ -4,3 +4,5 @@ set ladder(b) 14
 set ladder(term) 7
 set ladder(pairs) 0
 set ladder(rep) 15
+set ladder(unit_w) 4
+set ladder(unit_l) 4

@@ -1,0 +1,7 @@
+set ladder(a) 4
+set ladder(b) 12.5
+set ladder(term) 5
+set ladder(pairs) 1
+set ladder(unit_w) 4
+set ladder(unit_l) 4
+set ladder(rep) 12
