@@ -1,0 +1,45 @@
+* dac block: the c-xc ladder, a driver and a bottom-plate switch per bit,
+* and the offset trim on rep, gated to mid-code while rst is high
+.subckt cxdac b[10] b[9] b[8] b[7] b[6] b[5] b[4] b[3] b[2] b[1] b[0] rst trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] top rep vcm vref vdd vss
+xladder p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 top rep rst vcm vss cxc_ladder
+
+* bit drivers and switches, b high puts the bottom plate on vref
+xdrv0 b[0] g0 vdd vss drv_inv
+xsw0 g0 p0 vref vdd vss bp_switch
+xdrv1 b[1] g1 vdd vss drv_inv
+xsw1 g1 p1 vref vdd vss bp_switch
+xdrv2 b[2] g2 vdd vss drv_inv
+xsw2 g2 p2 vref vdd vss bp_switch
+xdrv3 b[3] g3 vdd vss drv_inv
+xsw3 g3 p3 vref vdd vss bp_switch
+xdrv4 b[4] g4 vdd vss drv_inv
+xsw4 g4 p4 vref vdd vss bp_switch
+xdrv5 b[5] g5 vdd vss drv_inv
+xsw5 g5 p5 vref vdd vss bp_switch
+xdrv6 b[6] g6 vdd vss drv_inv
+xsw6 g6 p6 vref vdd vss bp_switch
+xdrv7 b[7] g7 vdd vss drv_inv
+xsw7 g7 p7 vref vdd vss bp_switch
+xdrv8 b[8] g8 vdd vss drv_inv
+xsw8 g8 p8 vref vdd vss bp_switch
+xdrv9 b[9] g9 vdd vss drv_inv
+xsw9 g9 p9 vref vdd vss bp_switch
+xdrv10 b[10] g10 vdd vss drv_inv
+xsw10 g10 p10 vref vdd vss bp_switch
+
+* trim plates: code 32 while rst is high, trim[5:0] once rst is low
+xrstb rst rstb vdd vss drv_inv
+xgate0 trim[0] rstb h0 vdd vss drv_nand2
+xgate1 trim[1] rstb h1 vdd vss drv_nand2
+xgate2 trim[2] rstb h2 vdd vss drv_nand2
+xgate3 trim[3] rstb h3 vdd vss drv_nand2
+xgate4 trim[4] rstb h4 vdd vss drv_nand2
+xgate5 trim[5] rst h5 vdd vss drv_nor2
+xtsw0 h0 q0 vref vdd vss bp_switch
+xtsw1 h1 q1 vref vdd vss bp_switch
+xtsw2 h2 q2 vref vdd vss bp_switch
+xtsw3 h3 q3 vref vdd vss bp_switch
+xtsw4 h4 q4 vref vdd vss bp_switch
+xtsw5 h5 q5 vref vdd vss bp_switch
+xtrim q5 q4 q3 q2 q1 q0 rep rst vcm vss trim_bank
+.ends
