@@ -42,6 +42,7 @@ let band = 0.25 * lsb
 echo "full_scale = $&full_scale"
 
 * each edge: the last time top is out of the band around its value 50 ns later
+meas tran rise_start find v(top) at=279n
 meas tran rise_final find v(top) at=330.025n
 meas tran fall_final find v(top) at=390.025n
 let after_rise = (time gt 280.025n) and (time lt 330.025n)
@@ -54,6 +55,8 @@ let msb_settle_ns = rise_ns
 if fall_ns > rise_ns
   let msb_settle_ns = fall_ns
 end
+let msb_step = rise_final - rise_start
+echo "msb_step = $&msb_step"
 echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"
 echo "msb_settle_ns = $&msb_settle_ns"
