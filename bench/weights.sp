@@ -17,6 +17,13 @@ vp9 p9 0 pulse(0 {vdd} 375n 0.2n 0.2n 20.8n 1u)
 vp10 p10 0 pulse(0 {vdd} 415n 0.2n 0.2n 20.8n 1u)
 
 .control
+set num_threads=1
+* device capacitances for xcheck/weights.py, printed without "=" so that
+* sign-off reads no figures from them
+op
+echo "device capacitances at the reset state"
+show m : capbd capbs cgdo cgso cgbo
+echo "end of device capacitances"
 tran 0.05n 440n
 let w = vector(11)
 foreach k 0 1 2 3 4 5 6 7 8 9 10

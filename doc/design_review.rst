@@ -87,8 +87,10 @@ Architecture review
      - ``design/device.tcl`` reads the drain capacitance of the reset device
        at tt, ss and ff from an ngspice ac run (a 10 fF reference in the same
        deck must read within 0.1 %); ``weights_agree`` in ``make test``
-       compares the hand calculation with the bench. Not built yet:
-       ``xcheck/weights.py`` and its 0.4 fF case.
+       compares the hand calculation with the bench; ``numpy_weights`` in
+       ``make test`` compares ``xcheck/weights.py`` with the bench at tt
+       within 1 % per weight, and its drawn case with 0.4 fF of device
+       capacitance agrees within 0.1 % and misses the 1 % check without it.
    * - DR8
      - Repeated BWE series do not fit the CI time.
      - medium

@@ -5,9 +5,12 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-set suites {tests/ratio.test tests/parasitic.test tests/device.test tests/layout.test tests/agree.test}
+set suites {tests/ratio.test tests/parasitic.test tests/device.test tests/layout.test tests/agree.test
+    tests/numpy_weights.py}
 set checks {
     weights_agree {make --no-print-directory weights > build/weights.out 2>&1 && tclsh check/agree.tcl}
+    numpy_weights {signoff sim signoff/cxdac.toml weights --corner tt --samples 0 \
+        > build/weights_tt.out 2>&1 && python3 xcheck/weights.py}
 }
 
 proc listed {} {
@@ -30,7 +33,8 @@ set failed 0
 set failures {}
 
 foreach suite $suites {
-    set status [catch {exec tclsh $suite 2>@1} output]
+    set shell [expr {[file extension $suite] eq ".py" ? "python3" : "tclsh"}]
+    set status [catch {exec $shell $suite 2>@1} output]
     puts $output
     if {![regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} \
               $output -> total pass skip fail]} {

@@ -1,0 +1,10 @@
+* deck of the drawn case, in the form sign-off writes
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.include weights_parameters_cap_case.spice
+.control
+op
+.endc
+.param MC_PR_SWITCH=0
+.end

@@ -14,11 +14,12 @@ built yet. Every row, cell, bench and fault still missing is listed in
 
 ## Requirements
 
-The flow needs Magic 8.3, ngspice, Tcl 8.6 with tcllib, GNU make, patch, the
-sky130A PDK under `PDK_ROOT` (default `/opt/pdk`) and `signoff`, the
-project's sign-off command. `signoff` is required. Its last line is the
-verdict, and only a last line `SIGNOFF PASS` means signed off. A last line
-`SIGNOFF OPEN` means that every failing item is a row of `signoff/pending`.
+The flow needs Magic 8.3, ngspice, Tcl 8.6 with tcllib, Python 3 with numpy,
+GNU make, patch, the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`) and
+`signoff`, the project's sign-off command. `signoff` is required. Its last
+line is the verdict, and only a last line `SIGNOFF PASS` means signed off. A
+last line `SIGNOFF OPEN` means that every failing item is a row of
+`signoff/pending`.
 
 ## Use
 
@@ -27,7 +28,7 @@ On a fresh machine, two commands build and test the project:
 | command | does |
 | --- | --- |
 | `make` | draws every cell to `build/gds`, extracts `cxc_ladder` and writes its per-link parasitics to `build/ratio/parasitic.txt` |
-| `make test` | runs the tests and the `weights_agree` comparison of bench and hand calculation, and ends in a line `N passed, N failed` |
+| `make test` | runs the tests, the `weights_agree` comparison of bench and hand calculation and the `numpy_weights` comparison of bench and numpy solve, and ends in a line `N passed, N failed` |
 
 Other targets:
 
