@@ -106,3 +106,9 @@ Link ratios of the `weights` bench on the extracted ladder, from
 In the `weights_agree` check of `make test` at commit 41d450a, `make ratio`
 agrees with the bench within 0.05 % on every ratio at every corner (worst
 +0.042 % on link 1 at ss), against a limit of 0.5 %.
+
+In the `numpy_weights` check of `make test` at commit be61c11, the numpy
+solve of the extracted ladder agrees with the `weights` bench at tt within
+0.023 % on every weight (worst w1), against a limit of 1 %. Without the reset
+devices' junction and overlap capacitance the solve would be off by +1.059 %
+at w0 (DR7).
