@@ -14,11 +14,12 @@ built yet. Every row, cell, bench and fault still missing is listed in
 
 ## Requirements
 
-The flow needs Magic 8.3, ngspice, Tcl 8.6 with tcllib, GNU make, patch, the
-sky130A PDK under `PDK_ROOT` (default `/opt/pdk`) and `signoff`, the
-project's sign-off command. `signoff` is required. Its last line is the
-verdict, and only a last line `SIGNOFF PASS` means signed off. A last line
-`SIGNOFF OPEN` means that every failing item is a row of `signoff/pending`.
+The flow needs Magic 8.3, ngspice, Tcl 8.6 with tcllib, Python 3 with numpy,
+GNU make, patch, the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`) and
+`signoff`, the project's sign-off command. `signoff` is required. Its last
+line is the verdict, and only a last line `SIGNOFF PASS` means signed off. A
+last line `SIGNOFF OPEN` means that every failing item is a row of
+`signoff/pending`.
 
 ## Use
 
@@ -27,7 +28,7 @@ On a fresh machine, two commands build and test the project:
 | command | does |
 | --- | --- |
 | `make` | draws every cell to `build/gds`, extracts `cxc_ladder` and writes its per-link parasitics to `build/ratio/parasitic.txt` |
-| `make test` | runs the tests and the `weights_agree` comparison of bench and hand calculation, and ends in a line `N passed, N failed` |
+| `make test` | runs the tests, the `weights_agree` comparison of bench and hand calculation and the `numpy_weights` comparison of bench and numpy solve, and ends in a line `N passed, N failed` |
 
 Other targets:
 
@@ -105,3 +106,9 @@ Link ratios of the `weights` bench on the extracted ladder, from
 In the `weights_agree` check of `make test` at commit 41d450a, `make ratio`
 agrees with the bench within 0.05 % on every ratio at every corner (worst
 +0.042 % on link 1 at ss), against a limit of 0.5 %.
+
+In the `numpy_weights` check of `make test` at commit be61c11, the numpy
+solve of the extracted ladder agrees with the `weights` bench at tt within
+0.023 % on every weight (worst w1), against a limit of 1 %. Without the reset
+devices' junction and overlap capacitance the solve would be off by +1.059 %
+at w0 (DR7).
