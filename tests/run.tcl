@@ -6,7 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 set suites {tests/ratio.test tests/parasitic.test tests/device.test tests/layout.test tests/agree.test
-    tests/numpy_weights.py}
+    tests/settle.test tests/numpy_weights.py}
 set checks {
     weights_agree {make --no-print-directory weights > build/weights.out 2>&1 && tclsh check/agree.tcl}
     numpy_weights {signoff sim signoff/cxdac.toml weights --corner tt --samples 0 \
