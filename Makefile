@@ -3,7 +3,7 @@ export PDK_ROOT
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS = cap_unit cap_xunit cxc_link dummy_ring cxc_ladder
+CELLS = cap_unit cap_xunit cxc_link dummy_ring cxc_ladder bp_switch drv_inv drv_nand2 drv_nor2 guard_p guard_n
 SOURCES = $(wildcard layout/*.tcl) design/ladder.tcl
 GDS = $(CELLS:%=build/gds/%.gds)
 

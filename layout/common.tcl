@@ -84,3 +84,172 @@ proc iwacx::write {name} {
     file mkdir $out
     gds write [file join $out $name.gds]
 }
+
+# slice cells of the switch column, one ladder row tall: nfets on the left
+# over a p tap and the vss rail, pfets on the right in an n well that runs
+# through the top and bottom edges, so that stacked slices share one well
+
+namespace eval iwacx {
+    variable rail_w 0.6
+}
+
+# centre of the ladder's p bus within its row; the signal pins of the
+# slices sit at this height so that abutted cells join without routing
+proc iwacx::signal_y {} {
+    return [expr {$cap_unit::cy + 1.0}]
+}
+
+# half width of a device's diffusion, as the kit's generator draws it at
+# l = 0.15 (contacts 0.44 um apart for one finger, 0.48 um pitch for more)
+proc iwacx::fet_half {fingers} {
+    if {$fingers == 1} {
+        return 0.365
+    }
+    return [expr {0.24 * $fingers + 0.145}]
+}
+
+# one device from the kit's generator centred at (x, y), gates without met1;
+# contacts: both, top or bottom poly contacts (more fingers alternate)
+proc iwacx::fet {kind name x y width fingers {contacts both}} {
+    if {$width < 0.42} {
+        error "$name: finger width $width is below the kit's 0.42 um"
+    }
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "$name: finger count '$fingers' is not a positive integer"
+    }
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name w $width l 0.15 nf $fingers \
+        guard 0 full_metal 1 viagate 0 \
+        topc [expr {$contacts ne "bottom"}] botc [expr {$contacts ne "top"}]
+    # the generator centres the device's bounding box, so poly contacts on
+    # one side only move the gates off its origin: place it by its gates
+    set parent [cellname list window]
+    select cell $name
+    set device [lindex [what -list] 2 0 1]
+    delete
+    load $device -silent
+    select top cell
+    select clear
+    select area $kind
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    load $parent -silent
+    set dx [expr {[magic::i2u [expr {$x1 + $x2}]] / 2.0}]
+    set dy [expr {[magic::i2u [expr {$y1 + $y2}]] / 2.0}]
+    place $device $name [format %.3f [expr {$x - $dx}]] [format %.3f [expr {$y - $dy}]]
+
+    if {$fingers == 1} {
+        set columns [list [expr {$x - 0.22}] [expr {$x + 0.22}]]
+    } else {
+        set columns {}
+        for {set i 0} {$i <= $fingers} {incr i} {
+            lappend columns [expr {$x + 0.48 * ($i - $fingers / 2.0)}]
+        }
+    }
+    set gates {}
+    for {set i 0} {$i < $fingers} {incr i} {
+        lappend gates [expr {$x + 0.48 * ($i - ($fingers - 1) / 2.0)}]
+    }
+    set half [fet_half $fingers]
+    return [dict create y $y width $width columns $columns gates $gates \
+                left [expr {$x - $half}] right [expr {$x + $half}]]
+}
+
+# met1 bands above (top) and below (bottom) a row of devices centred at y,
+# half the height of its tallest device; contact columns reach them by straps
+proc iwacx::band_y {y half side} {
+    if {$side eq "top"} {
+        return [list [expr {$y + $half + 0.17}] [expr {$y + $half + 0.47}]]
+    }
+    return [list [expr {$y - $half - 0.47}] [expr {$y - $half - 0.17}]]
+}
+
+proc iwacx::band {x1 x2 y half side} {
+    lassign [band_y $y $half $side] y1 y2
+    rect metal1 [expr {$x1 - 0.115}] $y1 [expr {$x2 + 0.115}] $y2
+}
+
+proc iwacx::strap {x y half side} {
+    lassign [band_y $y $half $side] y1 y2
+    if {$side eq "top"} {
+        rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $y2
+    } else {
+        rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y
+    }
+}
+
+# poly bar joining the gates of devices above or below the row, taken at xe
+# through a contact up to a via1 pad; returns the pad's centre.  The bar
+# keeps 0.225 um from the gate ends of the devices that it passes over, which
+# must have no poly contact on that side.
+proc iwacx::gate_bar {devices y half side xe} {
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set near [expr {$y + $sign * ($half + 0.355)}]
+    set far [expr {$y + $sign * ($half + 0.685)}]
+    set x1 [expr {$xe - 0.165}]
+    set x2 [expr {$xe + 0.165}]
+    foreach device $devices {
+        set gates [dict get $device gates]
+        set left [expr {[lindex $gates 0] - 0.165}]
+        set right [expr {[lindex $gates end] + 0.165}]
+        set edge [expr {$y + $sign * ([dict get $device width] / 2.0 + 0.1)}]
+        rect poly $left [expr {min($edge, $far)}] $right [expr {max($edge, $far)}]
+        set x1 [expr {min($x1, $left)}]
+        set x2 [expr {max($x2, $right)}]
+    }
+    rect poly $x1 [expr {min($near, $far)}] $x2 [expr {max($near, $far)}]
+
+    # the lower exit clears the band below the row
+    if {$side eq "top"} {
+        set ye [expr {$y + $half + 0.52}]
+    } else {
+        set ye [expr {$y - $half - 0.95}]
+    }
+    rect poly [expr {$xe - 0.165}] [expr {min($ye - 0.165, $near)}] \
+        [expr {$xe + 0.165}] [expr {max($ye + 0.165, $near)}]
+    rect polycont [expr {$xe - 0.085}] [expr {$ye - 0.085}] [expr {$xe + 0.085}] [expr {$ye + 0.085}]
+    rect locali [expr {$xe - 0.165}] [expr {$ye - 0.165}] [expr {$xe + 0.165}] [expr {$ye + 0.165}]
+    rect viali [expr {$xe - 0.085}] [expr {$ye - 0.085}] [expr {$xe + 0.085}] [expr {$ye + 0.085}]
+    via via1 $xe $ye
+    return $ye
+}
+
+# tap strip along y: diffusion, licon every 0.5 um, li and mcon
+proc iwacx::tap {type x1 y1 x2 y2} {
+    set contact [dict get {psubdiff psubdiffcont nsubdiff nsubdiffcont} $type]
+    rect $type $x1 $y1 $x2 $y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set count [expr {int(($y2 - $y1 - 0.41) / 0.5) + 1}]
+    set first [expr {($y1 + $y2) / 2.0 - 0.25 * ($count - 1)}]
+    for {set i 0} {$i < $count} {incr i} {
+        set yc [expr {$first + 0.5 * $i}]
+        rect $contact [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+        rect viali [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+    }
+    rect locali [expr {$x - 0.165}] [expr {$first - 0.085}] [expr {$x + 0.165}] \
+        [expr {$first + 0.5 * ($count - 1) + 0.085}]
+}
+
+# vss rail on a p tap along the left edge, n well from well_x to the right
+# edge with the vdd rail on an n tap
+proc iwacx::slice {width well_x} {
+    variable pitch_y
+    variable rail_w
+    rect nwell $well_x 0 $width $pitch_y
+    tap psubdiff 0.14 0.3 0.56 [expr {$pitch_y - 0.3}]
+    tap nsubdiff [expr {$width - 0.55}] 0.3 [expr {$width - 0.2}] [expr {$pitch_y - 0.3}]
+    rect metal1 0 0 $rail_w $pitch_y
+    rect metal1 [expr {$width - $rail_w}] 0 $width $pitch_y
+    pin vss metal1 0 0.5 $rail_w 1.0
+    pin vdd metal1 [expr {$width - $rail_w}] 0.5 $width 1.0
+}
+
+# centre line of a row of devices whose top pins sit at the ladder's p bus,
+# refused where the row's lower exit would leave the cell
+proc iwacx::slice_row {name half} {
+    set y [expr {[signal_y] - $half - 0.52}]
+    if {$y - $half - 1.2 < 0.3} {
+        error "$name: fingers of [format %.2f [expr {2 * $half}]] um do not fit a $iwacx::pitch_y um row"
+    }
+    return $y
+}

@@ -106,4 +106,67 @@ test layout-3.5 {a replica wider than the xc columns fails} -body {
         "*replica (15) 14 units*"
 } -result 1
 
+proc nets {call args} {
+    set result [magic_run [file join $::cases layout_nets.tcl] \
+                    [concat [list NETS_CALL $call NETS_DIR [file join $::out nets]] $args]]
+    lassign $result status output
+    if {$status != 0 || ![regexp -line {^result: (.*)$} $output -> nets]} {
+        return $output
+    }
+    return $nets
+}
+
+test layout-4.1 {a finger narrower than the kit's 0.42 um fails} -body {
+    said [probe {bp_switch::draw probe_switch 2 1 0.3}] "*finger width 0.3 is below the kit's 0.42 um*"
+} -result 1
+
+test layout-4.2 {a finger count of zero fails} -body {
+    said [probe {bp_switch::draw probe_switch 0 1 0.84}] "*finger count '0' is not a positive integer*"
+} -result 1
+
+test layout-4.3 {fingers too wide for a ladder row fail} -body {
+    said [probe {drv_nor2::draw probe_nor 2.4 0.42}] "*fingers of 2.40 um do not fit a 6.0 um row*"
+} -result 1
+
+test layout-4.4 {a switch is one ladder row tall and keeps its size with halved fingers} -body {
+    set sizes {}
+    foreach width {0.84 0.42} {
+        lassign [probe "bp_switch::draw probe_switch 2 1 $width; load probe_switch; select top cell;
+                        lmap v \[box values\] {magic::i2u \$v}"] status output
+        regexp -line {^result: (.*)$} $output -> box
+        lappend sizes $status $box
+    }
+    set sizes
+} -result {0 {0.0 0.0 6.93 6.0} 0 {0.0 0.0 6.93 6.0}}
+
+test layout-4.5 {every driver is one ladder row tall} -body {
+    set heights {}
+    foreach call {{drv_inv::draw probe_cell 0.84 0.42} {drv_nand2::draw probe_cell 0.84 0.84}
+                  {drv_nor2::draw probe_cell 1.68 0.42}} {
+        lassign [probe "$call; load probe_cell; select top cell; magic::i2u \[box height\]"] status output
+        regexp -line {^result: (.*)$} $output -> height
+        lappend heights $status $height
+    }
+    set heights
+} -result {0 6.0 0 6.0 0 6.0}
+
+test layout-4.6 {a guard ring opening under 1.3 um fails} -body {
+    said [probe {guard_p::draw probe_ring 1.2 6.0}] "*opening 1.2 by 6.0 um is below 1.3 um*"
+} -result 1
+
+# lvs refuses cells without devices, so the extracted rings stand in:
+# each must be one net on its port
+test layout-5.1 {guard_p is the net vss alone, without devices} -body {
+    nets {guard_p::draw guard_p 16.0 6.0}
+} -result {vss 0}
+
+test layout-5.2 {guard_n is the net vdd alone, without devices} -body {
+    nets {guard_n::draw guard_n 8.0 6.0}
+} -result {vdd 0}
+
+test layout-5.3 {a guard_n cut across both sides is two nets} -body {
+    set result [nets {guard_n::draw guard_n 8.0 6.0} NETS_CUT {2.0 -1.0 2.5 9.0}]
+    list [lindex $result 0] [llength [lrange $result 0 end-1]]
+} -result {vdd 2}
+
 tcltest::cleanupTests

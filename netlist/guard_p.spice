@@ -1,0 +1,3 @@
+* p+ substrate ring on vss, no devices
+.subckt guard_p vss
+.ends

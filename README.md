@@ -8,8 +8,9 @@ weight ROM complete the block, and every part is designed at transistor level
 and checked after extraction.
 
 The capacitor ladder `cxc_ladder` and its primitives are built and signed
-off. The DAC block, the comparator, the ROM and the calibration loop are not
-built yet. Every row, cell, bench and fault still missing is listed in
+off. The bottom-plate switch, its drivers and the guard rings are drawn as
+cells of their own. The DAC block, the comparator, the ROM and the
+calibration loop are not built yet. Every row, cell, bench and fault still missing is listed in
 `signoff/pending`, which CI prints.
 
 ## Requirements
@@ -51,9 +52,44 @@ then runs `make`, `make test` and both sign-off configurations, prints
 | `cxc_link` | one link: a shunt C of 5 units, a series xC of 14 units, the `nfet_01v8_lvt` reset device from the node to `vcm`, and a met1 shield on `vss` under every floating plate and route |
 | `dummy_ring` | 66 dummy units around the array, both plates on `vss` |
 | `cxc_ladder` | the termination, eleven links, the replica `rep`, the dummy ring and the shield |
+| `bp_switch` | bottom-plate switch of one bit: two pfet fingers from `vref` to `p` and one nfet finger from `p` to `vss`, 0.84/0.15 um each, gate `in` |
+| `drv_inv` | driver inverter, pfet 0.84/0.15 um, nfet 0.42/0.15 um |
+| `drv_nand2` | 2-input NAND driver, pfets 0.84/0.15 um in parallel, nfets 0.84/0.15 um in series |
+| `drv_nor2` | 2-input NOR driver, pfets 1.68/0.15 um in series, nfets 0.42/0.15 um in parallel |
+| `guard_p` | P+ substrate ring on `vss` under a met1 ring, around an opening of given width and height |
+| `guard_n` | N-well ring with an N+ tap on `vdd` under a met1 ring, around an opening of given width and height |
 
 Each cell has a Magic script in `layout/` and a hand-written netlist of the
 same name in `netlist/`. The unit counts are set once in `design/ladder.tcl`.
+
+### Switch column
+
+The switch and driver cells are slices one ladder row (6.0 um) tall, to be
+stacked in a column to the right of the ladder. Each slice has its nfets on
+the left, over a P tap under the `vss` rail, and its pfets on the right, in
+an N well that runs through the top and bottom edges to the `vdd` rail over
+an N tap, so that stacked slices share one well strip and both rails. The
+signal pins are met2 strips at the cell edges, at the height of the
+ladder's `p` bus (3.99 to 4.49 um in the row).
+
+- `bp_switch` abuts the ladder's right edge: its `vss` rail meets the shield
+  and `p` meets the ladder's `p[k]`. `vref` is a met1 rail between the pfets
+  and the `vdd` rail, and `in` leaves at the right edge.
+- A driver is placed mirrored about its right edge against the switch, so
+  that the two wells and `vdd` rails merge and `y` meets `in`. Its inputs
+  `a` and `b` leave at its other edge.
+- `bp_switch::draw` takes the pfet finger count, the nfet finger count and
+  the finger width; its footprint is the same for 0.84 um and 0.42 um
+  fingers.
+
+| cell | ports | size (um) |
+| --- | --- | --- |
+| `bp_switch` | `in p vref vdd vss` | 6.93 by 6.0 |
+| `drv_inv` | `a y vdd vss` | 5.61 by 6.0 |
+| `drv_nand2` | `a b y vdd vss` | 7.87 by 6.0 |
+| `drv_nor2` | `a b y vdd vss` | 7.87 by 6.0 |
+| `guard_p` | `vss` | 17.4 by 7.4 (opening 16.0 by 6.0) |
+| `guard_n` | `vdd` | 9.8 by 7.8 (opening 8.0 by 6.0) |
 
 ### cxc_ladder ports
 
