@@ -82,14 +82,20 @@ ladder's `p` bus (3.99 to 4.49 um in the row).
   the finger width; its footprint is the same for 0.84 um and 0.42 um
   fingers.
 
-| cell | ports | size (um) |
-| --- | --- | --- |
-| `bp_switch` | `in p vref vdd vss` | 6.93 by 6.0 |
-| `drv_inv` | `a y vdd vss` | 5.61 by 6.0 |
-| `drv_nand2` | `a b y vdd vss` | 7.87 by 6.0 |
-| `drv_nor2` | `a b y vdd vss` | 7.87 by 6.0 |
-| `guard_p` | `vss` | 17.4 by 7.4 (opening 16.0 by 6.0) |
-| `guard_n` | `vdd` | 9.8 by 7.8 (opening 8.0 by 6.0) |
+Sizes, areas, device counts and wiring capacitance from `signoff run
+signoff/cxdac.toml --only drc,lvs,pex` at commit 3e315d6, where every cell
+passes drc and pex. `lvs` matches the four slices; it refuses the two rings
+because their schematics hold no device, which `signoff/pending` lists, and
+tests layout-5.1 to 5.3 check their extracted nets instead.
+
+| cell | ports | size (um) | area (um2) | devices | wiring (fF) |
+| --- | --- | --- | --- | --- | --- |
+| `bp_switch` | `in p vref vdd vss` | 6.93 by 6.0 | 41.58 | 3 | 7.57 |
+| `drv_inv` | `a y vdd vss` | 5.61 by 6.0 | 33.66 | 2 | 4.90 |
+| `drv_nand2` | `a b y vdd vss` | 7.87 by 6.0 | 47.22 | 4 | 7.98 |
+| `drv_nor2` | `a b y vdd vss` | 7.87 by 6.0 | 47.22 | 4 | 8.50 |
+| `guard_p` | `vss` | 17.4 by 7.4, opening 16.0 by 6.0 | 128.76 | none | 0 |
+| `guard_n` | `vdd` | 9.8 by 7.8, opening 8.0 by 6.0 | 76.44 | none | 7.84 |
 
 ### cxc_ladder ports
 
