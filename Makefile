@@ -3,11 +3,11 @@ export PDK_ROOT
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS = cap_unit cap_xunit cxc_link dummy_ring cxc_ladder
+CELLS = cap_unit cap_xunit cxc_link dummy_ring cxc_ladder cap_small trim_bank
 SOURCES = $(wildcard layout/*.tcl) design/ladder.tcl
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all gds ratio device test signoff weights clean
+.PHONY: all gds ratio device test signoff weights trim clean
 .DELETE_ON_ERROR:
 
 all: gds build/ratio/parasitic.txt
@@ -22,6 +22,9 @@ build/gds/%.gds: $(SOURCES)
 build/extracted/cxc_ladder.spice: build/gds/cxc_ladder.gds $(wildcard netlist/*.spice) signoff/cxdac.toml
 	signoff extract signoff/cxdac.toml cxc_ladder
 
+build/extracted/trim_bank.spice: build/gds/trim_bank.gds $(wildcard netlist/*.spice) signoff/cxdac.toml
+	signoff extract signoff/cxdac.toml trim_bank
+
 build/ratio/parasitic.txt: build/extracted/cxc_ladder.spice design/parasitic.tcl design/ladder.tcl
 	tclsh design/parasitic.tcl
 
@@ -35,6 +38,12 @@ device:
 # weights bench at the three corners, no mismatch, for the comparison with make ratio
 weights: all
 	signoff sim signoff/cxdac.toml weights --samples 0
+
+# trim step against w0 at tt, ss and ff, on the schematic and the extracted bank
+trim: build/extracted/cxc_ladder.spice build/extracted/trim_bank.spice
+	@mkdir -p build/trim
+	ngspice -b design/trim_sizing.sp > build/trim/sizing.log 2>&1 || { cat build/trim/sizing.log; exit 1; }
+	@grep -E '^(tt|ss|ff) ' build/trim/sizing.log
 
 test: all
 	tests/run.sh

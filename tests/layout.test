@@ -81,6 +81,10 @@ test layout-2.3 {cap_xunit joins only neighbours} -body {
         "*only neighbours can be joined*"
 } -result 1
 
+test layout-2.4 {an unknown small unit flavour fails} -body {
+    said [probe {cap_small::draw down lane3}] "*no flavour down/lane3*"
+} -result 1
+
 test layout-3.1 {unit counts come from the design file} -body {
     lassign [probe {iwacx::design b}] status output
     list $status [regexp {result: 14} $output]
@@ -104,6 +108,24 @@ test layout-3.4 {a termination wider than the array fails} -body {
 test layout-3.5 {a replica wider than the xc columns fails} -body {
     said [probe {cxc_ladder::main} PROBE_ROOT [file join $cases layout_design_replica]] \
         "*replica (15) 14 units*"
+} -result 1
+
+test layout-4.1 {the trim bank puts each bit's units, the ground group and c_s in its slots} -body {
+    lassign [probe {trim_bank::slots $trim_bank::ground}] status output
+    regexp {result: (.*)} $output -> slots
+    set counts {}
+    foreach net {q[0] q[1] q[2] q[3] q[4] q[5] vss rep} {
+        lappend counts [llength [lsearch -exact -all $slots $net]]
+    }
+    list $status $counts [lsearch -exact $slots rep] [llength $slots]
+} -result {0 {1 2 4 8 16 32 50 1} 114 120}
+
+test layout-4.2 {a ground group larger than the array fails} -body {
+    said [probe {trim_bank::slots 57}] "*121 units do not fit 120 slots*"
+} -result 1
+
+test layout-4.3 {a row with three q nets fails} -body {
+    said [probe {trim_bank::row_flavours {q[5] q[4] q[3] vss}}] "*more than two q nets*"
 } -result 1
 
 tcltest::cleanupTests

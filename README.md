@@ -37,6 +37,7 @@ Other targets:
 | `make weights` | runs the `weights` bench at the three corners without mismatch |
 | `make signoff` | runs `signoff run` on `signoff/cxdac.toml` and `signoff/rom.toml` |
 | `make device` | reruns `design/device.sp` and rewrites `design/device.txt` |
+| `make trim` | runs `design/trim_sizing.sp`: the trim step and the range of each sign in units of w0 at tt, ss and ff, on the schematic and the extracted `trim_bank` |
 
 `.ci/run` is what CI runs on a fresh clone. It installs missing packages,
 then runs `make`, `make test` and both sign-off configurations, prints
@@ -51,9 +52,13 @@ then runs `make`, `make test` and both sign-off configurations, prints
 | `cxc_link` | one link: a shunt C of 5 units, a series xC of 14 units, the `nfet_01v8_lvt` reset device from the node to `vcm`, and a met1 shield on `vss` under every floating plate and route |
 | `dummy_ring` | 66 dummy units around the array, both plates on `vss` |
 | `cxc_ladder` | the termination, eleven links, the replica `rep`, the dummy ring and the shield |
+| `cap_small` | one 2 um by 2 um `sky130_fd_pr__cap_mim_m3_1` on the smallest pitch the MIM rules allow, 5.0 um by 3.54 um |
+| `trim_bank` | the offset trim of `rep`: 63 bank units in six binary groups, a ground group and one coupling unit on the floating node `t`, the `nfet_01v8_lvt` reset device of `t`, a ring of dummy units and a met1 shield on `vss` |
 
 Each cell has a Magic script in `layout/` and a hand-written netlist of the
-same name in `netlist/`. The unit counts are set once in `design/ladder.tcl`.
+same name in `netlist/`. The unit counts of the ladder are set once in
+`design/ladder.tcl`; the ground group of the trim bank is set in
+`layout/trim_bank.tcl` and its netlist.
 
 ### cxc_ladder ports
 
@@ -65,6 +70,16 @@ same name in `netlist/`. The unit counts are set once in `design/ladder.tcl`.
 | `rst` | in | gate of the reset devices, high resets every node to `vcm` |
 | `vcm` | in | reset level, vdd/2 |
 | `vss` | supply | ground, dummies and shield |
+
+### trim_bank ports
+
+| port | direction | function |
+| --- | --- | --- |
+| `q[5:0]` | in | bottom plates of the six bank groups, driven between `vss` and `vref`; met2 on the left edge |
+| `rep` | inout | the replica node of `cxc_ladder`, met4 at the top left corner |
+| `rst` | in | gate of the reset device of `t` |
+| `vcm` | in | reset level of `t`, vdd/2 |
+| `vss` | supply | ground group, dummies, shield and the body of the reset device |
 
 ## Ladder design
 
