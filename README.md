@@ -120,3 +120,31 @@ Link ratios of the `weights` bench on the extracted ladder, from
 In the `weights_agree` check of `make test` at commit 41d450a, `make ratio`
 agrees with the bench within 0.05 % on every ratio at every corner (worst
 +0.042 % on link 1 at ss), against a limit of 0.5 %.
+
+## Trim design
+
+A trim step of at most w0/4 at `top` is about 0.09 fF on `rep`, far under the
+smallest MIM, so the six bits of `trim_bank` drive a floating node `t` that
+reaches `rep` through one unit, and a ground group of N_g units on `t` sets
+the attenuation. All units are 2 um by 2 um, so that the ratios within the
+bank follow the MIM corners. `make trim` runs `design/trim_sizing.sp`, which
+measures w0 at `top` and the shift of `rep` in the same transient, on the
+extracted ladder with the schematic and with the extracted bank.
+
+With N_g = 43 and 18 inner rows, `make trim` gave 0.240 w0 at tt on the
+schematic and 0.258 w0 on the extracted bank. The extraction adds about
+1.1 fF per unit from `t` to the unit's bottom plate and 0.9 fF from `t` to
+`rep` (build/extracted/trim_bank.spice), so the bank has N_g = 50 in 20 inner
+rows. Results of `make trim` at commit f118947, in units of w0:
+
+| figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| w0 at `top`, of vref | 0.714111e-3 | 0.759568e-3 | 0.662020e-3 |
+| step, extracted bank | 0.2391 | 0.2339 | 0.2465 |
+| code 32 to code 0, extracted bank | -7.647 | -7.506 | -7.880 |
+| code 32 to code 63, extracted bank | +7.411 | +7.273 | +7.638 |
+| step, schematic bank | 0.2251 | 0.2226 | 0.2288 |
+
+`trim_bank` is 40.0 um by 82.18 um (3,287 um2): 8 by 22 units with the ring,
+and the reset device below it. `signoff run signoff/cxdac.toml --only
+drc,lvs,pex` at the same commit passes it with 177 devices.
