@@ -39,6 +39,7 @@ Other targets:
 | `make weights` | runs the `weights` bench at the three corners without mismatch |
 | `make signoff` | runs `signoff run` on `signoff/cxdac.toml` and `signoff/rom.toml` |
 | `make device` | reruns `design/device.sp` and rewrites `design/device.txt` |
+| `make trim` | runs `design/trim_sizing.sp`: the trim step and the range of each sign in units of w0 at tt, ss and ff, on the schematic and the extracted `trim_bank` |
 
 `.ci/run` is what CI runs on a fresh clone. It installs missing packages,
 then runs `make`, `make test` and both sign-off configurations, prints
@@ -59,9 +60,13 @@ then runs `make`, `make test` and both sign-off configurations, prints
 | `drv_nor2` | 2-input NOR driver, pfets 1.68/0.15 um in series, nfets 0.42/0.15 um in parallel |
 | `guard_p` | P+ substrate ring on `vss` under a met1 ring, around an opening of given width and height |
 | `guard_n` | N-well ring with an N+ tap on `vdd` under a met1 ring, around an opening of given width and height |
+| `cap_small` | one 2 um by 2 um `sky130_fd_pr__cap_mim_m3_1` on the smallest pitch the MIM rules allow, 5.0 um by 3.54 um |
+| `trim_bank` | the offset trim of `rep`: 63 bank units in six binary groups, a ground group and one coupling unit on the floating node `t`, the `nfet_01v8_lvt` reset device of `t`, a ring of dummy units and a met1 shield on `vss` |
 
 Each cell has a Magic script in `layout/` and a hand-written netlist of the
-same name in `netlist/`. The unit counts are set once in `design/ladder.tcl`.
+same name in `netlist/`. The unit counts of the ladder are set once in
+`design/ladder.tcl`; the ground group of the trim bank is set in
+`layout/trim_bank.tcl` and its netlist.
 
 ### Switch column
 
@@ -109,6 +114,16 @@ tests layout-5.1 to 5.3 check their extracted nets instead.
 | `vcm` | in | reset level, vdd/2 |
 | `vss` | supply | ground, dummies and shield |
 
+### trim_bank ports
+
+| port | direction | function |
+| --- | --- | --- |
+| `q[5:0]` | in | bottom plates of the six bank groups, driven between `vss` and `vref`; met2 on the left edge |
+| `rep` | inout | the replica node of `cxc_ladder`, met4 at the top left corner |
+| `rst` | in | gate of the reset device of `t` |
+| `vcm` | in | reset level of `t`, vdd/2 |
+| `vss` | supply | ground group, dummies, shield and the body of the reset device |
+
 ## Ladder design
 
 `design/ratio.tcl` computes the link-ratio window from the thesis
@@ -154,3 +169,31 @@ solve of the extracted ladder agrees with the `weights` bench at tt within
 0.023 % on every weight (worst w1), against a limit of 1 %. Without the reset
 devices' junction and overlap capacitance the solve would be off by +1.059 %
 at w0 (DR7).
+
+## Trim design
+
+A trim step of at most w0/4 at `top` is about 0.09 fF on `rep`, far under the
+smallest MIM, so the six bits of `trim_bank` drive a floating node `t` that
+reaches `rep` through one unit, and a ground group of N_g units on `t` sets
+the attenuation. All units are 2 um by 2 um, so that the ratios within the
+bank follow the MIM corners. `make trim` runs `design/trim_sizing.sp`, which
+measures w0 at `top` and the shift of `rep` in the same transient, on the
+extracted ladder with the schematic and with the extracted bank.
+
+With N_g = 43 and 18 inner rows, `make trim` gave 0.240 w0 at tt on the
+schematic and 0.258 w0 on the extracted bank. The extraction adds about
+1.1 fF per unit from `t` to the unit's bottom plate and 0.9 fF from `t` to
+`rep` (build/extracted/trim_bank.spice), so the bank has N_g = 50 in 20 inner
+rows. Results of `make trim` at commit f118947, in units of w0:
+
+| figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| w0 at `top`, of vref | 0.714111e-3 | 0.759568e-3 | 0.662020e-3 |
+| step, extracted bank | 0.2391 | 0.2339 | 0.2465 |
+| code 32 to code 0, extracted bank | -7.647 | -7.506 | -7.880 |
+| code 32 to code 63, extracted bank | +7.411 | +7.273 | +7.638 |
+| step, schematic bank | 0.2251 | 0.2226 | 0.2288 |
+
+`trim_bank` is 40.0 um by 82.18 um (3,287 um2): 8 by 22 units with the ring,
+and the reset device below it. `signoff run signoff/cxdac.toml --only
+drc,lvs,pex` at the same commit passes it with 177 devices.
