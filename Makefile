@@ -4,20 +4,30 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS = cap_unit cap_xunit cxc_link dummy_ring cxc_ladder bp_switch drv_inv drv_nand2 drv_nor2 guard_p guard_n \
-	cap_small trim_bank
+	cap_small trim_bank cxdac
 SOURCES = $(wildcard layout/*.tcl) design/ladder.tcl
 GDS = $(CELLS:%=build/gds/%.gds)
+LEF = build/lef/cxdac.lef
 
-.PHONY: all gds ratio device test signoff weights trim clean
+.PHONY: all gds lef ratio device test signoff weights trim clean
 .DELETE_ON_ERROR:
 
-all: gds build/ratio/parasitic.txt
+all: gds $(LEF) build/ratio/parasitic.txt
 
 gds: $(GDS)
 
 build/gds/%.gds: $(SOURCES)
 	@mkdir -p build/gds build/magic
 	CELL=$* $(MAGIC) layout/build.tcl > build/magic/$*.out 2>&1 || { cat build/magic/$*.out; exit 1; }
+
+build/lef/%.lef: build/gds/%.gds
+	@mkdir -p build/lef build/magic
+	CELL=$* VIEW=lef $(MAGIC) layout/build.tcl > build/magic/$*.lef.out 2>&1 || { cat build/magic/$*.lef.out; exit 1; }
+
+# rewrites the committed lef views, which sign-off compares with the built ones
+lef: $(LEF)
+	@mkdir -p lef
+	cp $(LEF) lef/
 
 # the sign-off's own extraction, as its benches simulate it
 build/extracted/cxc_ladder.spice: build/gds/cxc_ladder.gds $(wildcard netlist/*.spice) signoff/cxdac.toml

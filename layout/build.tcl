@@ -1,4 +1,5 @@
-# draws one cell and writes its gds; run by make with CELL set
+# draws one cell and writes its gds, or with VIEW=lef writes the lef view
+# of its built gds; run by make with CELL set
 set here [file dirname [info script]]
 if {[catch {
     source [file join $here common.tcl]
@@ -12,8 +13,12 @@ if {[catch {
     if {[info procs ${cell}::main] eq ""} {
         error "no layout script draws $cell"
     }
-    ${cell}::main
-    iwacx::write $cell
+    if {[info exists ::env(VIEW)] && $::env(VIEW) eq "lef"} {
+        iwacx::write_lef $cell
+    } else {
+        ${cell}::main
+        iwacx::write $cell
+    }
 } message]} {
     puts stderr "error: $message"
     exit 1

@@ -17,6 +17,7 @@ namespace eval trim_bank {
     variable shield_y 4.3
     variable device_x 33.9
     variable device_y 2.4
+    variable q_lanes {}
 }
 
 # nets of the inner slots, row by row from the lower left
@@ -162,6 +163,7 @@ proc trim_bank::main {} {
     }
 
     # q verticals and ports at the left edge
+    set trim_bank::q_lanes $spans
     dict for {net ys} $spans {
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]

@@ -192,4 +192,18 @@ test layout-6.3 {a row with three q nets fails} -body {
     said [probe {trim_bank::row_flavours {q[5] q[4] q[3] vss}}] "*more than two q nets*"
 } -result 1
 
+test layout-7.1 {the dac labels each port of its schematic once, in the top cell} -body {
+    set channel [open [file join $root netlist cxdac.spice] r]
+    regexp -line {^\.subckt cxdac (.*)$} [read $channel] -> ports
+    close $channel
+    lassign [probe {cxdac::main; load cxdac; select top cell; select clear; select area label
+                    lmap label [lindex [what -list] 1] {lindex $label 0}}] status output
+    regexp -line {^result: (.*)$} $output -> labels
+    list $status [expr {[lsort $labels] eq [lsort $ports]}] [llength $labels]
+} -result {0 1 24}
+
+test layout-7.2 {a trim column that leaves the bit column fails} -body {
+    said [probe {set cxdac::trim_y 40.0; cxdac::main}] "*trim column (40.0 to 82.0 um) leaves the bit column*"
+} -result 1
+
 tcltest::cleanupTests
