@@ -9,9 +9,10 @@ and checked after extraction.
 
 The capacitor ladder `cxc_ladder` and its primitives are built and signed
 off. The bottom-plate switch, its drivers and the guard rings are drawn as
-cells of their own. The DAC block, the comparator, the ROM and the
-calibration loop are not built yet. Every row, cell, bench and fault still missing is listed in
-`signoff/pending`, which CI prints.
+cells of their own, and the DAC block `cxdac` is tiled from them with the
+trim bank and has a LEF view. The comparator, the ROM and the calibration
+loop are not built yet. Every row, cell, bench and fault still missing is
+listed in `signoff/pending`, which CI prints.
 
 ## Requirements
 
@@ -28,7 +29,7 @@ On a fresh machine, two commands build and test the project:
 
 | command | does |
 | --- | --- |
-| `make` | draws every cell to `build/gds`, extracts `cxc_ladder` and writes its per-link parasitics to `build/ratio/parasitic.txt` |
+| `make` | draws every cell to `build/gds`, writes the LEF view of `cxdac` to `build/lef`, extracts `cxc_ladder` and writes its per-link parasitics to `build/ratio/parasitic.txt` |
 | `make test` | runs the tests, the `weights_agree` comparison of bench and hand calculation and the `numpy_weights` comparison of bench and numpy solve, and ends in a line `N passed, N failed` |
 
 Other targets:
@@ -39,6 +40,7 @@ Other targets:
 | `make weights` | runs the `weights` bench at the three corners without mismatch |
 | `make signoff` | runs `signoff run` on `signoff/cxdac.toml` and `signoff/rom.toml` |
 | `make device` | reruns `design/device.sp` and rewrites `design/device.txt` |
+| `make lef` | copies the built LEF view to the committed `lef/cxdac.lef`, which the `rebuilt` check of sign-off compares with `build/lef/cxdac.lef` |
 | `make trim` | runs `design/trim_sizing.sp`: the trim step and the range of each sign in units of w0 at tt, ss and ff, on the schematic and the extracted `trim_bank` |
 
 `.ci/run` is what CI runs on a fresh clone. It installs missing packages,
@@ -61,6 +63,7 @@ then runs `make`, `make test` and both sign-off configurations, prints
 | `guard_p` | P+ substrate ring on `vss` under a met1 ring, around an opening of given width and height |
 | `guard_n` | N-well ring with an N+ tap on `vdd` under a met1 ring, around an opening of given width and height |
 | `cap_small` | one 2 um by 2 um `sky130_fd_pr__cap_mim_m3_1` on the smallest pitch the MIM rules allow, 5.0 um by 3.54 um |
+| `cxdac` | the DAC block: `cxc_ladder`, a switch and its driver per bit, the trim gates and switches, `trim_bank`, one `guard_n` and one `guard_p` ring around all slices |
 | `trim_bank` | the offset trim of `rep`: 63 bank units in six binary groups, a ground group and one coupling unit on the floating node `t`, the `nfet_01v8_lvt` reset device of `t`, a ring of dummy units and a met1 shield on `vss` |
 
 Each cell has a Magic script in `layout/` and a hand-written netlist of the
@@ -123,6 +126,70 @@ tests layout-5.1 to 5.3 check their extracted nets instead.
 | `rst` | in | gate of the reset device of `t` |
 | `vcm` | in | reset level of `t`, vdd/2 |
 | `vss` | supply | ground group, dummies, shield and the body of the reset device |
+
+## DAC block
+
+`cxdac` has the ladder at the origin and, to its right, the bit column,
+the trim column and `trim_bank`. The switch of bit k sits in ladder row
+k + 2, so that its `p` meets the ladder's `p[k]` across the rings, with its
+`drv_inv` mirrored against it. The trim drivers abut the bit drivers at
+their `vss` rails, in rows offset by 4.2 um so that the input pins of the
+two columns stay apart: the `rstb` inverter, the `drv_nor2` of `trim[5]`
+and the five `drv_nand2` of `trim[4]` to `trim[0]`, each gate with a
+mirrored `bp_switch` whose `p` runs to its `q` line of `trim_bank`.
+
+The slices keep 0.45 um from an nfet to the well, so no ring fits between
+the nfets and the pfets. `guard_n` therefore encloses both columns, joined
+to the bit column's well strip and `vdd` rails at both ends, and `guard_p`
+encloses `guard_n`, joined to the ladder's shield and the trim bank's.
+Every switch and driver is inside both rings, and every pfet inside the
+N-well ring on `vdd`.
+
+The inputs rise from the drivers to met3 tracks that run down to the bottom
+edge; `rst` and `rstb` reach the trim gates on met4. `rst` and `vcm` run
+from the ladder's lines along the bottom edge to the trim bank. `rep` runs
+from the ladder's band on met4 to the trim bank's `rep`, over a met3 strip
+on `vss` where it leaves the ladder, and a met4 line on `vss` lies between
+it and the plates of `top` and `p[10]`. `top` and `rep` reach the left edge
+over met3 strips on `vss`.
+
+| port | side | layer | function |
+| --- | --- | --- | --- |
+| `b[10:0]`, `trim[5:0]` | bottom | met3 | bit controls and trim code |
+| `vss` | bottom | met1 | ground, shields and `guard_p` |
+| `vcm`, `rst` | top, on the ladder's lines | met2 | reset level and reset |
+| `vref`, `vdd` | top | met2 | reference of the switches, supply of the drivers and `guard_n` |
+| `top`, `rep` | left | met4 | comparator node and its replica |
+
+Results of `signoff run signoff/cxdac.toml --only drc,lvs,pex,lef,rebuilt`
+at commit e20af5a; every other cell passes as before, with `guard_p` and
+`guard_n` left to tests layout-5.1 to 5.3.
+
+| figure | value |
+| --- | --- |
+| size | 226.54 um by 84.0 um |
+| area (`cxdac.area_um2`, the `dac_area` row) | 19,029 um2, against at most 20,000 |
+| devices matched by lvs | 582: 470 MIM units, 58 pfets, 41 nfets, 13 `nfet_01v8_lvt` |
+| wiring capacitance | 1967 fF |
+| drc, lef (24 pins, all metal covered), rebuilt | pass |
+
+The trim column beside the bit column sets the width: the two columns with
+their rings take 31.7 um besides the ladder's 155.1 um and the trim bank's
+40.0 um. In the extracted netlist of the same run, the block adds to `rep`
+0.26 fF to `p10`, 0.20 fF to `vdd`, 0.09 fF to `vref` and under 0.03 fF to
+`b[10]`, and 20 fF to `vss`; `top` and `rep` each gain 0.05 fF to `vcm` and
+0.04 fF to `rst`, and the ladder's inner nodes are unchanged.
+
+`lef/cxdac.lef` is written by Magic's `lef write` from the built GDS, with
+the ports' directions and uses set first; its first line is a comment that
+names `make lef`.
+
+The `msb_switch_half` fault (`tests/faults/msb_switch_half.patch`) draws the
+b10 switch as `bp_switch_half`, with 0.42 um fingers in the same footprint,
+and netlists it alike. On a patched copy, `make gds` and `signoff run
+signoff/cxdac.toml --only lvs` match `cxdac` with 582 devices at commit
+e20af5a. It is to fail `spec:msb_settle`, which waits for the settle bench
+in `signoff/cxdac.toml` (`signoff/pending`).
 
 ## Ladder design
 
