@@ -5,7 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-set suites {tests/ratio.test tests/parasitic.test tests/device.test tests/layout.test tests/agree.test}
+set suites {tests/ratio.test tests/parasitic.test tests/device.test tests/reset_study.test tests/layout.test tests/agree.test}
 set checks {
     weights_agree {make --no-print-directory weights > build/weights.out 2>&1 && tclsh check/agree.tcl}
 }
