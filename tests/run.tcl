@@ -5,8 +5,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-set suites {tests/ratio.test tests/parasitic.test tests/device.test tests/layout.test tests/agree.test
-    tests/settle.test tests/numpy_weights.py}
+set suites {tests/ratio.test tests/parasitic.test tests/device.test tests/reset_study.test tests/layout.test
+    tests/agree.test tests/settle.test tests/numpy_weights.py}
 set checks {
     weights_agree {make --no-print-directory weights > build/weights.out 2>&1 && tclsh check/agree.tcl}
     numpy_weights {signoff sim signoff/cxdac.toml weights --corner tt --samples 0 \
