@@ -1,20 +1,29 @@
 weights: settled step at top for a step on each bottom plate after a reset
 
-* bit k steps at 15 ns + 40 ns k, between resets that end at 10 ns + 40 ns k
-xdut p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 top rep rst vcm 0 cxc_ladder
+* bit k steps at 15 ns + 40 ns k, between resets that end at 10 ns + 40 ns k;
+* each bit is driven at its input b, and the step is read at its plate
+xdut b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
+vvdd vdd 0 {vdd}
+vvref vref 0 {vdd}
+vt5 t5 0 {vdd}
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
 vvcm vcm 0 {vdd/2}
 vrst rst 0 pulse({vdd} 0 10n 0.2n 0.2n 27.8n 40n)
-vp0 p0 0 pulse(0 {vdd} 15n 0.2n 0.2n 20.8n 1u)
-vp1 p1 0 pulse(0 {vdd} 55n 0.2n 0.2n 20.8n 1u)
-vp2 p2 0 pulse(0 {vdd} 95n 0.2n 0.2n 20.8n 1u)
-vp3 p3 0 pulse(0 {vdd} 135n 0.2n 0.2n 20.8n 1u)
-vp4 p4 0 pulse(0 {vdd} 175n 0.2n 0.2n 20.8n 1u)
-vp5 p5 0 pulse(0 {vdd} 215n 0.2n 0.2n 20.8n 1u)
-vp6 p6 0 pulse(0 {vdd} 255n 0.2n 0.2n 20.8n 1u)
-vp7 p7 0 pulse(0 {vdd} 295n 0.2n 0.2n 20.8n 1u)
-vp8 p8 0 pulse(0 {vdd} 335n 0.2n 0.2n 20.8n 1u)
-vp9 p9 0 pulse(0 {vdd} 375n 0.2n 0.2n 20.8n 1u)
-vp10 p10 0 pulse(0 {vdd} 415n 0.2n 0.2n 20.8n 1u)
+vb0 b0 0 pulse(0 {vdd} 15n 0.2n 0.2n 20.8n 1u)
+vb1 b1 0 pulse(0 {vdd} 55n 0.2n 0.2n 20.8n 1u)
+vb2 b2 0 pulse(0 {vdd} 95n 0.2n 0.2n 20.8n 1u)
+vb3 b3 0 pulse(0 {vdd} 135n 0.2n 0.2n 20.8n 1u)
+vb4 b4 0 pulse(0 {vdd} 175n 0.2n 0.2n 20.8n 1u)
+vb5 b5 0 pulse(0 {vdd} 215n 0.2n 0.2n 20.8n 1u)
+vb6 b6 0 pulse(0 {vdd} 255n 0.2n 0.2n 20.8n 1u)
+vb7 b7 0 pulse(0 {vdd} 295n 0.2n 0.2n 20.8n 1u)
+vb8 b8 0 pulse(0 {vdd} 335n 0.2n 0.2n 20.8n 1u)
+vb9 b9 0 pulse(0 {vdd} 375n 0.2n 0.2n 20.8n 1u)
+vb10 b10 0 pulse(0 {vdd} 415n 0.2n 0.2n 20.8n 1u)
 
 .control
 set num_threads=1
@@ -31,8 +40,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10
   let after = 35n + 40n * $k
   meas tran top_before find v(top) at=$&before
   meas tran top_after find v(top) at=$&after
-  meas tran p_before find v(p$k) at=$&before
-  meas tran p_after find v(p$k) at=$&after
+  meas tran p_before find v(xdut.p$k) at=$&before
+  meas tran p_after find v(xdut.p$k) at=$&after
   let w[$k] = (top_after - top_before) / (p_after - p_before)
   let wk = w[$k]
   echo "w$k = $&wk"

@@ -114,7 +114,7 @@ proc settle::wiring {path} {
         switch -- [string tolower [lindex $fields 0]] {
             .subckt {
                 set cell [lindex $fields 1]
-                if {$cell eq "cxc_ladder"} {
+                if {[dict exists $plate_nets $cell]} {
                     set found 1
                 }
                 continue
@@ -146,7 +146,7 @@ proc settle::wiring {path} {
         dict set result $key [expr {[dict get $result $key] + $femto}]
     }
     if {!$found} {
-        error "$path has no cxc_ladder"
+        error "$path has neither cxc_ladder nor cxdac"
     }
     return $result
 }

@@ -135,7 +135,26 @@ class DrawnCase(unittest.TestCase):
         code, output = run("--netlist", NETLIST, "--deck", DECK, "--log", log,
                            "--plates", "b[{k}]")
         self.assertEqual(code, 1)
-        self.assertIn("no port b[0]", output)
+        self.assertIn("no net b[0]", output)
+
+    def test_floating_nets_hold_the_rest(self):
+        log = case_log(self.folder.name, expected())
+        code, output = run("--netlist", NETLIST, "--deck", DECK, "--log", log,
+                           "--held", "", "--floating", "n0,n1,top,rep")
+        self.assertEqual(code, 0, output)
+
+    def test_floating_net_missing_fails(self):
+        log = case_log(self.folder.name, expected())
+        code, output = run("--netlist", NETLIST, "--deck", DECK, "--log", log,
+                           "--floating", "n0,n1,n7,top,rep")
+        self.assertEqual(code, 1)
+        self.assertIn("no floating net n7", output)
+
+    def test_floating_list_without_a_node_fails(self):
+        log = case_log(self.folder.name, expected())
+        code, output = run("--netlist", NETLIST, "--deck", DECK, "--log", log,
+                           "--floating", "n1,top,rep")
+        self.assertEqual(code, 1, output)
 
     def test_cell_is_an_option(self):
         log = case_log(self.folder.name, expected())

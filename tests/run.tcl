@@ -10,7 +10,12 @@ set suites {tests/ratio.test tests/parasitic.test tests/device.test tests/reset_
 set checks {
     weights_agree {make --no-print-directory weights > build/weights.out 2>&1 && tclsh check/agree.tcl}
     numpy_weights {signoff sim signoff/cxdac.toml weights --corner tt --samples 0 \
-        > build/weights_tt.out 2>&1 && python3 xcheck/weights.py}
+        > build/weights_tt.out 2>&1 && python3 xcheck/weights.py \
+        --netlist build/signoff/cxdac.sim.weights/spec/weights/tt/cells.spice \
+        --cell cxdac --plates p{k} \
+        --floating xladder_n0,xladder_n1,xladder_n2,xladder_n3,xladder_n4,xladder_n5,xladder_n6,xladder_n7,xladder_n8,xladder_n9,top,rep,xtrim_t}
+    settle_estimate {signoff sim signoff/cxdac.toml settle --corner ss --samples 0 \
+        > build/settle_ss.out 2>&1 && tclsh check/settle.tcl -corner ss}
 }
 
 proc listed {} {

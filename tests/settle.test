@@ -248,7 +248,7 @@ test settle-7.4 {a missing cells file fails} -body {
 
 test settle-7.5 {cells without the ladder fail} -body {
     settle::wiring [case settle_cells_no_ladder.spice]
-} -returnCodes error -match glob -result {*has no cxc_ladder}
+} -returnCodes error -match glob -result {*has neither cxc_ladder nor cxdac}
 
 test settle-7.6 {a garbled plate capacitor fails} -body {
     settle::wiring [case settle_cells_garbled.spice]

@@ -332,15 +332,26 @@ def capacitors(netlist, kit, devices, held):
     return result
 
 
+def netlist_nets(netlist):
+    nets = set(netlist["ports"])
+    for a, b, _, _ in netlist["capacitors"]:
+        nets |= {a, b}
+    for a, b, *_ in netlist["mims"]:
+        nets |= {a, b}
+    for _, terminals, _ in netlist["devices"]:
+        nets |= set(terminals.values())
+    return nets
+
+
 def solve(netlist, kit, devices, plates, out, held):
-    ports = netlist["ports"]
+    known = netlist_nets(netlist)
     for net in plates + [out]:
-        if net not in ports:
-            raise CheckError(f"the netlist has no port {net}")
+        if net not in known:
+            raise CheckError(f"the netlist has no net {net}")
     if out in held:
         raise CheckError(f"output {out} is a held net")
     parts = capacitors(netlist, kit, devices, held)
-    nets = sorted({net for a, b, _ in parts for net in (a, b)} | set(ports))
+    nets = sorted({net for a, b, _ in parts for net in (a, b)} | set(netlist["ports"]))
     index = {net: k for k, net in enumerate(nets)}
     matrix = numpy.zeros((len(nets), len(nets)))
     for a, b, farads in parts:
@@ -413,6 +424,8 @@ def options(argv):
     parser.add_argument("--out", default="top")
     parser.add_argument("--held", default="vss,vcm,rst",
                         help="driven nets besides the plates, comma separated")
+    parser.add_argument("--floating",
+                        help="the floating nets, comma separated; every other net is held")
     args = parser.parse_args(argv)
     if args.bits < 1:
         parser.error("--bits must be at least 1")
@@ -429,6 +442,12 @@ def main(argv):
     held = set(plates) | {net.lower() for net in args.held.split(",") if net} | {"0"}
 
     netlist = read_netlist(args.netlist, args.cell)
+    if args.floating:
+        floating = {net.lower() for net in args.floating.split(",") if net}
+        missing = sorted(floating - netlist_nets(netlist))
+        if missing:
+            raise CheckError(f"the netlist has no floating net {missing[0]}")
+        held = netlist_nets(netlist) - floating
     kit = mim_parameters(args.deck)
     text = read_text(args.log, "bench log")
     bench = read_weights(text, args.log, args.bits)

@@ -1,0 +1,98 @@
+reset: residue after the reset window, and droop in the lowest-node calibration state
+
+* phase a: every floating node starts from a rail, alternating, with b10
+* low and the other plates high. the droop state follows: b10 rises and b9
+* to b6 fall one cycle apart, as the measurement of b10 with the lower bits
+* tried low does, and top is read over one conversion (55 ns). phase b: a reset with the
+* plates all low and one with them all high, each the full-scale plate
+* transition of the calibration order. the full scale is the step of all
+* plates between the two.
+.param window=110n polarity=0
+xdut b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
+xloadp 0 top 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5
+xloadn 0 rep 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5
+vvdd vdd 0 {vdd}
+vvref vref 0 {vdd}
+vvcm vcm 0 {vdd/2}
+vt5 t5 0 {vdd}
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+vrst rst 0 pwl(0 {vdd} {window} {vdd} {window+0.05n} 0 {window+90n} 0 {window+90.05n} {vdd}
++ {2*window+90n} {vdd} {2*window+90.05n} 0 {2*window+130n} 0 {2*window+130.05n} {vdd}
++ {3*window+130n} {vdd} {3*window+130.05n} 0)
+vb10 b10 0 pwl(0 0 {window+5n} 0 {window+5.05n} {vdd} {window+90n} {vdd} {window+90.05n} 0
++ {2*window+100n} 0 {2*window+100.05n} {vdd})
+vb9 b9 0 pwl(0 {vdd} {window+10n} {vdd} {window+10.05n} 0
++ {2*window+100n} 0 {2*window+100.05n} {vdd})
+vb8 b8 0 pwl(0 {vdd} {window+15n} {vdd} {window+15.05n} 0
++ {2*window+100n} 0 {2*window+100.05n} {vdd})
+vb7 b7 0 pwl(0 {vdd} {window+20n} {vdd} {window+20.05n} 0
++ {2*window+100n} 0 {2*window+100.05n} {vdd})
+vb6 b6 0 pwl(0 {vdd} {window+25n} {vdd} {window+25.05n} 0
++ {2*window+100n} 0 {2*window+100.05n} {vdd})
+vb5 b5 0 pwl(0 {vdd} {window+90n} {vdd} {window+90.05n} 0
++ {2*window+100n} 0 {2*window+100.05n} {vdd})
+vb4 b4 0 pwl(0 {vdd} {window+90n} {vdd} {window+90.05n} 0
++ {2*window+100n} 0 {2*window+100.05n} {vdd})
+vb3 b3 0 pwl(0 {vdd} {window+90n} {vdd} {window+90.05n} 0
++ {2*window+100n} 0 {2*window+100.05n} {vdd})
+vb2 b2 0 pwl(0 {vdd} {window+90n} {vdd} {window+90.05n} 0
++ {2*window+100n} 0 {2*window+100.05n} {vdd})
+vb1 b1 0 pwl(0 {vdd} {window+90n} {vdd} {window+90.05n} 0
++ {2*window+100n} 0 {2*window+100.05n} {vdd})
+vb0 b0 0 pwl(0 {vdd} {window+90n} {vdd} {window+90.05n} 0
++ {2*window+100n} 0 {2*window+100.05n} {vdd})
+.ic v(xdut.xladder.n0)={polarity*vdd} v(xdut.xladder.n1)={(1-polarity)*vdd} v(xdut.xladder.n2)={polarity*vdd} v(xdut.xladder.n3)={(1-polarity)*vdd} v(xdut.xladder.n4)={polarity*vdd}
++ v(xdut.xladder.n5)={(1-polarity)*vdd} v(xdut.xladder.n6)={polarity*vdd} v(xdut.xladder.n7)={(1-polarity)*vdd} v(xdut.xladder.n8)={polarity*vdd} v(xdut.xladder.n9)={(1-polarity)*vdd} v(top)={polarity*vdd} v(rep)={(1-polarity)*vdd} v(xdut.xtrim.t)={polarity*vdd}
+
+.control
+set num_threads=1
+option reltol=1e-4 method=gear
+foreach start 0 1
+  alterparam polarity = $start
+  reset
+  tran 0.1n 500n
+
+  * window ends and the full scale, from the rst and plate edges
+  meas tran supply find v(vdd) at=1n
+  let half = supply / 2
+  meas tran end_a when v(rst)=half fall=1
+  meas tran end_b when v(rst)=half fall=2
+  meas tran end_c when v(rst)=half fall=3
+  let fs_at = end_b + 5n
+  meas tran fs_low find v(top) at=$&fs_at
+  let fs_at = end_b + 35n
+  meas tran fs_high find v(top) at=$&fs_at
+  let lsb = (fs_high - fs_low) / 256
+
+  * droop of top over one conversion in the lowest-node state
+  let droop_at = end_a + 30n
+  meas tran droop_start find v(top) at=$&droop_at
+  let droop_at = end_a + 85n
+  meas tran droop_end find v(top) at=$&droop_at
+  let droop_lsb = abs(droop_end - droop_start) / lsb
+  let lowest_n7 = vecmin(v(xdut.xladder.n7))
+
+  * every floating node against vcm at the end of each window
+  meas tran vcm_level find v(vcm) at=1n
+  let worst = 0
+  foreach end end_a end_b end_c
+    let read_at = $end - 0.1n
+    foreach node xdut.xladder.n0 xdut.xladder.n1 xdut.xladder.n2 xdut.xladder.n3 xdut.xladder.n4 xdut.xladder.n5 xdut.xladder.n6 xdut.xladder.n7 xdut.xladder.n8 xdut.xladder.n9 top rep xdut.xtrim.t
+      meas tran level find v($node) at=$&read_at
+      let error = abs(level - vcm_level)
+      if error > worst
+        let worst = error
+      end
+    end
+  end
+  let reset_residue_lsb = worst / lsb
+  echo "start $start: lowest n7 $&lowest_n7 V"
+  echo "droop_lsb = $&droop_lsb"
+  echo "reset_residue_lsb = $&reset_residue_lsb"
+end
+.endc
+.end
