@@ -9,7 +9,7 @@ SOURCES = $(wildcard layout/*.tcl) design/ladder.tcl
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = build/lef/cxdac.lef
 
-.PHONY: all gds lef ratio device test signoff weights trim clean
+.PHONY: headers all gds lef ratio device test signoff weights trim clean
 .DELETE_ON_ERROR:
 
 all: gds $(LEF) build/ratio/parasitic.txt
@@ -41,6 +41,10 @@ build/ratio/parasitic.txt: build/extracted/cxc_ladder.spice design/parasitic.tcl
 
 ratio: build/ratio/parasitic.txt
 	tclsh design/ratio.tcl
+
+# corner headers for design/reset_study.tcl
+headers:
+	tclsh design/sweep.tcl -headers build/headers
 
 # reset device drain capacitance per corner; rewrites the committed design/device.txt
 device:

@@ -790,7 +790,8 @@ proc reset_study::main {argv} {
     }
     set options [ratio::options $argv [dict create \
         candidates [dict keys $candidates] corners [dict keys $corners] \
-        window 160 jobs 2 headers /tmp/hdr ladder /tmp/hdr/ladder_ext.spice \
+        window 160 jobs 2 headers [file join $root build headers] \
+        ladder [file join $root build extracted cxc_ladder.spice] \
         work [file join $root build reset_study] \
         out [file join $root design reset_study.txt] run yes at {}] $usage]
     set long [ratio::integer [dict get $options window] "window"]

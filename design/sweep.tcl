@@ -2,8 +2,10 @@
 # them, and prints what ngspice prints
 #
 # usage: tclsh design/sweep.tcl DECK CORNER
+#        tclsh design/sweep.tcl -headers FOLDER
 # the deck's first line is its title; the corner's includes, .temp and
-# .param vdd are put in front of the rest.
+# .param vdd are put in front of the rest. -headers writes the headers of
+# tt, ss and ff to FOLDER, for design/reset_study.tcl.
 
 namespace eval sweep {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -50,7 +52,7 @@ proc sweep::header {corner} {
         }
         lappend lines ".include $path"
     }
-    lappend lines ".temp $temp" ".param vdd=$vdd"
+    lappend lines ".option seed=1" ".temp $temp" ".param vdd=$vdd"
     return [join $lines \n]
 }
 
@@ -78,8 +80,19 @@ proc sweep::run {deck corner} {
 
 if {[info exists ::argv0] && [info script] eq $::argv0} {
     if {[llength $::argv] != 2} {
-        puts stderr "usage: tclsh design/sweep.tcl DECK CORNER"
+        puts stderr "usage: tclsh design/sweep.tcl DECK CORNER | -headers FOLDER"
         exit 2
+    }
+    if {[lindex $::argv 0] eq "-headers"} {
+        set folder [lindex $::argv 1]
+        file mkdir $folder
+        foreach corner {tt ss ff} {
+            set channel [open [file join $folder $corner.spice] w]
+            puts $channel "* $corner header written by design/sweep.tcl"
+            puts $channel [sweep::header $corner]
+            close $channel
+        }
+        exit 0
     }
     if {[catch {sweep::run {*}$::argv} output]} {
         puts stderr "sweep: $output"

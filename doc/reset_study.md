@@ -6,7 +6,7 @@ The chosen reset is one `nfet_01v8_lvt` of W = 2 um, L = 0.35 um on every floati
 
 ## Runs
 
-All commands run from the repository root with the corner headers and the extracted ladder in /tmp/hdr (options `-headers` and `-ladder`). Each run uses one ngspice thread per job and two jobs at a time.
+All commands run from the repository root after `make` and `make headers`, which write the extracted ladder and the corner headers that the study reads (options `-ladder` and `-headers`). Each run uses one ngspice thread per job and two jobs at a time.
 
 | run | command | time |
 |---|---|---|
