@@ -4,7 +4,7 @@ reset device leakage from a node below vss, ff 125 C
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
 .temp 125
 .param vdd=1.98
-xm node 0 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm node 0 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vnode node 0 dc -0.18
 vvcm vcm 0 dc {vdd/2}
 .control

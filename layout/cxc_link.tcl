@@ -23,12 +23,13 @@ proc cxc_link::right_edge {count} {
 proc cxc_link::reset_device {name {y 0}} {
     variable landing_x
     variable shield_x
-    set ox 2.5
-    set oy [expr {$y + 1.5}]
+    set cx 3.29
+    set cy [expr {$y + 2.85}]
     set landing_y [expr {$y + $cxc_link::landing_y}]
 
-    box ${ox}um ${oy}um ${ox}um ${oy}um
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 full_metal 1
+    # the generator puts the lower left corner of its bounding box at the box
+    box [expr {$cx - 0.89}]um [expr {$cy - 1.63}]um [expr {$cx - 0.89}]um [expr {$cy - 1.63}]um
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name w 2 l 0.35 nf 1 guard 1 topc 1 botc 0 full_metal 1
     select clear
 
     # vcm and rst lines
@@ -36,23 +37,23 @@ proc cxc_link::reset_device {name {y 0}} {
     iwacx::rect metal2 1.3 $y 1.9 [expr {$y + $iwacx::pitch_y}]
 
     # source down and over to vcm
-    iwacx::rect metal1 [expr {$ox + 0.455}] [expr {$oy - 0.4}] [expr {$ox + 0.685}] [expr {$oy + 0.6}]
-    iwacx::rect metal1 0.35 [expr {$oy - 0.4}] [expr {$ox + 0.685}] [expr {$oy - 0.1}]
-    iwacx::via via1 0.6 [expr {$oy - 0.25}]
+    iwacx::rect metal1 [expr {$cx - 0.435}] [expr {$y + 0.8}] [expr {$cx - 0.205}] $cy
+    iwacx::rect metal1 0.35 [expr {$y + 0.8}] [expr {$cx - 0.205}] [expr {$y + 1.1}]
+    iwacx::via via1 0.6 [expr {$y + 0.95}]
 
     # gate up and over to rst
-    iwacx::rect metal1 [expr {$ox + 0.645}] [expr {$oy + 1.7}] [expr {$ox + 0.935}] [expr {$oy + 2.9}]
-    iwacx::rect metal1 1.35 [expr {$oy + 2.6}] [expr {$ox + 0.935}] [expr {$oy + 2.9}]
-    iwacx::via via1 1.6 [expr {$oy + 2.75}]
+    iwacx::rect metal1 [expr {$cx - 0.155}] [expr {$cy + 1.1}] [expr {$cx + 0.155}] [expr {$y + 5.0}]
+    iwacx::rect metal1 1.35 [expr {$y + 4.7}] [expr {$cx + 0.155}] [expr {$y + 5.0}]
+    iwacx::via via1 1.6 [expr {$y + 4.85}]
 
     # drain to the band
-    iwacx::rect metal1 [expr {$ox + 0.895}] [expr {$landing_y - 0.15}] $landing_x [expr {$landing_y + 0.15}]
+    iwacx::rect metal1 [expr {$cx + 0.205}] [expr {$landing_y - 0.15}] $landing_x [expr {$landing_y + 0.15}]
     iwacx::stack $landing_x $landing_y 1 4
     iwacx::rect metal4 [expr {$landing_x - 0.25}] $y [expr {$landing_x + 0.25}] $landing_y
 
     # guard ring to the shield
-    set ring_x [expr {$ox + 1.58}]
-    set tie_y [expr {$oy + 1.6}]
+    set ring_x [expr {$cx + 0.89}]
+    set tie_y [expr {$cy + 0.4}]
     iwacx::rect viali [expr {$ring_x - 0.085}] [expr {$tie_y - 0.085}] [expr {$ring_x + 0.085}] [expr {$tie_y + 0.085}]
     iwacx::rect metal1 [expr {$ring_x - 0.115}] [expr {$tie_y - 0.15}] [expr {$shield_x + 0.5}] [expr {$tie_y + 0.15}]
 }

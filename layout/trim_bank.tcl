@@ -16,7 +16,8 @@ namespace eval trim_bank {
     variable base 4.6
     variable shield_y 4.3
     variable device_x 33.9
-    variable device_y 2.4
+    variable device_y 2.05
+    variable landing_y 2.25
     variable q_lanes {}
 }
 
@@ -65,30 +66,30 @@ proc trim_bank::row_flavours {nets} {
 }
 
 # nfet_01v8_lvt with its centre at (x, y): source down to the vcm line,
-# gate up to the rst line, drain right to the via stack at landing_x, guard
-# ring to the shield
-proc trim_bank::reset_device {x y landing_x} {
+# gate up to the rst line, drain right to the via stack at (landing_x,
+# landing_y), guard ring to the shield
+proc trim_bank::reset_device {x y landing_x landing_y} {
     variable shield_y
-    box [expr {$x - 0.79}]um [expr {$y - 1.13}]um [expr {$x - 0.79}]um [expr {$y - 1.13}]um
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt reset w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 full_metal 1
+    box [expr {$x - 0.89}]um [expr {$y - 1.63}]um [expr {$x - 0.89}]um [expr {$y - 1.63}]um
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt reset w 2 l 0.35 nf 1 guard 1 topc 1 botc 0 full_metal 1
     select clear
 
     # source to vcm
-    iwacx::rect metal1 [expr {$x - 0.335}] 0.55 [expr {$x - 0.105}] [expr {$y - 0.6}]
-    iwacx::via via1 [expr {$x - 0.22}] 0.55
-    iwacx::rect metal2 0 0.3 [expr {$x + 0.03}] 0.8
+    iwacx::rect metal1 [expr {$x - 0.435}] 0.55 [expr {$x - 0.205}] $y
+    iwacx::via via1 [expr {$x - 0.32}] 0.55
+    iwacx::rect metal2 0 0.3 [expr {$x - 0.07}] 0.8
 
     # gate to rst
-    iwacx::rect metal1 [expr {$x - 0.145}] [expr {$y + 0.55}] [expr {$x + 0.145}] 3.6
+    iwacx::rect metal1 [expr {$x - 0.155}] [expr {$y + 1.1}] [expr {$x + 0.155}] 3.6
     iwacx::via via1 $x 3.75
     iwacx::rect metal2 0 3.5 [expr {$x + 0.25}] 4.0
 
     # drain to t
-    iwacx::rect metal1 [expr {$x + 0.105}] [expr {$y - 0.3}] $landing_x $y
-    iwacx::stack $landing_x [expr {$y - 0.15}] 1 4
+    iwacx::rect metal1 [expr {$x + 0.205}] [expr {$landing_y - 0.15}] $landing_x [expr {$landing_y + 0.15}]
+    iwacx::stack $landing_x $landing_y 1 4
 
     # guard ring to the shield
-    set ring_x [expr {$x - 0.79}]
+    set ring_x [expr {$x - 0.89}]
     iwacx::rect viali [expr {$ring_x - 0.085}] [expr {$y - 0.085}] [expr {$ring_x + 0.085}] [expr {$y + 0.085}]
     iwacx::rect metal1 [expr {$ring_x - 0.115}] [expr {$y - 0.15}] [expr {$ring_x + 0.115}] $shield_y
 }
@@ -101,6 +102,7 @@ proc trim_bank::main {} {
     variable shield_y
     variable device_x
     variable device_y
+    variable landing_y
     set pitch_x $cap_small::pitch_x
     set pitch_y $cap_small::pitch_y
     set band_h $cap_small::band_h
@@ -180,8 +182,8 @@ proc trim_bank::main {} {
         set y [expr {$base + $row * $pitch_y}]
         iwacx::rect metal4 $pitch_x $y $spine_right [expr {$y + $band_h}]
     }
-    reset_device $device_x $device_y $landing_x
-    iwacx::rect metal4 $spine_left [expr {$device_y - 0.45}] $spine_right \
+    reset_device $device_x $device_y $landing_x $landing_y
+    iwacx::rect metal4 $spine_left [expr {$landing_y - 0.3}] $spine_right \
         [expr {$base + $rows * $pitch_y + $band_h}]
 
     # rep: the strip of c_s up to a route in the gap under the top ring row
@@ -191,7 +193,7 @@ proc trim_bank::main {} {
 
     # shield under the array and the spine
     iwacx::rect metal1 0 $shield_y $width $top
-    iwacx::rect metal1 $spine_left [expr {$device_y + 0.4}] $spine_right $shield_y
+    iwacx::rect metal1 $spine_left [expr {$landing_y + 0.55}] $spine_right $shield_y
 
     iwacx::pin vcm metal2 0 0.3 0.5 0.8
     iwacx::pin rst metal2 0 3.5 0.5 4.0

@@ -42,7 +42,7 @@ xc2 top p[10] sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc3 top p[10] sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc4 top p[10] sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc5 top p[10] sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xm10 top rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+xm10 top rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
 xr1 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xr2 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xr3 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -57,5 +57,5 @@ xr11 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xr12 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xr13 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xrd1 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xm11 rep rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+xm11 rep rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
 .ends

@@ -20,5 +20,5 @@ xc2 node p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc3 node p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc4 node p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc5 node p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xm1 node rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+xm1 node rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
 .ends

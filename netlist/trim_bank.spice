@@ -116,7 +116,7 @@ xg48 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xg49 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xg50 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs1 t rep sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xm1 t rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+xm1 t rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
 xd1 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xd2 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xd3 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
