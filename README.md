@@ -53,7 +53,7 @@ then runs `make`, `make test` and both sign-off configurations, prints
 | --- | --- |
 | `cap_unit` | one 4 um by 4 um `sky130_fd_pr__cap_mim_m3_1`, plates strapped to the cell edges |
 | `cap_xunit` | a row of three units in parallel |
-| `cxc_link` | one link: a shunt C of 5 units, a series xC of 14 units, the `nfet_01v8_lvt` reset device from the node to `vcm`, and a met1 shield on `vss` under every floating plate and route |
+| `cxc_link` | one link: a shunt C of 5 units, a series xC of 14 units, the `nfet_01v8_lvt` reset device of 2/0.35 um from the node to `vcm`, and a met1 shield on `vss` under every floating plate and route |
 | `dummy_ring` | 66 dummy units around the array, both plates on `vss` |
 | `cxc_ladder` | the termination, eleven links, the replica `rep`, the dummy ring and the shield |
 | `bp_switch` | bottom-plate switch of one bit: two pfet fingers from `vref` to `p` and one nfet finger from `p` to `vss`, 0.84/0.15 um each, gate `in` |
@@ -64,7 +64,7 @@ then runs `make`, `make test` and both sign-off configurations, prints
 | `guard_n` | N-well ring with an N+ tap on `vdd` under a met1 ring, around an opening of given width and height |
 | `cap_small` | one 2 um by 2 um `sky130_fd_pr__cap_mim_m3_1` on the smallest pitch the MIM rules allow, 5.0 um by 3.54 um |
 | `cxdac` | the DAC block: `cxc_ladder`, a switch and its driver per bit, the trim gates and switches, `trim_bank`, one `guard_n` and one `guard_p` ring around all slices |
-| `trim_bank` | the offset trim of `rep`: 63 bank units in six binary groups, a ground group and one coupling unit on the floating node `t`, the `nfet_01v8_lvt` reset device of `t`, a ring of dummy units and a met1 shield on `vss` |
+| `trim_bank` | the offset trim of `rep`: 63 bank units in six binary groups, a ground group and one coupling unit on the floating node `t`, the `nfet_01v8_lvt` reset device of `t` of 2/0.35 um, a ring of dummy units and a met1 shield on `vss` |
 
 Each cell has a Magic script in `layout/` and a hand-written netlist of the
 same name in `netlist/`. The unit counts of the ladder are set once in
@@ -162,7 +162,7 @@ over met3 strips on `vss`.
 | `top`, `rep` | left | met4 | comparator node and its replica |
 
 Results of `signoff run signoff/cxdac.toml --only drc,lvs,pex,lef,rebuilt`
-at commit e20af5a; every other cell passes as before, with `guard_p` and
+at commit d762605; every other cell passes as before, with `guard_p` and
 `guard_n` left to tests layout-5.1 to 5.3.
 
 | figure | value |
@@ -170,15 +170,16 @@ at commit e20af5a; every other cell passes as before, with `guard_p` and
 | size | 226.54 um by 84.0 um |
 | area (`cxdac.area_um2`, the `dac_area` row) | 19,029 um2, against at most 20,000 |
 | devices matched by lvs | 582: 470 MIM units, 58 pfets, 41 nfets, 13 `nfet_01v8_lvt` |
-| wiring capacitance | 1967 fF |
+| wiring capacitance | 1971 fF |
 | drc, lef (24 pins, all metal covered), rebuilt | pass |
 
 The trim column beside the bit column sets the width: the two columns with
 their rings take 31.7 um besides the ladder's 155.1 um and the trim bank's
-40.0 um. In the extracted netlist of the same run, the block adds to `rep`
-0.26 fF to `p10`, 0.20 fF to `vdd`, 0.09 fF to `vref` and under 0.03 fF to
-`b[10]`, and 20 fF to `vss`; `top` and `rep` each gain 0.05 fF to `vcm` and
-0.04 fF to `rst`, and the ladder's inner nodes are unchanged.
+40.0 um. In the extracted netlist of the same sign-off run at commit
+e20af5a, the block adds to `rep` 0.26 fF to `p10`, 0.20 fF to `vdd`,
+0.09 fF to `vref` and under 0.03 fF to `b[10]`, and 20 fF to `vss`; `top`
+and `rep` each gain 0.05 fF to `vcm` and 0.04 fF to `rst`, and the ladder's
+inner nodes are unchanged.
 
 `lef/cxdac.lef` is written by Magic's `lef write` from the built GDS, with
 the ports' directions and uses set first; its first line is a comment that
@@ -203,38 +204,54 @@ units, and `rep` is made of 13 units. The ratios come from the extracted
 parasitic of each link, the MIM corner parameters of the kit and the drain
 capacitance of the reset device at each corner (`design/device.txt`).
 
+Each floating node n0 to n9, `top` and `rep` is reset by one
+`nfet_01v8_lvt` of W = 2 um and L = 0.35 um, the choice of the reset study
+(Choice), and so is the trim node `t`. `make device` at commit d762605
+gives its drain 1.262 fF at tt, 1.406 fF at ss and 1.124 fF at ff. Its
+routing in the layout adds 0.185 fF from each node to `vss` over that of the
+1/0.15 um device it replaces (`make` at commit d762605 against cbcc4d7),
+which the study's simulated extremes of 1.84788 and 1.89900 leave out. At
+about 0.0023 a femtofarad on every node (the reset study, Candidates) that
+is +0.0004 on both extremes, as the figures below show against the study's.
+
 Link ratios of the `weights` bench on the extracted ladder, from
-`signoff run signoff/cxdac.toml` at commit 41d450a:
+`signoff sim signoff/cxdac.toml weights --samples 0` at commit d762605:
 
 | link | tt | ss | ff |
 | --- | --- | --- | --- |
-| 1 | 1.8921 | 1.8882 | 1.8977 |
-| 2 | 1.8855 | 1.8771 | 1.8961 |
-| 3 | 1.8806 | 1.8713 | 1.8921 |
-| 4 | 1.8792 | 1.8696 | 1.8910 |
-| 5 | 1.8789 | 1.8691 | 1.8907 |
-| 6 | 1.8787 | 1.8689 | 1.8906 |
-| 7 | 1.8787 | 1.8689 | 1.8906 |
-| 8 | 1.8787 | 1.8688 | 1.8906 |
-| 9 | 1.8787 | 1.8688 | 1.8906 |
-| 10 | 1.8524 | 1.8463 | 1.8597 |
+| 1 | 1.8936 | 1.8905 | 1.8993 |
+| 2 | 1.8875 | 1.8794 | 1.8982 |
+| 3 | 1.8827 | 1.8735 | 1.8944 |
+| 4 | 1.8814 | 1.8717 | 1.8933 |
+| 5 | 1.8810 | 1.8712 | 1.8930 |
+| 6 | 1.8809 | 1.8710 | 1.8929 |
+| 7 | 1.8809 | 1.8709 | 1.8929 |
+| 8 | 1.8809 | 1.8709 | 1.8929 |
+| 9 | 1.8809 | 1.8709 | 1.8929 |
+| 10 | 1.8545 | 1.8483 | 1.8619 |
+
+The extremes of the same run, and the mismatch rows of `signoff run
+signoff/cxdac.toml --only spec` at the same commit:
 
 | figure | value | limit |
 | --- | --- | --- |
-| `ratio_min` | 1.8463 at ss | at least 1.834008 |
-| `ratio_max` | 1.8977 at ff | at most 1.909091 |
-| `ratio_min_mc` | 1.8502, 30 samples at tt | at least 1.834008 |
-| `ratio_max_mc` | 1.8942, 30 samples at tt | at most 1.909091 |
+| `ratio_min` | 1.84829 at ss (tt 1.85454, ff 1.86189) | at least 1.834008 |
+| `ratio_max` | 1.89934 at ff (tt 1.89365, ss 1.89053) | at most 1.909091 |
+| `ratio_min_mc` | 1.8521, 30 samples at tt | at least 1.834008 |
+| `ratio_max_mc` | 1.8961, 30 samples at tt | at most 1.909091 |
 | `cxc_ladder` area | 13,003 um2 | |
 
-In the `weights_agree` check of `make test` at commit 41d450a, `make ratio`
-agrees with the bench within 0.05 % on every ratio at every corner (worst
-+0.042 % on link 1 at ss), against a limit of 0.5 %.
+The margin to r_max is 0.0098, against 0.0114 with the 1/0.15 um device
+(1.8977 at ff, the same bench at commit cbcc4d7).
 
-In the `numpy_weights` check of `make test` at commit be61c11, the numpy
+In the `weights_agree` check of `make test` at commit d762605, `make ratio`
+agrees with the bench within 0.1 % on every ratio at every corner (worst
++0.087 % on link 1 at ss), against a limit of 0.5 %.
+
+In the `numpy_weights` check of `make test` at commit d762605, the numpy
 solve of the extracted ladder agrees with the `weights` bench at tt within
-0.023 % on every weight (worst w1), against a limit of 1 %. Without the reset
-devices' junction and overlap capacitance the solve would be off by +1.059 %
+0.054 % on every weight (worst w1), against a limit of 1 %. Without the reset
+devices' junction and overlap capacitance the solve would be off by +2.107 %
 at w0 (DR7).
 
 ## Trim design
@@ -251,16 +268,22 @@ With N_g = 43 and 18 inner rows, `make trim` gave 0.240 w0 at tt on the
 schematic and 0.258 w0 on the extracted bank. The extraction adds about
 1.1 fF per unit from `t` to the unit's bottom plate and 0.9 fF from `t` to
 `rep` (build/extracted/trim_bank.spice), so the bank has N_g = 50 in 20 inner
-rows. Results of `make trim` at commit f118947, in units of w0:
+rows. Results of `make trim` at commit d762605, with the 2/0.35 um reset
+device on every node and on `t`, in units of w0:
 
 | figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| w0 at `top`, of vref | 0.714111e-3 | 0.759568e-3 | 0.662020e-3 |
-| step, extracted bank | 0.2391 | 0.2339 | 0.2465 |
-| code 32 to code 0, extracted bank | -7.647 | -7.506 | -7.880 |
-| code 32 to code 63, extracted bank | +7.411 | +7.273 | +7.638 |
-| step, schematic bank | 0.2251 | 0.2226 | 0.2288 |
+| w0 at `top`, of vref | 0.704611e-3 | 0.748827e-3 | 0.652727e-3 |
+| step, extracted bank | 0.2417 | 0.2361 | 0.2494 |
+| code 32 to code 0, extracted bank | -7.732 | -7.598 | -7.973 |
+| code 32 to code 63, extracted bank | +7.494 | +7.361 | +7.728 |
+| step, schematic bank | 0.2277 | 0.2248 | 0.2316 |
 
-`trim_bank` is 40.0 um by 82.18 um (3,287 um2): 8 by 22 units with the ring,
+Against the 1/0.15 um device (the same command at commit cbcc4d7, which
+repeats the figures of f118947), w0 is 1.3 to 1.4 % lower and the figures
+in units of w0 are 0.9 to 1.2 % larger; the extracted step at ff, 0.2465
+before, is now 0.0006 under w0/4.
+
+`trim_bank` is 40.0 um by 82.27 um (3,291 um2): 8 by 22 units with the ring,
 and the reset device below it. `signoff run signoff/cxdac.toml --only
-drc,lvs,pex` at the same commit passes it with 177 devices.
+drc,lvs,pex,lef,rebuilt` at commit d762605 passes it with 177 devices.
