@@ -7,7 +7,7 @@ reset: residue after the reset window, and droop in the lowest-node calibration 
 * plates all low and one with them all high, each the full-scale plate
 * transition of the calibration order. the full scale is the step of all
 * plates between the two.
-.param window=110n polarity=0
+.param window=400n polarity=0
 xdut b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
 xloadp 0 top 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5
 xloadn 0 rep 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5
@@ -54,7 +54,7 @@ option reltol=1e-4 method=gear
 foreach start 0 1
   alterparam polarity = $start
   reset
-  tran 0.1n 500n
+  tran 0.1n 1400n
 
   * window ends and the full scale, from the rst and plate edges
   meas tran supply find v(vdd) at=1n

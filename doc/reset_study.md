@@ -128,3 +128,7 @@ The shorter windows cost margin elsewhere. Lvt 3/0.35 closes in 12 cycles, but i
 ## Not covered
 
 The residue is read before rst falls, so the release pedestal and the comparator's kickback are not in these figures. The plates are driven by sources through 1 kOhm, not by the switches. The device areas are those of one finger; the extracted areas of the new layout, or a two-finger device with a shared drain on the node, change the drain capacitance and the junction part of the leakage. The crossings ff 125 C at 1.62 V and the passive cross corners were not run, and the mismatch rows rest on ten seeds each.
+
+## Window in the design
+
+The `reset` bench on the extracted `cxdac` starts every floating node, `top`, `rep` and the trim node `t` from alternating rails through `.ic`, with the reset devices switched on at the same instant. The nodes tied to `vss` are pulled up hard, because their reset device then has its source on the node, and through the series capacitors they lift their neighbours above `vdd`. Those neighbours are discharged only by a device with its source at `vcm` and a gate drive of vdd/2, so they slew. On the drawn 2/0.35 device this case needs about 200 ns at ss, 125 C and about 350 ns at ss, -40 C to come within 0.1 LSB on every node, more than the 22 cycles that the study's rail case gave. The window of the design is therefore 80 cycles (400 ns), with the comparator clocked in cycles 79 and 80. At that window the bench gives a residue of 4.2e-5 LSB at ss, under 1e-6 LSB at tt and ff, and 6.9e-4 LSB at ss, -40 C (`signoff sim signoff/cxdac.toml reset`, with `--at temp=-40` for the last). The droop does not depend on the window.
