@@ -1,11 +1,11 @@
 Design review
 =============
 
-The architecture was reviewed before design work began, and a second review
-of the plan added five cases. Each finding is kept here with the case that
-fails, its severity, the fix now in the design, and the test or run that
-covers it. A test that is not built yet is named as such and has a row in
-``signoff/pending``.
+The architecture was reviewed before design work began, a second review of
+the plan added five cases and a third review of the built ladder added two.
+Each finding is kept here with the case that fails, the fix now in the
+design, and the test or run that covers it. A test that is not built yet is
+named as such and has a row in ``signoff/pending``.
 
 Architecture review
 -------------------
@@ -66,17 +66,25 @@ Architecture review
      - high
      - 4 um units make the MSB load large enough that settling sets the
        drive; switches are 0.84 um fingers and the fault halves the finger.
-     - Not built yet: the drive sweep at ss, ``settle`` and the
-       ``msb_switch_half`` fault.
+     - The sweep of ``doc/switch_sizing.md`` at ss: two pfet fingers and one
+       nfet finger settle the slower edge in 3.19 ns, and 6.49 ns with the
+       b10 fingers halved. In ``signoff run signoff/cxdac.toml`` the
+       ``settle`` bench gives 3.46 ns at ss and 3.55 ns at most over 30
+       samples, and the ``msb_switch_half`` fault is caught at 7.30 ns.
+       ``settle_estimate`` in ``make test`` holds the bench within a factor
+       of 1.5 of R_on times the MSB load (1.23 at ss).
    * - DR6
      - A standard nfet cannot reset the nodes to vdd/2 at the slow corner in
        time.
      - high
-     - Every node, ``top`` and ``rep`` have an ``nfet_01v8_lvt`` reset
-       device (w 1 um, l 0.15 um in ``cxc_ladder``), whose capacitance the
-       ratio calculation counts.
-     - Not built yet: ``reset`` at ss 125 C in CI and at ss -40 C outside
-       CI.
+     - Every floating node, ``top``, ``rep`` and the trim node have an
+       ``nfet_01v8_lvt`` reset device of 2/0.35 um, chosen by the reset
+       study (``doc/reset_study.md``), whose capacitance the ratio
+       calculation counts.
+     - The ``reset_residue`` row of the ``reset`` bench at tt, ss and ff in
+       CI (at most 4.2e-5 LSB, at ss), and the same bench at ss, -40 C
+       outside CI (6.9e-4 LSB, ``signoff sim signoff/cxdac.toml reset
+       --corner ss --at temp=-40``).
    * - DR7
      - A solve of the netlist's explicit capacitors misses the reset
        devices' capacitance and differs from ngspice by about 1 %.
@@ -88,9 +96,10 @@ Architecture review
        at tt, ss and ff from an ngspice ac run (a 10 fF reference in the same
        deck must read within 0.1 %); ``weights_agree`` in ``make test``
        compares the hand calculation with the bench; ``numpy_weights`` in
-       ``make test`` compares ``xcheck/weights.py`` with the bench at tt
-       within 1 % per weight, and its drawn case with 0.4 fF of device
-       capacitance agrees within 0.1 % and misses the 1 % check without it.
+       ``make test`` compares ``xcheck/weights.py`` on the extracted
+       ``cxdac`` with the bench at tt within 1 % per weight, and its drawn
+       case with 0.4 fF of device capacitance agrees within 0.1 % and
+       misses the 1 % check without it.
    * - DR8
      - Repeated BWE series do not fit the CI time.
      - medium
@@ -111,45 +120,82 @@ Second review
    :header-rows: 1
    :widths: 6 34 30 30
 
-   * - Case
+   * - Item
      - Failing case
      - Rule now in the design
      - Covered by
-   * - 1
+   * - DR10
      - ``calib`` never measures the analog weights, so a loop that uses the
        engine's weights for both sets passes INL with a wrong calibration.
      - Each ``calib`` run also measures the settled step of every bit at
        ``top`` on the same netlist and mismatch draw; these are the loop's
        analog weights and the engine's file gives only the digital ones.
      - Not built yet (``iwacx:bench:calib``).
-   * - 2
+   * - DR11
      - Trim plates that do not move after reset leave ``rep`` untrimmed, so
        every reset erases the offset trim, and a code from 0 trims one sign
        only.
-     - ``cxdac`` drives the trim plates to mid-code while ``rst`` is high and
-       to ``trim[4:0]`` after release; ``trim_residue_mv`` is measured after
-       a fresh reset with the code held.
-     - Not built yet (``iwacx:bench:trim``).
-   * - 3
+     - In ``cxdac`` the trim plates are gated by ``rst``: a NAND with
+       ``rstb`` for ``trim[4:0]`` and a NOR with ``rst`` for ``trim[5]``
+       hold them at code 32 while ``rst`` is high, and they move to
+       ``trim[5:0]`` once the reset devices have opened.
+     - The ``trim`` bench starts every code from the reset state with the
+       code held and reads ``rep`` after the release: 31 steps up and 32
+       down from code 32, step 0.233 to 0.244 w0 over tt, ss and ff.
+       ``trim_residue_mv`` comes with ``calib`` (``iwacx:bench:calib``).
+   * - DR12
      - An address change while ``clk`` is high opens a second wordline and
        the ROM returns a mix of two words.
      - A[3:0] pass latches that are transparent while ``clk`` is low; the
        ``read`` bench changes the address just after each rising edge.
      - Not built yet (``iwacx:cell:rom16x12``, ``iwacx:bench:read``).
-   * - 4
-     - No bench measures the droop of a floating node through its reset
-       device at 125 C, which is worst when calibration drives a node below
-       ``vss``.
-     - ``reset`` gets a droop row at ss and ff, 125 C, over a whole conversion
-       and the lowest-node calibration state; ``calib`` runs once at ff,
-       125 C.
-     - Still open. ``bench/reset_leak.sp`` (ngspice, the drawn reset device
-       alone at ff, 125 C) gives 32.7 nA from a node at -0.18 V and 0.55 nA
-       from a node at 0 V, against the 4 nA budget, so the case holds. The
-       fix and the droop row come with ``cxdac`` (``iwacx:bench:reset``).
-   * - 5
+   * - DR13
+     - Reset leakage in the lowest-node calibration state, with node 7 below
+       ``vss``, droops ``top`` during a conversion.
+     - The 2/0.35 um reset device of the reset study. In the state of the
+       case (b10 up, b9 to b7 kept low, b6 on trial) n7 reaches -0.14 V at
+       ff, 125 C, not -0.18 V.
+     - The ``droop`` row of the ``reset`` bench at ss and ff, both at
+       125 C: 0.052 LSB at ff and 0.016 LSB at ss, against 0.1 LSB.
+       ``bench/reset_leak.sp`` gives 30.3 nA from a fixed -0.18 V, which the
+       bench does not reach.
+   * - DR14
      - ``settle`` times one b10 edge, while the pfet and nfet of a switch
        differ two to three times in resistance.
-     - ``settle`` times both b10 edges and reports the slower; ``bp_switch``
-       has separate pfet and nfet finger counts.
-     - Not built yet (``iwacx:cell:bp_switch``, ``iwacx:bench:settle``).
+     - ``settle`` times both b10 edges and reports the slower;
+       ``bp_switch`` has separate pfet and nfet finger counts (two and one).
+     - The ``settle`` bench prints ``rise_ns`` and ``fall_ns``; the rising
+       edge is the slower at every corner (3.46 ns against 2.43 ns at ss).
+       ``msb_switch_half`` halves both devices of the b10 pair.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Item
+     - Failing case
+     - Rule now in the design
+     - Covered by
+   * - DR15
+     - The nodes are coupled by xC, so the slowest reset mode carries
+       C + 4xC per node, and a short window leaves residues that saturate
+       the b4 measurement.
+     - The reset study compared wider, longer, stacked and bridged devices;
+       2/0.35 um without bridges closes the calibration transitions in 22
+       cycles. The rail case of the ``reset`` bench (alternating rails on
+       every node) needs about 350 ns at ss, -40 C, so the window is 80
+       cycles (400 ns), with the comparator clocked in its last two.
+     - ``doc/reset_study.md``; the ``reset_residue`` row at every corner in
+       CI, and the crossing run at ss, -40 C above.
+   * - DR16
+     - At ff the b4 measurement range is smaller than a trim residue of
+       w0/2.
+     - Six trim bits with a step of at most w0/4 on a divider node
+       (``trim_bank``), and the b4 headroom row of ``calib``.
+     - The ``trim_step`` row (at most 0.244 w0, at ff). The range of 8 w0
+       each way, also a row, is out of reach with six binary bits at that
+       step (31 steps up), and stands in ``signoff/pending`` with its best
+       figures. ``b4_headroom_w0`` comes with ``calib``.
