@@ -69,12 +69,12 @@ foreach start 0 1
   let lsb = (fs_high - fs_low) / 256
 
   * droop of top over one conversion in the lowest-node state
-  let droop_at = end_a + 30n
-  meas tran droop_start find v(top) at=$&droop_at
+  let droop_start_at = end_a + 30n
+  meas tran droop_start find v(top) at=$&droop_start_at
   let droop_at = end_a + 85n
   meas tran droop_end find v(top) at=$&droop_at
   let droop_lsb = abs(droop_end - droop_start) / lsb
-  let lowest_n7 = vecmin(v(xdut.xladder.n7))
+  meas tran lowest_n7 min v(xdut.xladder.n7) from=$&droop_start_at to=$&droop_at
 
   * every floating node against vcm at the end of each window
   meas tran vcm_level find v(vcm) at=1n
@@ -90,7 +90,6 @@ foreach start 0 1
     end
   end
   let reset_residue_lsb = worst / lsb
-  echo "start $start: lowest n7 $&lowest_n7 V"
   echo "droop_lsb = $&droop_lsb"
   echo "reset_residue_lsb = $&reset_residue_lsb"
 end

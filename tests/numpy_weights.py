@@ -31,7 +31,7 @@ def determinant(m):
 
 def expected(device=0.4e-15):
     """Weights of the drawn case at top, by Cramer's rule on its three node
-    equations written out by hand."""
+    equations, written out in this test."""
     unit = 2e-15 * 1.15 * 1.15
     wide = 2e-15 * 2.15 * 1.15
     c00 = unit + unit + 1e-15 + wide + device
