@@ -42,7 +42,7 @@ build/ratio/parasitic.txt: build/extracted/cxc_ladder.spice design/parasitic.tcl
 ratio: build/ratio/parasitic.txt
 	tclsh design/ratio.tcl
 
-# corner headers for design/reset_study.tcl
+# corner headers for design/reset_study.tcl and design/trim_sizing.sp
 headers:
 	tclsh design/sweep.tcl -headers build/headers
 
@@ -55,7 +55,7 @@ weights: all
 	signoff sim signoff/cxdac.toml weights --samples 0
 
 # trim step against w0 at tt, ss and ff, on the schematic and the extracted bank
-trim: build/extracted/cxc_ladder.spice build/extracted/trim_bank.spice
+trim: headers build/extracted/cxc_ladder.spice build/extracted/trim_bank.spice
 	@mkdir -p build/trim
 	ngspice -b design/trim_sizing.sp > build/trim/sizing.log 2>&1 || { cat build/trim/sizing.log; exit 1; }
 	@grep -E '^(tt|ss|ff) ' build/trim/sizing.log

@@ -5,7 +5,8 @@
 #        tclsh design/sweep.tcl -headers FOLDER
 # the deck's first line is its title; the corner's includes, .temp and
 # .param vdd are put in front of the rest. -headers writes the headers of
-# tt, ss and ff to FOLDER, for design/reset_study.tcl.
+# tt, ss and ff to FOLDER, for design/reset_study.tcl, and the same as
+# library sections in FOLDER/corners.lib, for design/trim_sizing.sp.
 
 namespace eval sweep {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -86,12 +87,16 @@ if {[info exists ::argv0] && [info script] eq $::argv0} {
     if {[lindex $::argv 0] eq "-headers"} {
         set folder [lindex $::argv 1]
         file mkdir $folder
+        set library [open [file join $folder corners.lib] w]
+        puts $library "* the corners of signoff/cxdac.limits.toml as library sections, written by design/sweep.tcl"
         foreach corner {tt ss ff} {
             set channel [open [file join $folder $corner.spice] w]
             puts $channel "* $corner header written by design/sweep.tcl"
             puts $channel [sweep::header $corner]
             close $channel
+            puts $library "\n.lib $corner\n[sweep::header $corner]\n.endl $corner"
         }
+        close $library
         exit 0
     }
     if {[catch {sweep::run {*}$::argv} output]} {

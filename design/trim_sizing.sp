@@ -9,7 +9,7 @@ set num_threads=1
 foreach bank netlist/trim_bank.spice build/extracted/trim_bank.spice
   foreach corner tt ss ff
     circbyline trim sizing $corner $bank
-    circbyline .lib design/corners.lib $corner
+    circbyline .lib build/headers/corners.lib $corner
     circbyline .include build/extracted/cxc_ladder.spice
     circbyline .include $bank
     circbyline xladder p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 top rep rst vcm 0 cxc_ladder

@@ -36,22 +36,14 @@ proc cxdac::layer_box {cell layer} {
     return $values
 }
 
-proc cxdac::pin_y {cell name} {
+# centre of a labelled pin of a built cell, {x y} in um
+proc cxdac::pin_centre {cell name} {
     load $cell -silent
     select top cell
     findlabel $name
     select clear
     lassign [lmap v [box values] {magic::i2u $v}] x1 y1 x2 y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
-
-proc cxdac::pin_x {cell name} {
-    load $cell -silent
-    select top cell
-    findlabel $name
-    select clear
-    lassign [lmap v [box values] {magic::i2u $v}] x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
 # lef directions and uses of the ports, which the gds does not keep
@@ -122,12 +114,12 @@ proc cxdac::main {} {
     }
     set switch_well [lindex [layer_box bp_switch nwell] 0]
     set inv_well [lindex [layer_box drv_inv nwell] 0]
-    set nand_b [pin_y drv_nand2 b]
-    set nor_b [pin_y drv_nor2 b]
-    set bank_vcm [pin_y trim_bank vcm]
-    set bank_rst [pin_y trim_bank rst]
-    set bank_rep [pin_y trim_bank rep]
-    set vref_x [pin_x bp_switch vref]
+    set nand_b [lindex [pin_centre drv_nand2 b] 1]
+    set nor_b [lindex [pin_centre drv_nor2 b] 1]
+    set bank_vcm [lindex [pin_centre trim_bank vcm] 1]
+    set bank_rst [lindex [pin_centre trim_bank rst] 1]
+    set bank_rep [lindex [pin_centre trim_bank rep] 1]
+    set vref_x [lindex [pin_centre bp_switch vref] 0]
 
     # floorplan
     set cols [expr {[iwacx::design a] + [iwacx::design b]}]

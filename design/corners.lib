@@ -1,75 +1,0 @@
-* the corners of signoff/cxdac.limits.toml as library sections; a deck that
-* builds its circuit with circbyline names this file, because circbyline
-* lowercases the kit's path
-
-.lib tt
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
-.option seed=1
-.temp 27
-.param vdd=1.8
-.endl tt
-
-.lib ss
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ss.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ss/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
-.option seed=1
-.temp 125
-.param vdd=1.62
-.endl ss
-
-.lib ff
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ff.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ff.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ff/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low__lin.spice
-.option seed=1
-.temp -40
-.param vdd=1.98
-.endl ff
