@@ -56,6 +56,10 @@ proc cxc_link::reset_device {name {y 0}} {
     set tie_y [expr {$cy + 0.4}]
     iwacx::rect viali [expr {$ring_x - 0.085}] [expr {$tie_y - 0.085}] [expr {$ring_x + 0.085}] [expr {$tie_y + 0.085}]
     iwacx::rect metal1 [expr {$ring_x - 0.115}] [expr {$tie_y - 0.15}] [expr {$shield_x + 0.5}] [expr {$tie_y + 0.15}]
+
+    # li from the ring under the drain route, the via stack and the band's
+    # drop, where the met1 shield can't go
+    iwacx::rect locali $ring_x $y [expr {$shield_x + 0.1}] [expr {$landing_y + 0.35}]
 }
 
 # columns: {top bottom} per array column, as cap_unit::draw takes them
@@ -125,7 +129,8 @@ proc cxc_link::draw {name columns args} {
     }
 
     set shield_top [expr {[dict get $options above] ? 2 * $pitch_y : $pitch_y}]
-    iwacx::rect metal1 $shield_x 0 $right $shield_top
+    set shield_left [expr {[dict get $options band_up] ? $landing_x - 0.55 : $shield_x}]
+    iwacx::rect metal1 $shield_left 0 $right $shield_top
     return $name
 }
 

@@ -92,6 +92,9 @@ proc trim_bank::reset_device {x y landing_x landing_y} {
     set ring_x [expr {$x - 0.89}]
     iwacx::rect viali [expr {$ring_x - 0.085}] [expr {$y - 0.085}] [expr {$ring_x + 0.085}] [expr {$y + 0.085}]
     iwacx::rect metal1 [expr {$ring_x - 0.115}] [expr {$y - 0.15}] [expr {$ring_x + 0.115}] $shield_y
+
+    # li from the ring under the drain route and the foot of the spine
+    iwacx::rect locali [expr {$x + 0.89}] [expr {$landing_y - 0.4}] [expr {$landing_x + 0.55}] [expr {$landing_y + 0.65}]
 }
 
 proc trim_bank::main {} {
