@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON_EXE ?= python3
 
 CELLS = cap_unit cap_xunit cxc_link dummy_ring cxc_ladder bp_switch drv_inv drv_nand2 drv_nor2 guard_p guard_n \
 	cap_small trim_bank cxdac
@@ -9,7 +10,7 @@ SOURCES = $(wildcard layout/*.tcl) design/ladder.tcl
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = build/lef/cxdac.lef
 
-.PHONY: headers all gds lef ratio device test signoff weights trim clean
+.PHONY: headers all gds lef ratio device test signoff weights trim check-layout clean
 .DELETE_ON_ERROR:
 
 all: gds $(LEF) build/ratio/parasitic.txt
@@ -59,6 +60,11 @@ trim: headers build/extracted/cxc_ladder.spice build/extracted/trim_bank.spice
 	@mkdir -p build/trim
 	ngspice -b design/trim_sizing.sp > build/trim/sizing.log 2>&1 || { cat build/trim/sizing.log; exit 1; }
 	@grep -E '^(tt|ss|ff) ' build/trim/sizing.log
+
+# layout rules of the specification on the ladder and the block
+check-layout: build/gds/cxc_ladder.gds build/gds/cxdac.gds
+	$(PYTHON_EXE) check/layout.py build/gds/cxc_ladder.gds --nets 12
+	$(PYTHON_EXE) check/layout.py build/gds/cxdac.gds --nets 13
 
 test: all
 	tests/run.sh

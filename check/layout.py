@@ -27,12 +27,9 @@ LAYERS = {
     "psdm": (94, 20),
 }
 
-# layers that the rules do not concern: implants, boundaries and the via4 and
-# met5 above the top plates
-IGNORED = {
-    (95, 20), (125, 44), (78, 44), (235, 4), (81, 4), (71, 44), (72, 20),
-    (97, 44), (81, 23), (81, 1), (64, 16), (64, 5),
-}
+# layers that the rules do not concern: npc, the lvt and hvt implants, the
+# cell boundary, via4 and met5 above the top plates, nwell labels
+IGNORED = {(95, 20), (125, 44), (78, 44), (235, 4), (71, 44), (72, 20), (64, 16), (64, 5)}
 
 # label layers and the conductor that each one names
 LABELS = {

@@ -58,7 +58,11 @@ Architecture review
      - The ``weights`` rows at tt, ss, ff and over 30 samples in
        ``signoff run signoff/cxdac.toml``; ``make ratio``; the
        ``weights_agree`` check in ``make test`` (0.5 % per ratio, 1 % per
-       weight, at every corner).
+       weight, at every corner). ``make check-layout`` (``check/layout.py``)
+       requires ``vss`` metal under every shape of the floating nodes, dummy
+       units on every array edge and guard rings around every transistor,
+       on ``cxc_ladder`` and ``cxdac``; the ``shield_gone`` fault must fail
+       it.
    * - DR5
      - With small units the settling row sets no drive, and halving a
        minimum switch gives a device with no model, so the fault cannot be

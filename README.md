@@ -42,6 +42,7 @@ Other targets:
 | `make lef` | copies the built LEF view to the committed `lef/cxdac.lef`, which the `rebuilt` check of sign-off compares with `build/lef/cxdac.lef` |
 | `make trim` | runs `design/trim_sizing.sp`: the trim step and the range of each sign in units of w0 at tt, ss and ff, on the schematic and the extracted `trim_bank` |
 | `make headers` | writes the corner headers that `design/reset_study.tcl` reads |
+| `make check-layout` | runs the layout check `check/layout.py` on the built `cxc_ladder` and `cxdac` |
 
 Design sweeps run through `design/sweep.tcl`, which puts a corner's models in
 front of a deck (`tclsh design/sweep.tcl design/settle_sweep.sp ss`), and
@@ -49,8 +50,35 @@ front of a deck (`tclsh design/sweep.tcl design/settle_sweep.sp ss`), and
 temperature and passive ranges on the cells of its last `signoff sim`.
 
 `.ci/run` is what CI runs on a fresh clone. It installs missing packages,
-then runs `make`, `make test` and both sign-off configurations, prints
-`signoff/pending` and the wall time of each stage.
+then runs `make`, `make check-layout`, `make test` and both sign-off
+configurations, prints `signoff/pending` and the wall time of each stage.
+
+## Layout check
+
+Sign-off does not judge the layout rules of the specification, so
+`check/layout.py` does. It is KLayout Python, run by `$PYTHON_EXE` (default
+`python3`), and reads a GDS flat, extracts its connectivity with
+`LayoutToNetlist` and names nets by the port labels of the top cell. A
+floating net is a net that holds a MIM plate, carries no port label other
+than `top` and `rep` and reaches no pfet, which on `cxdac` gives the ten link
+nodes, `top`, `rep` and the trim node `t`. The check prints one line with
+cell, layer and coordinates in um for each of these violations:
+
+| rule | violation |
+| --- | --- |
+| shield | a li1, met1, met2, met3 or met4 shape of a floating net with no `vss` metal on a lower level under it |
+| dummies | a grid position on an edge row or column of a MIM array without a unit whose two plates are on `vss` |
+| guard rings | a transistor outside the opening of a closed P+ tap ring on `vss`, or a pfet outside a closed N+ tap ring on `vdd` |
+
+The li1 and met1 of a floating net inside the ring of its own reset device
+are that device's terminal and need no shield. Everything outside the ring,
+the drain route, its via stack and the band's drop, lies over a li1 patch on
+the ring. The check exits with 1 on a violation and with 2 when it can't
+run: a missing or unreadable GDS, an unknown layer, a missing `vss`, `top`,
+`rep` or (with a pfet) `vdd` label, a label on no metal, or a count of
+floating nets other than the one `make check-layout` passes (12 on
+`cxc_ladder`, 13 on `cxdac`). The fault `shield_gone` draws link 5 without
+its shield, and sign-off requires `make check-layout` to fail on it.
 
 ## Cells
 
