@@ -6,7 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 set suites {tests/ratio.test tests/parasitic.test tests/device.test tests/reset_study.test tests/layout.test
-    tests/agree.test tests/settle.test tests/numpy_weights.py}
+    tests/agree.test tests/settle.test tests/numpy_weights.py tests/layout_check.py}
 set checks {
     weights_agree {make --no-print-directory weights > build/weights.out 2>&1 && tclsh check/agree.tcl}
     numpy_weights {signoff sim signoff/cxdac.toml weights --corner tt --samples 0 \
@@ -33,12 +33,15 @@ proc listed {} {
     return $names
 }
 
+# python suites import numpy and klayout
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+
 set passed 0
 set failed 0
 set failures {}
 
 foreach suite $suites {
-    set shell [expr {[file extension $suite] eq ".py" ? "python3" : "tclsh"}]
+    set shell [expr {[file extension $suite] eq ".py" ? $python : "tclsh"}]
     set status [catch {exec $shell $suite 2>@1} output]
     puts $output
     if {![regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} \
