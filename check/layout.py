@@ -176,7 +176,7 @@ def main(argv):
                         help="port labels of floating nets; every unlabelled plate net without a pfet is floating too")
     parser.add_argument("--nets", type=int, help="the number of floating nets the cell must hold")
     parser.add_argument("--array-gap", type=float, default=5.0,
-                        help="capm units closer than this, in um, belong to one array")
+                        help="capm units at most this far apart, in um, belong to one array")
     args = parser.parse_args(argv)
     if db is None:
         raise CheckError("the klayout module is missing; run with $PYTHON_EXE")

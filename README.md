@@ -142,27 +142,29 @@ through one small unit, and the ground group on `t` sets the step.
 
 ## Results
 
-`signoff run signoff/cxdac.toml` at commit 0b8398c ends in SIGNOFF
+`signoff run signoff/cxdac.toml` at commit dd2c2bf ends in SIGNOFF
 OPEN. DRC, pex, lef and rebuilt pass for every cell, LVS for every cell but
-the two rings (below), and the faults `xcap_short` and `msb_switch_half` are
-caught.
+the two rings (below), and the faults `xcap_short`, `msb_switch_half` and
+`shield_gone` are caught.
 
 | row | limit | tt | ss | ff | over 30 samples |
 | --- | --- | --- | --- | --- | --- |
-| `ratio_min` | at least 1.834008 | 1.85459 | 1.84835 | 1.86196 | 1.8527 (tt) |
-| `ratio_max` | at most 1.909091 | 1.8937 | 1.89048 | 1.8996 | 1.8958 (tt) |
-| `msb_settle` (ns) | at most 5 | 2.441 | 3.460 | 1.786 | 3.551 (ss) |
+| `ratio_min` | at least 1.834008 | 1.85485 | 1.84858 | 1.86226 | 1.85296 (tt) |
+| `ratio_max` | at most 1.909091 | 1.89399 | 1.89073 | 1.89987 | 1.89613 (tt) |
+| `msb_settle` (ns) | at most 5 | 2.438 | 3.461 | 1.783 | 3.566 (ss) |
 | `dac_area` (um2) | at most 20,000 | 19,029 | | | |
-| `trim_step` (w0) | at most 0.25 | 0.2373 | 0.2334 | 0.2437 | |
-| `trim_range_pos` (w0) | at least 8 | 7.349 | 7.229 | 7.548 | |
-| `trim_range_neg` (w0) | at least 8 | 7.583 | 7.461 | 7.788 | |
+| `trim_step` (w0) | at most 0.25 | 0.2376 | 0.2337 | 0.2442 | |
+| `trim_range_pos` (w0) | at least 8 | 7.360 | 7.238 | 7.561 | |
+| `trim_range_neg` (w0) | at least 8 | 7.595 | 7.470 | 7.801 | |
 | `reset_residue` (LSB) | at most 0.1 | under 1e-6 | 4.2e-5 | under 1e-6 | |
-| `droop` (LSB), at 125 C | at most 0.1 | | 0.0160 | 0.0522 | |
+| `droop` (LSB), at 125 C | at most 0.1 | | 0.0159 | 0.0516 | |
 
 `msb_settle` is the slower of the two b10 edges, the rising one at every
-corner: rise and fall are 2.441 and 1.370 ns at tt, 3.460 and 2.435 ns at
-ss and 1.786 and 0.830 ns at ff. The `msb_switch_half` fault settles in
-7.30 ns at ss. The first three of the rows above (`weights`, `settle`) are
+corner: rise and fall are 2.438 and 1.368 ns at tt, 3.461 and 2.435 ns at
+ss and 1.783 and 0.811 ns at ff. The `msb_switch_half` fault settles in
+7.31 ns at ss, `xcap_short` raises `ratio_max` to 1.969 at ff, and
+under `shield_gone` the layout check reports 30 shapes without `vss`
+metal beneath, on the two nodes with plates in the row of link 5. The first three of the rows above (`weights`, `settle`) are
 the locked rows of the specification; `trim_*`, `reset_residue` and `droop`
 are the project's own rows in `signoff/cxdac.toml`.
 
