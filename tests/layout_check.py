@@ -144,16 +144,7 @@ class Layout(unittest.TestCase):
         self.cannot_run("garbled", "cannot read")
 
 
-# summary in the form of tcltest, which tests/run.tcl reads
 if __name__ == "__main__":
-    suite = unittest.defaultTestLoader.loadTestsFromModule(sys.modules[__name__])
-    result = unittest.TextTestRunner(stream=sys.stdout, verbosity=2).run(suite)
-    failed = result.failures + result.errors + result.unexpectedSuccesses
-    for test in failed:
-        test = test[0] if isinstance(test, tuple) else test
-        print(f"==== {test.id().split('.', 1)[1]} {test.shortDescription() or ''} FAILED")
-    count = len(failed)
-    skipped = len(result.skipped)
-    print(f"layout_check.py:\tTotal\t{result.testsRun}\tPassed\t"
-          f"{result.testsRun - count - skipped}\tSkipped\t{skipped}\tFailed\t{count}")
-    sys.exit(1 if count else 0)
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import summary
+    sys.exit(summary.run(sys.modules[__name__]))
