@@ -237,30 +237,36 @@ def main(argv):
     if args.nets is not None and len(floating) != args.nets:
         report("capm", cell.bbox(), "%d floating nets found, %d expected" % (len(floating), args.nets))
 
+    # rings: the openings of closed tap rings on the right net
+    def openings(tap, supply):
+        ring = db.Region()
+        for net in supply:
+            ring += extraction.shapes(net, tap)
+        return ring.merged().holes()
+
+    p_holes = openings("ptap", vss)
+    n_holes = openings("ntap", vdd)
+
     # shields: vss metal on a lower level under every floating shape
     ground = {layer: db.Region() for layer in METALS}
     for net in vss:
         for layer in METALS:
             ground[layer] += extraction.shapes(net, layer)
+
     # the li1 and met1 of a floating net inside the ring of its own reset
     # device are that device's terminal, not a route
-    rings = db.Region()
-    for net in vss:
-        rings += extraction.shapes(net, "ptap")
-    holes = [db.Region(hole) for hole in rings.merged().holes().each()]
     devices = []
     for device in circuit.each_device():
         centre = device.trans.disp
-        point = db.Region(db.Box(int(round(centre.x / dbu)), int(round(centre.y / dbu)),
-                                 int(round(centre.x / dbu)) + 1, int(round(centre.y / dbu)) + 1))
+        point = db.Point(int(round(centre.x / dbu)), int(round(centre.y / dbu)))
         terminals = {device.net_for_terminal(name).cluster_id for name in ("S", "D")}
         devices.append((point, terminals))
     for net in floating:
         own = db.Region()
-        for hole in holes:
-            inside = [terminals for point, terminals in devices if not (point & hole).is_empty()]
+        for hole in p_holes.each():
+            inside = [terminals for point, terminals in devices if hole.inside(point)]
             if inside and all(net.cluster_id in terminals for terminals in inside):
-                own += hole
+                own.insert(hole)
         below = db.Region()
         for layer in METALS:
             bare = extraction.shapes(net, layer) - below
@@ -277,7 +283,7 @@ def main(argv):
     arrays = []
     grown = capm_all.merged().sized(gap // 2).merged()
     for outline in grown.each():
-        members = [unit for unit in units if outline.bbox().contains(unit.bbox().center())]
+        members = [unit for unit in units if outline.inside(unit.bbox().center())]
         arrays.append((outline.bbox(), members))
     vss_ids = set(labels["vss"])
     for outline, members in arrays:
@@ -305,22 +311,12 @@ def main(argv):
                     report("capm", unit.bbox(), "unit on the %s edge is not a dummy: plates on %s and %s" %
                            (edge, held[0], held[1]))
 
-    # guard rings: the hole of a closed tap ring on the right net
-    def enclosures(tap, supply):
-        ring = db.Region()
-        for net in supply:
-            ring += extraction.shapes(net, tap)
-        return ring.merged().holes()
-
-    p_holes = enclosures("ptap", vss)
-    n_holes = enclosures("ntap", vdd)
+    # guard rings around every transistor
     for kind, gates in [("nfet", extraction.ngate), ("pfet", extraction.pgate)]:
-        for polygon in gates.merged().each():
-            gate = db.Region(polygon)
-            if gate.not_inside(p_holes).count() > 0:
-                report("tap", polygon.bbox(), "%s outside a closed P+ ring on vss" % kind)
-            if kind == "pfet" and gate.not_inside(n_holes).count() > 0:
-                report("tap", polygon.bbox(), "pfet outside a closed N-well ring on vdd")
+        for polygon in gates.merged().not_inside(p_holes).each():
+            report("tap", polygon.bbox(), "%s outside a closed P+ ring on vss" % kind)
+    for polygon in extraction.pgate.merged().not_inside(n_holes).each():
+        report("tap", polygon.bbox(), "pfet outside a closed N-well ring on vdd")
 
     for line in violations:
         print(line)
