@@ -6,11 +6,12 @@ xtail1 tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 xtail2 tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 xpair inp inn xp xn tail vss diff_pair
 
-* latch
-xln1 lp ln xp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xln2 lp ln xp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xln3 ln lp xn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xln4 ln lp xn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* latch; at 1/0.15 the nfets' mismatch raised the offset sigma from 1.61
+* to 2.05 mV (30 samples at tt on the schematic), hence 2/0.3
+xln1 lp ln xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.3
+xln2 lp ln xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.3
+xln3 ln lp xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.3
+xln4 ln lp xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.3
 xlp1 lp ln vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xlp2 ln lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 
