@@ -6,7 +6,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 set suites {tests/ratio.test tests/parasitic.test tests/device.test tests/reset_study.test tests/layout.test
-    tests/agree.test tests/settle.test tests/numpy_weights.py tests/layout_check.py}
+    tests/agree.test tests/settle.test tests/cmp.test tests/numpy_weights.py tests/layout_check.py}
+# cmp_noise reads the ss run that cmp_regeneration makes just before it
 set checks {
     weights_agree {make --no-print-directory weights > build/weights.out 2>&1 && tclsh check/agree.tcl}
     numpy_weights {signoff sim signoff/cxdac.toml weights --corner tt --samples 0 \
@@ -16,6 +17,12 @@ set checks {
         --floating xladder_n0,xladder_n1,xladder_n2,xladder_n3,xladder_n4,xladder_n5,xladder_n6,xladder_n7,xladder_n8,xladder_n9,top,rep,xtrim_t}
     settle_estimate {signoff sim signoff/cxdac.toml settle --corner ss --samples 0 \
         > build/settle_ss.out 2>&1 && tclsh check/settle.tcl -corner ss}
+    cmp_pelgrom {signoff sim signoff/cxdac.toml cmp --corner tt --samples 30 \
+        > build/cmp_tt_samples.out 2>&1 && tclsh check/cmp.tcl pelgrom}
+    cmp_regeneration {signoff sim signoff/cxdac.toml cmp --corner ss --samples 0 \
+        > build/cmp_ss.out 2>&1; echo $? > build/cmp_ss.status; \
+        test "$(cat build/cmp_ss.status)" = 0 && tclsh check/cmp.tcl regeneration -corner ss}
+    cmp_noise {test "$(cat build/cmp_ss.status)" = 0 && tclsh check/cmp.tcl noise -corner ss}
 }
 
 proc listed {} {
