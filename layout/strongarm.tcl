@@ -13,8 +13,10 @@
 namespace eval strongarm {
     variable width 4.7
     variable height 11.8
+    variable y0 2.71
     variable y1 3.11
     variable y2 3.65
+    variable y3 4.05
     variable clk_y 6.03
     variable out_x 3.02
     variable other_x 4.2
@@ -29,6 +31,13 @@ namespace eval strongarm {
 proc strongarm::via {x y} {
     iwacx::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     iwacx::rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    iwacx::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# the same, long along x, for a 0.26 um met1 line
+proc strongarm::via_x {x y} {
+    iwacx::rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    iwacx::rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
     iwacx::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
@@ -76,7 +85,8 @@ proc strongarm::half {name} {
 
     # devices
     set core_n [iwacx::fet nfet core_n 1.0 1.75 1.0 2]
-    set core_p [iwacx::fet pfet core_p 1.24 5.01 1.0 3]
+    set core_p [iwacx::fet pfet core_p 1.0 5.01 1.0 2]
+    set reset_p [iwacx::fet pfet reset_p 2.26 5.01 1.0 1 top]
     set buffer_p [iwacx::fet pfet buffer_p 1.93 7.42 0.84 2]
     set nand_p [iwacx::fet pfet nand_p 3.5 7.42 0.84 2]
     set buffer_n [iwacx::fet nfet buffer_n 1.93 10.02 0.42 2]
@@ -92,11 +102,12 @@ proc strongarm::half {name} {
     lassign [dict get $core_n columns] x_a l_n x_b
     column $x_a 0.78 1.31
     column $x_b 0.78 1.31
-    iwacx::rect metal1 [expr {$x_a - 0.115}] 0.78 2.09 1.08
+    lassign [dict get $core_p columns] vdd_a l_p vdd_b
+    lassign [dict get $reset_p columns] vdd_c x_p
+    iwacx::rect metal1 [expr {$x_a - 0.115}] 0.78 [expr {$x_p + 0.13}] 1.08
     via 1.5 0.93
-    via 1.96 0.93
-    lassign [dict get $core_p columns] vdd_a l_p vdd_b x_p
-    iwacx::rect metal2 1.83 0.75 2.09 5.19
+    via $x_p 0.93
+    iwacx::rect metal2 [expr {$x_p - 0.13}] 0.75 [expr {$x_p + 0.13}] 5.19
     via $x_p 5.01
     column $l_n 2.19 4.57
 
@@ -114,12 +125,13 @@ proc strongarm::half {name} {
     via $l_n 4.2
     iwacx::rect metal2 [expr {$l_n - 0.13}] 4.02 [expr {$l_n + 0.13}] 9.315
 
-    # clk gates: a bar over the pfets out to the axis
-    lassign [dict get $core_p gates] - g_c g_d
-    iwacx::rect poly [expr {$g_d - 0.075}] 5.51 [expr {$g_d + 0.075}] 6.195
+    # clk gates: a bar over the pfets out to the axis; no clk contact lies
+    # below the pfets, near the latch gates
+    set g_d [lindex [dict get $reset_p gates] 0]
     iwacx::rect poly 0 5.865 [expr {$g_d + 0.165}] 6.195
     column $vdd_a 5.45 6.42
     column $vdd_b 5.45 6.42
+    column $vdd_c 5.45 6.42
 
     # buffer and nand pfets to the vdd band
     lassign [dict get $buffer_p columns] bn - sn
@@ -194,8 +206,10 @@ proc strongarm::place_turned {cell inst x y turn} {
 proc strongarm::draw {name} {
     variable width
     variable height
+    variable y0
     variable y1
     variable y2
+    variable y3
     variable clk_y
     variable out_x
     variable other_x
@@ -273,7 +287,17 @@ proc strongarm::draw {name} {
         iwacx::rect metal1 [expr {$x0 + $pair_half - 0.3}] [expr {$y + 0.03}] [expr {$block_w - $ring_p}] [expr {$y + 0.39}]
     }
 
-    # latch gates across the axis: lp at y1, ln at y2
+    # latch gates across the axis, lp at y1 and ln at y2, between two vss
+    # shields that a met2 spine under clk feeds from the rails; without the
+    # shields lp and ln see the nfets and the pfets unequally, which
+    # offset the extracted cell by 0.1 to 0.2 mV
+    foreach y [list $y0 $y3] {
+        set y [expr {$half_y + $y}]
+        iwacx::rect metal1 [expr {$x0 - 0.72}] [expr {$y - 0.13}] [expr {$x0 + 0.72}] [expr {$y + 0.13}]
+        via_x $x0 $y
+    }
+    iwacx::via via1 $x0 [expr {$half_y + 0.3}]
+    iwacx::rect metal2 [expr {$x0 - 0.25}] [expr {$half_y + 0.05}] [expr {$x0 + 0.25}] [expr {$half_y + $y3 + 0.13}]
     set y [expr {$half_y + $y1}]
     iwacx::rect metal1 [expr {$x0 - 1.115}] [expr {$y - 0.13}] [expr {$x0 + 0.545}] [expr {$y + 0.13}]
     mcon [expr {$x0 + 0.4}] $y
