@@ -2,12 +2,12 @@
 # dummy | a | b | a | dummy, a the inp device (drain dp), b the inn device
 # (drain dn)
 #
-# every island is two fingers with the drain in the middle, so that each
-# finger has the same diffusion on both sides.  Three met2 lines run over
-# the row, dp above, tail in the middle and dn below; the inp gates are
-# joined above the row and the inn gates below it, all lines as long as the
-# active row.  The layout is the mirror image of itself about the row's
-# centre line with a and b exchanged, which strongarm turns into its axis.
+# each island is two fingers around a shared drain, so that every finger
+# has the drain on one side and the island's end on the other.  Three met2
+# lines run over the row, dp above, tail in the middle and dn below; the
+# inp gates are joined above the row and the inn gates below it, every line
+# as long as the active row, so that a's wiring above the centre line is
+# the mirror of b's below it.  strongarm turns that line into its axis.
 
 namespace eval diff_pair {
     variable island_gap 0.27

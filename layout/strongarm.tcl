@@ -1,14 +1,10 @@
-# strongarm comparator: clocked tail, diff_pair turned upright on the axis,
-# and above it one n well ring around two halves of the latch that are
-# mirror images of each other
+# strongarm comparator: the clocked tail, diff_pair upright on the axis,
+# and above them guard_n around two halves of the latch, the left half the
+# mirror of the right; guard_p around all
 #
-# a half holds, from the bottom: a vss tap rail, the latch nfets, the latch
-# and reset pfets, the vdd band, the buffer and nand pfets, their nfets and
-# a second vss rail.  The right half is drawn and the left one is its
-# mirror; the half's own nets are x (xn), l (ln), lo (its latch gates, lp)
-# and out (outn).  The block adds what crosses the axis: the latch gates
-# at y1 and y2 over the latch nfets, the nand gates on met3 at out_a and
-# out_b, and clk up the axis on met3.  guard_p encloses everything.
+# the right half's nets are xn, ln, lp on its latch gates, and outn.  What
+# crosses the axis is drawn in the block: the latch gates at y1 and y2, the
+# nand gates on met3 at out_a and out_b, and clk on met3 up the axis.
 
 namespace eval strongarm {
     variable width 4.7
@@ -219,7 +215,7 @@ proc strongarm::draw {name} {
     variable ring_p
     variable ring_n
 
-    # cells; the pair's row runs up the axis, its taps 0.14 um in from its ends
+    # cells; the pair's taps lie 0.14 um inside its row's ends
     set pair [diff_pair::draw diff_pair 4 0.5 8]
     set pair_half [expr {[dict get $pair axis] - 0.3}]
     set pair_len [expr {[dict get $pair width] - 0.28}]
@@ -288,9 +284,8 @@ proc strongarm::draw {name} {
     }
 
     # latch gates across the axis, lp at y1 and ln at y2, between two vss
-    # shields that a met2 spine under clk feeds from the rails; without the
-    # shields lp and ln see the nfets and the pfets unequally, which
-    # offset the extracted cell by 0.1 to 0.2 mV
+    # shields fed by a met2 spine under clk.  Without the shields lp and ln
+    # couple unequally to xp, xn and clk, which offsets the extracted cell.
     foreach y [list $y0 $y3] {
         set y [expr {$half_y + $y}]
         iwacx::rect metal1 [expr {$x0 - 0.72}] [expr {$y - 0.13}] [expr {$x0 + 0.72}] [expr {$y + 0.13}]

@@ -206,4 +206,78 @@ test layout-7.2 {a trim column that leaves the bit column fails} -body {
     said [probe {set cxdac::trim_y 40.0; cxdac::main}] "*trim column (40.0 to 82.0 um) leaves the bit column*"
 } -result 1
 
+# common centroid of the built pair, and copies with one finger moved or a
+# dummy erased by tests/cases/layout_finger.tcl
+proc finger {gds copy x dx} {
+    magic_run [file join $::cases layout_finger.tcl] \
+        [list FINGER_GDS $gds FINGER_OUT $copy FINGER_X $x FINGER_DX $dx]
+}
+
+proc centroids {gds} {
+    lassign [probe "diff_pair::check $gds [file join $::out check]"] status output
+    if {$status != 0 || ![regexp -line {^result: (\S+)$} $output -> distance]} {
+        return $output
+    }
+    return [format %.4f $distance]
+}
+
+set pair_gds [file join $out diff_pair.gds]
+
+test layout-8.1 {the built pair's inp and inn centroids coincide, with a dummy at each end} -body {
+    file delete $pair_gds
+    lassign [build diff_pair] status
+    list $status [centroids $pair_gds]
+} -result {0 0.0000}
+
+# the leftmost inp finger of the built pair
+proc first_inp {} {
+    lassign [probe "diff_pair::gates $::pair_gds [file join $::out check]"] status output
+    regexp -line {^result: (.*)$} $output -> gates
+    foreach finger [lsort -real -index 0 $gates] {
+        if {[lindex $finger 2] eq "inp"} {
+            return [lindex $finger 0]
+        }
+    }
+    return none
+}
+
+# one finger of eight moved by 0.04 um moves its side's centroid by 0.005 um
+test layout-8.2 {one inp finger moved by 0.04 um is at the limit and passes} -body {
+    set copy [file join $out diff_pair_moved.gds]
+    lassign [finger $pair_gds $copy [first_inp] 0.04] status
+    list $status [centroids $copy]
+} -result {0 0.0050}
+
+test layout-8.3 {one inp finger moved by 0.045 um is past the limit and fails} -body {
+    set copy [file join $out diff_pair_moved.gds]
+    lassign [finger $pair_gds $copy [first_inp] 0.045] status
+    list $status [string match "*centroids are 0.0056 um apart, over 0.005 um*" [centroids $copy]]
+} -result {0 1}
+
+test layout-8.4 {a row whose left dummy is erased fails} -body {
+    set copy [file join $out diff_pair_bare.gds]
+    lassign [probe "diff_pair::gates $pair_gds [file join $out check]"] - output
+    regexp -line {^result: (.*)$} $output -> gates
+    set left [lindex [lsort -real -index 0 $gates] 0 0]
+    lassign [finger $pair_gds $copy $left erase] status
+    list $status [string match "*row end at x = * is a finger on inp, not a dummy on vss*" [centroids $copy]]
+} -result {0 1}
+
+test layout-8.5 {a missing pair layout fails} -body {
+    string match "*no layout at *no_such_pair.gds*" [centroids [file join $out no_such_pair.gds]]
+} -result 1
+
+test layout-9.1 {strongarm labels each port of its schematic once, in the top cell} -body {
+    set channel [open [file join $root netlist strongarm.spice] r]
+    regexp -line {^\.subckt strongarm (.*)$} [read $channel] -> ports
+    close $channel
+    lassign [probe {strongarm::main; load strongarm; select top cell; select clear; select area label
+                    lmap label [lindex [what -list] 1] {
+                        if {[lindex $label 2] ne ""} continue
+                        lindex $label 0
+                    }}] status output
+    regexp -line {^result: (.*)$} $output -> labels
+    list $status [expr {[lsort $labels] eq [lsort $ports]}] [llength $labels]
+} -result {0 1 7}
+
 tcltest::cleanupTests
