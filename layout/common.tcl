@@ -99,18 +99,24 @@ proc iwacx::signal_y {} {
     return [expr {$cap_unit::cy + 1.0}]
 }
 
-# half width of a device's diffusion, as the kit's generator draws it at
-# l = 0.15 (contacts 0.44 um apart for one finger, 0.48 um pitch for more)
-proc iwacx::fet_half {fingers} {
+# contact pitch of the kit's generator, l + 0.29 um; at l = 0.15 the poly
+# contacts of more fingers widen it to 0.48 um
+proc iwacx::fet_pitch {fingers length} {
+    set pitch [expr {round(($length + 0.29) * 1000) / 1000.0}]
     if {$fingers == 1} {
-        return 0.365
+        return $pitch
     }
-    return [expr {0.24 * $fingers + 0.145}]
+    return [expr {max(0.48, $pitch)}]
+}
+
+# half width of a device's diffusion, as the kit's generator draws it
+proc iwacx::fet_half {fingers {length 0.15}} {
+    return [expr {[fet_pitch $fingers $length] * $fingers / 2.0 + 0.145}]
 }
 
 # one device from the kit's generator centred at (x, y), gates without met1;
 # contacts: both, top or bottom poly contacts (more fingers alternate)
-proc iwacx::fet {kind name x y width fingers {contacts both}} {
+proc iwacx::fet {kind name x y width fingers {contacts both} {length 0.15}} {
     if {$width < 0.42} {
         error "$name: finger width $width is below the kit's 0.42 um"
     }
@@ -118,7 +124,7 @@ proc iwacx::fet {kind name x y width fingers {contacts both}} {
         error "$name: finger count '$fingers' is not a positive integer"
     }
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name w $width l 0.15 nf $fingers \
+    magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name w $width l $length nf $fingers \
         guard 0 full_metal 1 viagate 0 \
         topc [expr {$contacts ne "bottom"}] botc [expr {$contacts ne "top"}]
     # the generator centres the device's bounding box, so poly contacts on
@@ -138,19 +144,16 @@ proc iwacx::fet {kind name x y width fingers {contacts both}} {
     set dy [expr {[magic::i2u [expr {$y1 + $y2}]] / 2.0}]
     place $device $name [format %.3f [expr {$x - $dx}]] [format %.3f [expr {$y - $dy}]]
 
-    if {$fingers == 1} {
-        set columns [list [expr {$x - 0.22}] [expr {$x + 0.22}]]
-    } else {
-        set columns {}
-        for {set i 0} {$i <= $fingers} {incr i} {
-            lappend columns [expr {$x + 0.48 * ($i - $fingers / 2.0)}]
-        }
+    set pitch [fet_pitch $fingers $length]
+    set columns {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend columns [expr {$x + $pitch * ($i - $fingers / 2.0)}]
     }
     set gates {}
     for {set i 0} {$i < $fingers} {incr i} {
-        lappend gates [expr {$x + 0.48 * ($i - ($fingers - 1) / 2.0)}]
+        lappend gates [expr {$x + $pitch * ($i - ($fingers - 1) / 2.0)}]
     }
-    set half [fet_half $fingers]
+    set half [fet_half $fingers $length]
     return [dict create y $y width $width columns $columns gates $gates \
                 left [expr {$x - $half}] right [expr {$x + $half}]]
 }

@@ -8,16 +8,16 @@
 
 namespace eval strongarm {
     variable width 4.7
-    variable height 11.8
-    variable y0 2.71
-    variable y1 3.11
-    variable y2 3.65
-    variable y3 4.05
-    variable clk_y 6.03
+    variable height 12.8
+    variable y0 3.71
+    variable y1 4.11
+    variable y2 4.65
+    variable y3 5.05
+    variable clk_y 7.03
     variable out_x 3.02
     variable other_x 4.2
-    variable out_a 9.95
-    variable out_b 10.75
+    variable out_a 10.95
+    variable out_b 11.75
     variable gap 0.3
     variable ring_p 0.7
     variable ring_n 0.9
@@ -80,19 +80,19 @@ proc strongarm::half {name} {
     iwacx::new_cell $name
 
     # devices
-    set core_n [iwacx::fet nfet core_n 1.0 1.75 1.0 2]
-    set core_p [iwacx::fet pfet core_p 1.0 5.01 1.0 2]
-    set reset_p [iwacx::fet pfet reset_p 2.26 5.01 1.0 1 top]
-    set buffer_p [iwacx::fet pfet buffer_p 1.93 7.42 0.84 2]
-    set nand_p [iwacx::fet pfet nand_p 3.5 7.42 0.84 2]
-    set buffer_n [iwacx::fet nfet buffer_n 1.93 10.02 0.42 2]
-    set nand_n [iwacx::fet nfet nand_n 3.5 10.02 0.84 2]
+    set core_n [iwacx::fet nfet core_n 1.0 2.25 2.0 2 top 0.3]
+    set core_p [iwacx::fet pfet core_p 1.0 6.01 1.0 2]
+    set reset_p [iwacx::fet pfet reset_p 2.26 6.01 1.0 1 top]
+    set buffer_p [iwacx::fet pfet buffer_p 1.93 8.42 0.84 2]
+    set nand_p [iwacx::fet pfet nand_p 3.5 8.42 0.84 2]
+    set buffer_n [iwacx::fet nfet buffer_n 1.93 11.02 0.42 2]
+    set nand_n [iwacx::fet nfet nand_n 3.5 11.02 0.84 2]
 
     # rails, vdd band and well
     rail 0 $width 0
     rail 0 $width [expr {$height - 0.6}]
-    iwacx::rect metal1 0.39 6.42 $width 6.82
-    iwacx::rect nwell 0 3.5 $width 8.6
+    iwacx::rect metal1 0.39 7.42 $width 7.82
+    iwacx::rect nwell 0 4.5 $width 9.6
 
     # latch nfets: x to the band below, l up to the pfets
     lassign [dict get $core_n columns] x_a l_n x_b
@@ -103,80 +103,81 @@ proc strongarm::half {name} {
     iwacx::rect metal1 [expr {$x_a - 0.115}] 0.78 [expr {$x_p + 0.13}] 1.08
     via 1.5 0.93
     via $x_p 0.93
-    iwacx::rect metal2 [expr {$x_p - 0.13}] 0.75 [expr {$x_p + 0.13}] 5.19
-    via $x_p 5.01
-    column $l_n 2.19 4.57
+    iwacx::rect metal2 [expr {$x_p - 0.13}] 0.75 [expr {$x_p + 0.13}] 6.19
+    via $x_p 6.01
+    column $l_n 3.19 5.57
 
     # latch gates: one bar over the nfets, a line up to the pfet's contact,
     # and the contacts at y1 and y2 that the block uses across the axis
     lassign [dict get $core_n gates] g_a g_b
-    iwacx::rect poly [expr {$g_a - 0.075}] 2.35 [expr {$g_b + 0.165}] 2.735
-    iwacx::rect poly [expr {$g_a - 0.075}] 2.735 [expr {$g_a + 0.075}] 4.1
+    set g_p [lindex [dict get $core_p gates] 0]
+    iwacx::rect poly [expr {$g_a - 0.15}] 3.35 [expr {$g_b + 0.165}] 3.735
+    iwacx::rect poly [expr {$g_p - 0.075}] 3.735 [expr {$g_p + 0.075}] 5.1
     foreach y [list $y1 $y2] {
-        polycont $g_a $y
-        iwacx::rect locali 0.235 [expr {$y - 0.085}] $g_a [expr {$y + 0.085}]
+        polycont $g_p $y
+        iwacx::rect locali 0.235 [expr {$y - 0.085}] $g_p [expr {$y + 0.085}]
     }
 
     # l on met2 up to the buffer
-    via $l_n 4.2
-    iwacx::rect metal2 [expr {$l_n - 0.13}] 4.02 [expr {$l_n + 0.13}] 9.315
+    via $l_n 5.2
+    iwacx::rect metal2 [expr {$l_n - 0.13}] 5.02 [expr {$l_n + 0.13}] 10.315
 
     # clk gates: a bar over the pfets out to the axis; no clk contact lies
     # below the pfets, near the latch gates
     set g_d [lindex [dict get $reset_p gates] 0]
-    iwacx::rect poly 0 5.865 [expr {$g_d + 0.165}] 6.195
-    column $vdd_a 5.45 6.42
-    column $vdd_b 5.45 6.42
-    column $vdd_c 5.45 6.42
+    iwacx::rect poly 0 6.865 [expr {$g_d + 0.165}] 7.195
+    column $vdd_a 6.45 7.42
+    column $vdd_b 6.45 7.42
+    column $vdd_c 6.45 7.42
 
     # buffer and nand pfets to the vdd band
     lassign [dict get $buffer_p columns] bn - sn
-    column [lindex [dict get $buffer_p columns] 1] 6.82 7.06
+    column [lindex [dict get $buffer_p columns] 1] 7.82 8.06
     lassign [dict get $nand_p columns] vdd_c out_p vdd_d
-    column $vdd_c 6.82 7.06
-    column $vdd_d 6.82 7.06
+    column $vdd_c 7.82 8.06
+    column $vdd_d 7.82 8.06
 
     # buffer and nand nfets to the top rail
     set rail_y [expr {$height - 0.6}]
-    column [lindex [dict get $buffer_n columns] 1] 10.17 $rail_y
+    column [lindex [dict get $buffer_n columns] 1] 11.17 $rail_y
     lassign [dict get $nand_n columns] out_n - vss_n
-    column $vss_n 10.38 $rail_y
+    column $vss_n 11.38 $rail_y
 
     # gate lines between the pfets and the nfets
     lassign [dict get $buffer_p gates] g_l g_bn
     lassign [dict get $nand_p gates] g_sn g_other
-    iwacx::rect poly [expr {$g_l - 0.075}] 7.84 [expr {$g_l + 0.075}] 9.655
-    iwacx::rect poly [expr {$g_bn - 0.075}] 8.325 [expr {$g_bn + 0.075}] 9.81
-    iwacx::rect poly [expr {$g_sn - 0.075}] 7.84 [expr {$g_sn + 0.075}] 9.445
-    iwacx::rect poly [expr {$g_other - 0.075}] 8.325 [expr {$g_other + 0.075}] 9.6
+    iwacx::rect poly [expr {$g_l - 0.075}] 8.84 [expr {$g_l + 0.075}] 10.655
+    iwacx::rect poly [expr {$g_bn - 0.075}] 9.325 [expr {$g_bn + 0.075}] 10.81
+    iwacx::rect poly [expr {$g_sn - 0.075}] 8.84 [expr {$g_sn + 0.075}] 10.445
+    iwacx::rect poly [expr {$g_other - 0.075}] 9.325 [expr {$g_other + 0.075}] 10.6
 
     # buffer drains
-    column $bn 7.78 9.87
-    column $sn 7.78 9.87
+    column $bn 8.78 10.87
+    column $sn 8.78 10.87
 
     # nand output: pfet drain to nfet drain, then up on met2
-    column $out_p 7.78 8.83
-    iwacx::rect metal1 [expr {$out_n - 0.115}] 8.57 [expr {$out_p + 0.115}] 8.83
-    column $out_n 8.57 9.66
-    via $out_n 9.3
-    iwacx::rect metal2 [expr {$out_x - 0.13}] 9.12 [expr {$out_x + 0.13}] $height
+    column $out_p 8.78 9.83
+    iwacx::rect metal1 [expr {$out_n - 0.115}] 9.57 [expr {$out_p + 0.115}] 9.83
+    column $out_n 9.57 10.66
+    via $out_n 10.3
+    iwacx::rect metal2 [expr {$out_x - 0.13}] 10.12 [expr {$out_x + 0.13}] $height
 
     # bn to the second gate, l to the first, sn to the nand
-    iwacx::rect locali [expr {$g_bn - 0.085}] 8.16 [expr {$g_bn + 0.085}] 8.835
-    iwacx::rect locali [expr {$bn - 0.08}] 8.665 [expr {$g_bn + 0.085}] 8.835
-    mcon $bn 8.75
-    iwacx::rect locali [expr {$g_l - 0.085}] 9.05 [expr {$g_l + 0.085}] 9.49
-    iwacx::rect locali [expr {$l_n - 0.165}] 9.05 [expr {$g_l + 0.085}] 9.22
-    mcon $l_n 9.135
-    via $l_n 9.135
-    iwacx::rect locali [expr {$sn - 0.165}] 9.195 [expr {$g_sn + 0.085}] 9.365
-    mcon $sn 9.28
+    iwacx::rect locali [expr {$g_bn - 0.085}] 9.16 [expr {$g_bn + 0.085}] 9.835
+    iwacx::rect locali [expr {$bn - 0.08}] 9.665 [expr {$g_bn + 0.085}] 9.835
+    mcon $bn 9.75
+    iwacx::rect locali [expr {$g_l - 0.085}] 10.05 [expr {$g_l + 0.085}] 10.49
+    iwacx::rect locali [expr {$l_n - 0.165}] 10.05 [expr {$g_l + 0.085}] 10.22
+    mcon $l_n 10.135
+    via $l_n 10.135
+    iwacx::rect locali [expr {$sn - 0.165}] 10.195 [expr {$g_sn + 0.085}] 10.365
+    mcon $sn 10.28
 
     # the other half's output lands on the nand's second gate
-    iwacx::rect locali [expr {$g_other - 0.085}] 8.075 [expr {$other_x + 0.165}] 8.245
-    mcon $other_x 8.16
-    via $other_x 8.25
-    iwacx::rect metal2 [expr {$other_x - 0.13}] 8.07 [expr {$other_x + 0.13}] 11.0
+    iwacx::rect locali [expr {$g_other - 0.085}] 9.075 [expr {$other_x + 0.165}] 9.245
+    mcon $other_x 9.16
+    via $other_x 9.25
+    iwacx::rect metal2 [expr {$other_x - 0.13}] 9.07 [expr {$other_x + 0.13}] 12.0
     return $name
 }
 
@@ -328,8 +329,8 @@ proc strongarm::draw {name} {
 
     # halves: well to guard_n, vdd band to guard_n, vss rails to guard_p
     set edge [expr {$width + $gap + 0.1}]
-    iwacx::rect nwell [expr {$x0 - $edge}] [expr {$half_y + 3.5}] [expr {$x0 + $edge}] [expr {$half_y + 8.6}]
-    iwacx::rect metal1 [expr {$x0 - $edge}] [expr {$half_y + 6.42}] [expr {$x0 + $edge}] [expr {$half_y + 6.82}]
+    iwacx::rect nwell [expr {$x0 - $edge}] [expr {$half_y + 4.5}] [expr {$x0 + $edge}] [expr {$half_y + 9.6}]
+    iwacx::rect metal1 [expr {$x0 - $edge}] [expr {$half_y + 7.42}] [expr {$x0 + $edge}] [expr {$half_y + 7.82}]
     set guard_x [expr {$block_w / 2.0 - $ring_p / 2.0}]
     foreach sign {-1 1} {
         foreach y [list 0.3 [expr {$height - 0.3}]] {
