@@ -3,6 +3,6 @@ set ladder(a) 5
 set ladder(b) 14
 set ladder(term) 7
 set ladder(pairs) 0
-set ladder(rep) 13
+set ladder(rep) 11
 set ladder(unit_w) 4
 set ladder(unit_l) 4

@@ -2,8 +2,8 @@
 #
 # the pitch is the rule minimum: capm.11 asks 1.34 um from a capm to the
 # met3 of the unit on its left and of the unit below.
-# top: down (to the met4 band along the cell's lower edge) or tie (to the
-# generator's met4 strip of the bottom plate)
+# top: down (to the met4 band along the cell's lower edge), up (strap to the
+# top edge) or tie (to the generator's met4 strip of the bottom plate)
 # bottom: none, lane0 to lane2 (via2 to a met2 lane under the plate), tie
 # (vias to the met1 shield on the lane1 spot) or up (strip to the top edge)
 
@@ -44,7 +44,7 @@ proc cap_small::draw {top bottom} {
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
         return $name
     }
-    if {$top ni {down tie} || ($bottom ni {none tie up} && ![dict exists $lanes $bottom])} {
+    if {$top ni {down up tie} || ($bottom ni {none tie up} && ![dict exists $lanes $bottom])} {
         error "cap_small: no flavour $top/$bottom"
     }
     iwacx::new_cell $name
@@ -60,6 +60,9 @@ proc cap_small::draw {top bottom} {
         down {
             iwacx::rect metal4 0 0 $pitch_x $band_h
             iwacx::rect metal4 [expr {$cx - 1.3}] [expr {$band_h - 0.1}] [expr {$cx - 0.2}] [expr {$cy - 0.7}]
+        }
+        up {
+            iwacx::rect metal4 [expr {$cx - 1.3}] [expr {$cy + 0.7}] [expr {$cx - 0.2}] $pitch_y
         }
         tie {
             iwacx::rect metal4 [expr {$cx - 0.2}] [expr {$cy - 0.3}] [expr {$cx + 1.6}] [expr {$cy + 0.3}]

@@ -1,8 +1,12 @@
 # the offset trim bank on rep: six binary groups, the ground group and c_s
-# on one floating node t, a ring of dummies and the reset device of t
+# on one floating node t, the fine units from rep to vss, a ring of dummies
+# and the reset device of t
 #
-# inner slots fill row by row from the lower left in the order of
-# trim_bank::slots; c_s takes the upper left slot, next to the rep port.
+# inner slots fill row by row from the lower left: the binary groups in
+# the first q_cols columns in the order of trim_bank::slots, so that their
+# lanes meet the rows of the trim switches, the ground group in the slots
+# beside and above them. c_s and then the fine units take the upper left
+# slots, next to the rep port.
 # each row has up to three met2 lanes under the plates: lane1 for vss and
 # lane0 and lane2 for the first and second q net of the row, so that each q
 # net owns one span of height at the left edge, where a vertical joins its
@@ -10,36 +14,53 @@
 # gap, and down the spine to the reset device below the ring.
 
 namespace eval trim_bank {
-    variable cols 6
+    variable cols 7
+    variable q_cols 6
     variable rows 20
-    variable ground 50
+    variable ground 66
+    variable fine 2
     variable base 4.6
     variable shield_y 4.3
-    variable device_x 33.9
+    variable device_x 38.9
     variable device_y 2.05
     variable landing_y 2.25
     variable q_lanes {}
 }
 
 # nets of the inner slots, row by row from the lower left
-proc trim_bank::slots {ground} {
+proc trim_bank::slots {ground fine} {
     variable cols
+    variable q_cols
     variable rows
-    set order {}
+    set binary {}
     foreach k {5 4 3 2 1 0} {
-        lappend order {*}[lrepeat [expr {1 << $k}] q\[$k\]]
-    }
-    if {$ground > 0} {
-        lappend order {*}[lrepeat $ground vss]
+        lappend binary {*}[lrepeat [expr {1 << $k}] q\[$k\]]
     }
     set total [expr {$cols * $rows}]
-    if {[llength $order] + 1 > $total} {
-        error "trim_bank: [expr {[llength $order] + 1}] units do not fit $total slots"
+    set units [expr {[llength $binary] + $ground + 1 + $fine}]
+    if {$units > $total} {
+        error "trim_bank: $units units do not fit $total slots"
     }
-    while {[llength $order] < $total - 1} {
-        lappend order dummy
+    set upper [concat rep [lrepeat $fine fine]]
+    set first [expr {($rows - 1) * $cols}]
+    set order {}
+    for {set index 0} {$index < $total} {incr index} {
+        if {$index >= $first && $index - $first < [llength $upper]} {
+            lappend order [lindex $upper [expr {$index - $first}]]
+        } elseif {[llength $binary] > 0 && $index % $cols < $q_cols} {
+            set binary [lassign $binary net]
+            lappend order $net
+        } elseif {$ground > 0} {
+            lappend order vss
+            incr ground -1
+        } else {
+            lappend order dummy
+        }
     }
-    return [linsert $order [expr {($rows - 1) * $cols}] rep]
+    if {[llength $binary] > 0 || $ground > 0} {
+        error "trim_bank: [llength $binary] binary and $ground ground units left past the upper row"
+    }
+    return $order
 }
 
 # {top bottom} flavour of each slot of one row, and the lane of each q net
@@ -59,6 +80,7 @@ proc trim_bank::row_flavours {nets} {
             q* {lappend flavours [list down [dict get $lanes $net]]}
             vss {lappend flavours {down lane1}}
             rep {lappend flavours {down up}}
+            fine {lappend flavours {up tie}}
             dummy {lappend flavours {tie tie}}
         }
     }
@@ -101,6 +123,7 @@ proc trim_bank::main {} {
     variable cols
     variable rows
     variable ground
+    variable fine
     variable base
     variable shield_y
     variable device_x
@@ -114,7 +137,7 @@ proc trim_bank::main {} {
     set top [expr {$base + ($rows + 2) * $pitch_y}]
 
     # flavours first, since each new cell is drawn on its own
-    set slots [slots $ground]
+    set slots [slots $ground $fine]
     set ring [cap_small::draw tie tie]
     set grid {}
     set row_lanes {}
@@ -189,9 +212,11 @@ proc trim_bank::main {} {
     iwacx::rect metal4 $spine_left [expr {$landing_y - 0.3}] $spine_right \
         [expr {$base + $rows * $pitch_y + $band_h}]
 
-    # rep: the strip of c_s up to a route in the gap under the top ring row
+    # rep: the strip of c_s and the straps of the fine units up to a route
+    # in the gap under the top ring row
     set y [expr {$base + ($rows + 1) * $pitch_y}]
-    iwacx::rect metal4 0 $y [expr {$pitch_x + $cap_small::cx + 1.91}] [expr {$y + $band_h}]
+    set end [expr {max($pitch_x + $cap_small::cx + 1.91, ($fine + 1) * $pitch_x + $cap_small::cx - 0.2)}]
+    iwacx::rect metal4 0 $y $end [expr {$y + $band_h}]
     iwacx::pin rep metal4 0 $y 0.5 [expr {$y + $band_h}]
 
     # shield under the array and the spine

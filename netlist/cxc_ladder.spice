@@ -36,7 +36,7 @@ xl7 p[7] n7 n8 rst vcm vss cxc_link
 xl8 p[8] n8 n9 rst vcm vss cxc_link
 xl9 p[9] n9 top rst vcm vss cxc_link
 
-* node 10, 5 shunt units, and the replica of 13 units to vss and one dummy
+* node 10, 5 shunt units, and the replica of 11 units to vss and three dummies
 xc1 top p[10] sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc2 top p[10] sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc3 top p[10] sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -54,8 +54,8 @@ xr8 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xr9 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xr10 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xr11 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xr12 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xr13 rep vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xrd1 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xrd2 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xrd3 vss vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xm11 rep rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
 .ends

@@ -1,6 +1,7 @@
 * offset trim bank on rep: bits 0 to 5 of 1 to 32 units from t to q[k],
-* 50 units from t to vss, c_s of one unit from t to rep, the reset nfet
-* of t, and 62 dummies, 56 in the ring and 6 in the array; all units 2 um by 2 um
+* 66 units from t to vss, c_s of one unit from t to rep, two fine units
+* from rep to vss, the reset nfet of t, and 66 dummies, 58 in the ring and
+* 8 in the array; all units 2 um by 2 um
 .subckt trim_bank q[5] q[4] q[3] q[2] q[1] q[0] rep rst vcm vss
 xb0_1 t q[0] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xb1_1 t q[1] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -115,7 +116,25 @@ xg47 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xg48 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xg49 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xg50 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xg51 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xg52 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xg53 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xg54 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xg55 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xg56 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xg57 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xg58 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xg59 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xg60 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xg61 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xg62 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xg63 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xg64 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xg65 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xg66 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs1 t rep sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xf1 rep vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xf2 rep vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xm1 t rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
 xd1 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xd2 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -179,4 +198,8 @@ xd59 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xd60 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xd61 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xd62 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xd63 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xd64 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xd65 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xd66 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends

@@ -174,23 +174,35 @@ test layout-5.3 {a guard_n cut across both sides is two nets} -body {
 } -result {vdd 2}
 
 
-test layout-6.1 {the trim bank puts each bit's units, the ground group and c_s in its slots} -body {
-    lassign [probe {trim_bank::slots $trim_bank::ground}] status output
+test layout-6.1 {the trim bank puts each bit's units, the ground group, c_s and the fine units in its slots} -body {
+    lassign [probe {trim_bank::slots $trim_bank::ground $trim_bank::fine}] status output
     regexp {result: (.*)} $output -> slots
     set counts {}
-    foreach net {q[0] q[1] q[2] q[3] q[4] q[5] vss rep} {
+    foreach net {q[0] q[1] q[2] q[3] q[4] q[5] vss rep fine} {
         lappend counts [llength [lsearch -exact -all $slots $net]]
     }
-    list $status $counts [lsearch -exact $slots rep] [llength $slots]
-} -result {0 {1 2 4 8 16 32 50 1} 114 120}
+    list $status $counts [lsearch -exact $slots rep] [lsearch -exact -all $slots fine] [llength $slots]
+} -result {0 {1 2 4 8 16 32 66 1 2} 133 {134 135} 140}
 
 test layout-6.2 {a ground group larger than the array fails} -body {
-    said [probe {trim_bank::slots 57}] "*121 units do not fit 120 slots*"
+    said [probe {trim_bank::slots 75 2}] "*141 units do not fit 140 slots*"
 } -result 1
 
 test layout-6.3 {a row with three q nets fails} -body {
     said [probe {trim_bank::row_flavours {q[5] q[4] q[3] vss}}] "*more than two q nets*"
 } -result 1
+
+test layout-6.4 {the binary groups stay in the first six columns} -body {
+    lassign [probe {set slots [trim_bank::slots $trim_bank::ground $trim_bank::fine]
+                    lsort -unique -integer [lmap index [lsearch -glob -all $slots q*] {
+                        expr {$index % $trim_bank::cols}}]}] status output
+    list $status [regexp -line {^result: (.*)$} $output -> columns] $columns
+} -result {0 1 {0 1 2 3 4 5}}
+
+test layout-6.5 {the fine units tie their bottom plates and take rep up} -body {
+    lassign [probe {lindex [trim_bank::row_flavours {rep fine fine dummy}] 0}] status output
+    list $status [regexp {result: (.*)} $output -> flavours] $flavours
+} -result {0 1 {{down up} {up tie} {up tie} {tie tie}}}
 
 test layout-7.1 {the dac labels each port of its schematic once, in the top cell} -body {
     set channel [open [file join $root netlist cxdac.spice] r]
