@@ -1,7 +1,7 @@
 reset study: calibration resets, nodes from the rails, droop state
 * design/reset_study.tcl puts the corner header, the candidate ladder and
 * the sequence's sources (d0 to d10, rst, force, f*) in front of this body.
-xdut p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 top rep rst vcm 0 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 cxc_ladder_nodes
+xdut p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 top rep 0 rst vcm 0 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 cxc_ladder_nodes
 vvcm vcm 0 {vdd/2}
 
 * plate drive in place of the switches

@@ -13,7 +13,7 @@ xn p in vss vss sky130_fd_pr__nfet_01v8 w={nfingers * width} l=0.15
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends
-xladder p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 top rep rst vcm 0 cxc_ladder
+xladder p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 top rep 0 rst vcm 0 cxc_ladder
 xloadp 0 top 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5
 xloadn 0 rep 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5
 vvdd vdd 0 {vdd}

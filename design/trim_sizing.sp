@@ -12,7 +12,7 @@ foreach bank netlist/trim_bank.spice build/extracted/trim_bank.spice
     circbyline .lib build/headers/corners.lib $corner
     circbyline .include build/extracted/cxc_ladder.spice
     circbyline .include $bank
-    circbyline xladder p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 top rep rst vcm 0 cxc_ladder
+    circbyline xladder p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 top rep 0 rst vcm 0 cxc_ladder
     circbyline xbank q5 q4 q3 q2 q1 q0 rep rst vcm 0 trim_bank
     circbyline vvcm vcm 0 {vdd/2}
     circbyline vp10 p10 0 0

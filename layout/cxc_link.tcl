@@ -65,12 +65,14 @@ proc cxc_link::reset_device {name {y 0}} {
 # columns: {top bottom} per array column, as cap_unit::draw takes them
 # options: device (reset nfet and band), next (strap for the strips going up),
 # above (a second reset nfet and band one row up, for top plates going up),
-# band_up (band run left and up the device column to the next row's landing)
+# band_up (band run left and up the device column to the next row's landing),
+# lane (met2 lane from the first run of bus columns to the right edge, low in
+# the row, clear of the p bus)
 proc cxc_link::draw {name columns args} {
     variable x0
     variable shield_x
     variable landing_x
-    set options [dict merge {device 0 next 0 above 0 band_up 0} $args]
+    set options [dict merge {device 0 next 0 above 0 band_up 0 lane 0} $args]
     set count [llength $columns]
     set right [right_edge $count]
 
@@ -117,6 +119,18 @@ proc cxc_link::draw {name columns args} {
         iwacx::rect metal4 [expr {$landing_x - 0.25}] 0 [expr {$landing_x + 0.25}] [expr {$pitch_y + $band_h}]
     }
 
+    # lane from the end of the first bus run down and on to the right edge
+    if {[dict get $options lane]} {
+        set run_end [lsearch -not -exact -index 1 $columns bus]
+        if {$run_end <= 0} {
+            error "$name: a lane needs bus columns at the left of the row"
+        }
+        set x [expr {$x0 + $run_end * $iwacx::pitch_x}]
+        lassign [lane_y] lane_y1 lane_y2
+        iwacx::rect metal2 [expr {$x - 0.5}] $lane_y1 $x [expr {$cap_unit::cy + 1.25}]
+        iwacx::rect metal2 [expr {$x - 0.5}] $lane_y1 $right $lane_y2
+    }
+
     # p bus on to the right edge, under the right dummy column
     if {$last_bus >= 0} {
         set bus_y [expr {$cap_unit::cy + 0.75}]
@@ -132,6 +146,11 @@ proc cxc_link::draw {name columns args} {
     set shield_left [expr {[dict get $options band_up] ? $landing_x - 0.55 : $shield_x}]
     iwacx::rect metal1 $shield_left 0 $right $shield_top
     return $name
+}
+
+# lower and upper edge of the lane, between the row's band and the tie vias
+proc cxc_link::lane_y {} {
+    return {0.9 1.4}
 }
 
 proc cxc_link::shunt_columns {a b} {

@@ -5,6 +5,7 @@
 # by trim_y so that the input pins of the two columns stay apart; the trim
 # switches are mirrored so that p faces the trim bank.  Inputs rise to met3
 # tracks down to the bottom edge, and rst and rstb run on met4 over them.
+# The replica's load nfet sits in the trim column above the trim gates.
 
 namespace eval cxdac {
     variable gap 0.3
@@ -16,6 +17,9 @@ namespace eval cxdac {
     variable shield_y2 77.98
     variable rep_y1 78.28
     variable rep_y2 78.8
+    variable load_width 0.42
+    variable load_fingers 3
+    variable load_y 71.0
 }
 
 proc cxdac::size {cell} {
@@ -83,6 +87,38 @@ proc cxdac::met4_line {x1 y1 x2 y2} {
         [expr {max($x1, $x2) + 0.2}] [expr {max($y1, $y2) + 0.2}]
 }
 
+# the replica's load: an nfet from rb to vss centred at (x, y), always on,
+# sources to vss_x on a band below, gates to the vdd line at vdd_x, drains
+# up to the lane at lane_y2; returns the x of the drains' via
+proc cxdac::replica_load {x y vss_x vdd_x lane_y2} {
+    variable load_width
+    variable load_fingers
+    set half [expr {max(0.42, $load_width / 2.0)}]
+    set n [iwacx::fet nfet replica_load $x $y $load_width $load_fingers bottom]
+    set columns [dict get $n columns]
+    set index 0
+    foreach column $columns {
+        iwacx::strap $column $y $half [expr {$index % 2 == 0 ? "bottom" : "top"}]
+        incr index
+    }
+    set last_source [lindex $columns [expr {($load_fingers % 2 == 0) ? "end" : "end-1"}]]
+    set last_drain [lindex $columns [expr {($load_fingers % 2 == 0) ? "end-1" : "end"}]]
+    iwacx::band $vss_x $last_source $y $half bottom
+    iwacx::band [lindex $columns 1] $last_drain $y $half top
+
+    # drains up to the lane
+    lassign [iwacx::band_y $y $half top] y1 y2
+    set via_y [expr {($y1 + $y2) / 2.0}]
+    iwacx::via via1 $last_drain $via_y
+    iwacx::rect metal2 [expr {$last_drain - 0.25}] [expr {$via_y - 0.25}] [expr {$last_drain + 0.25}] $lane_y2
+
+    # gates over to vdd
+    set xe [expr {[dict get $n right] + 0.5}]
+    set gate_y [iwacx::gate_bar [list $n] $y $half bottom $xe]
+    iwacx::rect metal2 [expr {$xe - 0.25}] [expr {$gate_y - 0.25}] $vdd_x [expr {$gate_y + 0.25}]
+    return $last_drain
+}
+
 proc cxdac::main {} {
     variable gap
     variable ring_p
@@ -93,6 +129,7 @@ proc cxdac::main {} {
     variable shield_y2
     variable rep_y1
     variable rep_y2
+    variable load_y
     set pitch_y $iwacx::pitch_y
     set rail $iwacx::rail_w
     set signal_y [iwacx::signal_y]
@@ -261,6 +298,20 @@ proc cxdac::main {} {
     iwacx::via via1 $trim_vdd [expr {$trim_top - 0.5}]
     iwacx::via via1 $trim_vdd $guard_n_top
     iwacx::rect metal2 [expr {$trim_vdd - 0.25}] [expr {$trim_top - 0.75}] [expr {$trim_vdd + 0.25}] [expr {$guard_n_top + 0.25}]
+
+    # replica load above the trim gates, rb from the ladder's lane to its drains
+    lassign [cxc_link::lane_y] lane_y1 lane_y2
+    set lane_y1 [expr {12 * $pitch_y + $lane_y1}]
+    set lane_y2 [expr {12 * $pitch_y + $lane_y2}]
+    set load_x [expr {($x_edge + $trim_vdd) / 2.0}]
+    if {$load_y - 1.5 < $trim_top || $load_y + 1.0 > $lane_y1} {
+        error "the replica load at $load_y um leaves the space between the trim column and the rb lane"
+    }
+    set drain_x [replica_load $load_x $load_y [expr {$x_edge - 0.3}] [expr {$trim_vdd + 0.25}] $lane_y2]
+    iwacx::rect metal2 [expr {$ladder_x - 0.5}] $lane_y1 [expr {$drain_x + 0.25}] $lane_y2
+    box ${ladder_x}um ${lane_y1}um [expr {$ladder_x + 0.5}]um ${lane_y2}um
+    label rb c metal2
+    select clear
 
     # vref: both switch rails up to a met2 line along the top edge
     set vref_bit [expr {$x_switch + $vref_x}]

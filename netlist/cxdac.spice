@@ -1,7 +1,13 @@
 * dac block: the c-xc ladder, a driver and a bottom-plate switch per bit,
 * and the offset trim on rep, gated to mid-code while rst is high
 .subckt cxdac b[10] b[9] b[8] b[7] b[6] b[5] b[4] b[3] b[2] b[1] b[0] rst trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] top rep vcm vref vdd vss
-xladder p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 top rep rst vcm vss cxc_ladder
+xladder p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 top rep rb rst vcm vss cxc_ladder
+
+* replica load, always on: rb follows a kick as the bit switches let the
+* bottom plates of top follow it
+xload1 rb vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xload2 rb vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xload3 rb vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * bit drivers and switches, b high puts the bottom plate on vref
 xdrv0 b[0] g0 vdd vss drv_inv
