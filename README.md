@@ -9,8 +9,9 @@ and checked after extraction.
 
 The DAC block `cxdac` is built: the capacitor ladder, a bottom-plate switch
 and driver per bit, the offset trim on the replica node and the guard rings,
-with its LEF view. The comparator, the ROM and the calibration loop are not
-built yet. Every row, cell, bench and fault still missing is listed in
+with its LEF view. The StrongARM comparator `strongarm` is built on its
+common-centroid input pair `diff_pair`. The ROM and the calibration loop are
+not built yet. Every row, cell, bench and fault still missing is listed in
 `signoff/pending`, which CI prints.
 
 ## Requirements
@@ -88,7 +89,7 @@ its shield, and sign-off requires `make check-layout` to fail on it.
 | `cap_xunit` | a row of three units in parallel |
 | `cxc_link` | one link: a shunt C of 5 units, a series xC of 14 units, the `nfet_01v8_lvt` reset device of 2/0.35 um from the node to `vcm`, and a met1 shield on `vss` under every floating plate and route |
 | `dummy_ring` | 66 dummy units around the array, both plates on `vss` |
-| `cxc_ladder` | the termination, eleven links, the replica `rep`, the dummy ring and the shield |
+| `cxc_ladder` | the termination, eleven links, the replica `rep` of 11 units (8 of them with their bottom plates on `rb`), the dummy ring and the shield |
 | `bp_switch` | bottom-plate switch: two pfet fingers from `vref` to `p` and one nfet finger from `p` to `vss`, 0.84/0.15 um each, gate `in` |
 | `drv_inv` | driver inverter, pfet 0.84/0.15 um, nfet 0.42/0.15 um |
 | `drv_nand2` | 2-input NAND, pfets 0.84/0.15 um in parallel, nfets 0.84/0.15 um in series |
@@ -96,7 +97,9 @@ its shield, and sign-off requires `make check-layout` to fail on it.
 | `guard_p` | P+ substrate ring on `vss` under a met1 ring |
 | `guard_n` | N-well ring with an N+ tap on `vdd` under a met1 ring |
 | `cap_small` | one 2 um by 2 um `sky130_fd_pr__cap_mim_m3_1` on a 5.0 um by 3.54 um pitch |
-| `trim_bank` | the offset trim of `rep`: six binary groups of 63 small units and a ground group of 50 on the floating node `t`, one unit from `t` to `rep`, the reset device of `t`, a dummy ring and a met1 shield |
+| `trim_bank` | the offset trim of `rep`: six binary groups of 63 small units and a ground group of 66 on the floating node `t`, one unit from `t` to `rep`, two units from `rep` to `vss`, the reset device of `t`, a dummy ring and a met1 shield |
+| `diff_pair` | the comparator's input pair: eight fingers a side of nfet 4/0.5 um in the row dummy, 4 `inp`, 8 `inn`, 4 `inp`, dummy, in islands of two fingers around a shared drain, with a P tap at each end |
+| `strongarm` | the comparator below |
 | `cxdac` | the DAC block below |
 
 Each cell has a Magic script in `layout/` and a hand-written netlist of the
@@ -139,6 +142,54 @@ fingers and one nfet finger, from the sweep of `doc/switch_sizing.md`. The
 trim step of at most w0/4 is far under the smallest MIM on `rep`, so the six
 trim bits drive the divider node `t` of `trim_bank`, which reaches `rep`
 through one small unit, and the ground group on `t` sets the step.
+
+`rep` must follow `top` both in capacitance and in speed, because the
+comparator kicks both nodes by about 16 LSB of common mode at every
+decision. Statically, 11 units of the ladder and two small units of the trim
+bank put `rep` within 1.4 % of `top` at tt, ss and ff. Dynamically, `top`
+reaches most of its capacitance through bottom plates that the bit switches
+hold, so a fast kick moved `top` up to 30 mV more than `rep` and the
+comparator on the DAC needed `top` 15 to 27 mV above `rep` to decide high.
+Eight of the replica's units therefore sit on `rb`, which an always-on nfet
+of three 0.42/0.15 um fingers (gate on `vdd`) holds at `vss`, like a bit
+switch holds its plate. The threshold on the DAC then moved to within about
+2 mV (rows `offset_on_dac` and `kickback` below).
+
+## Comparator
+
+| port | direction | function |
+| --- | --- | --- |
+| `inp`, `inn` | in | inputs, `top` and `rep` in the converter |
+| `clk` | in | high evaluates, low resets |
+| `outp` | out | high when `inp` was above `inn` at the last rising edge of `clk` |
+| `outn` | out | complement of `outp` |
+| `vdd`, `vss` | supply | |
+
+`strongarm` has a clocked tail of two 2/0.15 um fingers, the input pair
+`diff_pair` (32/0.5 um a side), latch nfets of two 2/0.3 um fingers and
+latch pfets of 1/0.15 um, reset pfets of 1/0.15 um on `xp`, `xn`, `lp` and
+`ln`, two buffer inverters a side and an SR latch of NAND gates. The
+buffers keep the SR latch's state off `lp` and `ln`, whose load would
+otherwise change with the last decision. The pair's area sets the offset:
+Pelgrom's law with the kit's coefficients gives 1.40 mV of sigma for the
+pair, and with latch nfets of 1/0.15 um the 30-sample sigma on the
+schematic was 2.05 mV, against 1.61 mV at 2/0.3 um. The core is mirror
+symmetric about the pair's axis, and its two sides agree within 0.03 % in
+wiring capacitance on `lp`/`ln` and `xp`/`xn`. The block is 13.8 by
+42.39 um.
+
+The `cmp` bench finds the offset by bisection of the input at the strobes of
+one transient (`stop when`, `alter`, `delete all`, `resume`) to 0.04 mV,
+times the decision at 0.25 LSB on each side of the offset, and estimates
+the input noise from `.noise` on the pair at the operating point of the
+integration phase, integrated up to 1/(2 t_int). `kickback` runs the
+comparator on the extracted `cxdac` and reports the change of `top` minus
+`rep` from the clock edge to 1 ns after each decision, and `dac_offset`
+bisects a source in series with `inp` to find the threshold on the DAC.
+`tests/bench.test` runs both benches on planted offsets, a slower output,
+unequal nodes and a latch that never resolves. `check/cmp.tcl` compares the
+bench with three hand values in `make test` (`cmp_pelgrom`,
+`cmp_regeneration`, `cmp_noise`).
 
 ## Results
 
