@@ -11,7 +11,7 @@ namespace eval cmp {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable limits {pelgrom 1.5 regeneration 2.0 noise 2.0}
     variable samples 30
-    variable row offset_sigma
+    variable row offset_mc
     variable device sky130_fd_pr__nfet_01v8
     variable coefficient sw_mm_vth0_sky130_fd_pr__nfet_01v8
     # the mismatch term of swx_vth, spaces removed
@@ -232,8 +232,9 @@ proc cmp::pelgrom_hand {coefficient numbers sides} {
     return [expr {sqrt($variance) * 1e3}]
 }
 
-# the offset_sigma rows of values.csv: {netlist N values {...}}; exactly
-# the count of samples of one corner, each once, in mV
+# the samples of the offset_mc row in values.csv, since the sigma row holds
+# only its statistic: {netlist N values {...}}; exactly the count of samples
+# of one corner, each once, in mV
 proc cmp::samples {path} {
     variable row
     variable samples
@@ -470,7 +471,7 @@ proc cmp::pelgrom {argv} {
     }]
     puts [format "pelgrom at %s on the %s netlist: %s, %s = %.4g V um, %s" \
               [dict get $measured corner] [dict get $measured netlist] $values $coefficient $a [join $fingers "; "]]
-    return [list $values offset_sigma [compare pelgrom [sigma [dict get $measured values]] $hand mV]]
+    return [list $values offset_mc [compare pelgrom [sigma [dict get $measured values]] $hand mV]]
 }
 
 proc cmp::regeneration {argv} {

@@ -237,13 +237,13 @@ test bench-2.3 {100 fF on outn: the falling edge is slower and gives delay_ns} -
 
 # kickback
 
-set balanced_edges {22.5n 27.5n 82.5n 87.5n}
+set balanced_edges {42.5n 47.5n 102.5n 107.5n}
 
 # edge, input, kick and common of each decision, from the deck's echo
 proc edges {name} {
     set result {}
     foreach line [split [log $name] \n] {
-        if {[regexp {^edge (\S+) input (\S+) kick (\S+) common (\S+)$} $line -> edge input kick common]} {
+        if {[regexp {^edge (\S+) input (\S+) kick (\S+) common (\S+) outp \S+$} $line -> edge input kick common]} {
             dict set result $edge [list $input $kick $common]
         }
     }
@@ -303,7 +303,7 @@ test bench-3.4 {kickback_lsb is the worst balanced edge, not a stepped one} -bod
 } -result {1 1 1}
 
 test bench-3.5 {a comparator that never resolves prints no kick} -body {
-    list [said kickback_stuck "edge 22.5n: the comparator did not resolve*"] \
+    list [said kickback_stuck "edge 42.5n: the comparator did not resolve*"] \
         [values kickback_stuck kickback_lsb] [values kickback_stuck kickback_signal_lsb]
 } -result {1 {} {}}
 

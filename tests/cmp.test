@@ -152,11 +152,11 @@ test cmp-3.2 {sigma about the mean, over n - 1} -body {
 
 test cmp-3.3 {29 samples fail} -body {
     cmp::samples [case cmp_values_29.csv]
-} -returnCodes error -match glob -result {*: 29 offset_sigma samples, expected 30}
+} -returnCodes error -match glob -result {*: 29 offset_mc samples, expected 30}
 
 test cmp-3.4 {31 samples fail} -body {
     cmp::samples [case cmp_values_31.csv]
-} -returnCodes error -match glob -result {*: 31 offset_sigma samples, expected 30}
+} -returnCodes error -match glob -result {*: 31 offset_mc samples, expected 30}
 
 test cmp-3.5 {a sample listed twice fails} -body {
     cmp::samples [case cmp_values_twice.csv]
@@ -164,15 +164,15 @@ test cmp-3.5 {a sample listed twice fails} -body {
 
 test cmp-3.6 {a garbled sample fails} -body {
     cmp::samples [case cmp_values_garbled.csv]
-} -returnCodes error -match glob -result {*cmp_values_garbled.csv:8: offset_sigma is not a number: "1.5567x"}
+} -returnCodes error -match glob -result {*cmp_values_garbled.csv:8: offset_mc is not a number: "1.5567x"}
 
 test cmp-3.7 {a sample in volts fails} -body {
     cmp::samples [case cmp_values_unit.csv]
-} -returnCodes error -match glob -result {*: offset_sigma is in "V", expected mV}
+} -returnCodes error -match glob -result {*: offset_mc is in "V", expected mV}
 
-test cmp-3.8 {no offset_sigma row fails} -body {
+test cmp-3.8 {no offset_mc row fails} -body {
     cmp::samples [case cmp_values_no_row.csv]
-} -returnCodes error -match glob -result {*: 0 offset_sigma samples, expected 30}
+} -returnCodes error -match glob -result {*: 0 offset_mc samples, expected 30}
 
 test cmp-3.9 {another header fails} -body {
     cmp::samples [case cmp_values_header.csv]
@@ -180,11 +180,11 @@ test cmp-3.9 {another header fails} -body {
 
 test cmp-3.10 {samples of two netlists fail} -body {
     cmp::samples [case cmp_values_netlists.csv]
-} -returnCodes error -match glob -result {*: offset_sigma samples of netlists layout, schematic, expected one}
+} -returnCodes error -match glob -result {*: offset_mc samples of netlists layout, schematic, expected one}
 
 test cmp-3.11 {samples of two corners fail} -body {
     cmp::samples [case cmp_values_corners.csv]
-} -returnCodes error -match glob -result {*: offset_sigma samples of corners tt, ss, expected one}
+} -returnCodes error -match glob -result {*: offset_mc samples of corners tt, ss, expected one}
 
 test cmp-3.12 {a missing values file fails} -body {
     cmp::samples [case cmp_values_none.csv]
