@@ -45,7 +45,7 @@ Architecture review
        reset with it; a five-bit trim on ``rep`` is searched first; the
        comparator is clocked during reset; the engine stops on a saturated
        direction.
-     - ``cxc_ladder`` holds ``rep`` (13 units, its own lvt reset device), and
+     - ``cxc_ladder`` holds ``rep`` (11 units and two small units in the trim bank, its own lvt reset device), and
        its LVS runs in every sign-off. Not built yet: ``cmp``, the trim, and
        the engine cases at plus and minus 4 w0.
    * - DR4

@@ -193,26 +193,41 @@ bench with three hand values in `make test` (`cmp_pelgrom`,
 
 ## Results
 
-`signoff run signoff/cxdac.toml` at commit dd2c2bf ends in SIGNOFF
-OPEN. DRC, pex, lef and rebuilt pass for every cell, LVS for every cell but
-the two rings (below), and the faults `xcap_short`, `msb_switch_half` and
-`shield_gone` are caught.
+`signoff run signoff/cxdac.toml` on the content of the commit that merged
+the comparator ends with only pending rows failing in spec. DRC, pex, lef
+and rebuilt pass for every cell, LVS for every cell but the two rings
+(below). The faults of that run could not apply their patches to the
+changed ladder; the patches were redrawn afterwards and the CI run of the
+merged commit applies them.
 
 | row | limit | tt | ss | ff | over 30 samples |
 | --- | --- | --- | --- | --- | --- |
-| `ratio_min` | at least 1.834008 | 1.85485 | 1.84858 | 1.86226 | 1.85296 (tt) |
-| `ratio_max` | at most 1.909091 | 1.89399 | 1.89073 | 1.89987 | 1.89613 (tt) |
-| `msb_settle` (ns) | at most 5 | 2.438 | 3.461 | 1.783 | 3.566 (ss) |
-| `dac_area` (um2) | at most 20,000 | 19,029 | | | |
-| `trim_step` (w0) | at most 0.25 | 0.2376 | 0.2337 | 0.2442 | |
-| `trim_range_pos` (w0) | at least 8 | 7.360 | 7.238 | 7.561 | |
-| `trim_range_neg` (w0) | at least 8 | 7.595 | 7.470 | 7.801 | |
+| `ratio_min` | at least 1.834008 | 1.85444 | 1.84823 | 1.86178 | 1.85236 (tt) |
+| `ratio_max` | at most 1.909091 | 1.89414 | 1.89082 | 1.89991 | 1.89599 (tt) |
+| `msb_settle` (ns) | at most 5 | 2.473 | 3.516 | 1.834 | 3.620 (ss) |
+| `dac_area` (um2) | at most 20,000 | 19,449 | | | |
+| `trim_step` (w0) | at most 0.25 | 0.2363 | 0.2315 | 0.2439 | |
+| `trim_range_pos` (w0) | at least 8 | 7.289 | 7.147 | 7.517 | |
+| `trim_range_neg` (w0) | at least 8 | 7.522 | 7.377 | 7.756 | |
 | `reset_residue` (LSB) | at most 0.1 | under 1e-6 | 4.2e-5 | under 1e-6 | |
 | `droop` (LSB), at 125 C | at most 0.1 | | 0.0159 | 0.0516 | |
+| `offset` (mV) | -6 to 6 | -0.020 | -0.020 | -0.020 | -1.738 to 2.793 (tt) |
+| `offset_sigma` (mV) | at most 2 | | | | 1.438 (tt) |
+| `cmp_delay` (ns) | at most 1.5 | 0.702 | 1.130 | 0.457 | |
+| `kickback` (LSB) | at most 0.25 | 0.073 | 0.255 | 0.202 | |
+| `offset_on_dac` (mV) | -6 to 6 | -2.880 | -2.358 | -4.321 | |
+
+The `cmp` bench also prints the input noise (248, 294 and 227 uV rms at tt,
+ss and ff) and the integration time t_int (0.209, 0.367 and 0.125 ns), from
+`signoff sim signoff/cxdac.toml cmp --samples 0` on the same content. The
+noise is about 0.2 w0, so three sigma of it alone exceeds the b4 range of
+the calibration at tt (0.56 w0); `signoff/pending` carries this to the calib
+bench. `kickback` misses at ss by 0.005 LSB and stands in `signoff/pending`
+with its attempts.
 
 `msb_settle` is the slower of the two b10 edges, the rising one at every
-corner: rise and fall are 2.438 and 1.368 ns at tt, 3.461 and 2.435 ns at
-ss and 1.783 and 0.811 ns at ff. The `msb_switch_half` fault settles in
+corner. In the run at commit dd2c2bf, rise and fall were 2.438 and 1.368 ns at tt, 3.461 and 2.435 ns at
+ss and 1.783 and 0.811 ns at ff, and the `msb_switch_half` fault settled in
 7.31 ns at ss, `xcap_short` raises `ratio_max` to 1.969 at ff, and
 under `shield_gone` the layout check reports 30 shapes without `vss`
 metal beneath, on the two nodes with plates in the row of link 5. The first three of the rows above (`weights`, `settle`) are
@@ -248,7 +263,7 @@ parameters n = 8, m = 1, n_msb = 1, r_msb = 2 and epsilon = 0.05, after
 *Design and Implementation of a Digitally Compensated N-Bit C-xC SAR ADC
 Model*, sections 5.2.2 and 5.2.3: r_min 1.834008, r_max 1.909091, r_nom
 1.871549 and x 2.463867. The ladder uses a = 5 and b = 14 units with a
-termination of seven whole units, and `rep` is made of 13 units. `make
+termination of seven whole units, and `rep` is made of 11 units and two small units. `make
 ratio` takes the extracted parasitic of each link, the MIM corner
 parameters of the kit and the drain capacitance of the reset device at each
 corner (`design/device.txt`, 1.262 fF at tt, 1.406 fF at ss and 1.124 fF at
