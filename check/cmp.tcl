@@ -6,6 +6,7 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] design ratio.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] design sweep.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] design parasitic.tcl]
+source [file join [file dirname [file normalize [info script]]] settle.tcl]
 
 namespace eval cmp {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -30,51 +31,11 @@ namespace eval cmp {
        tclsh check/cmp.tcl noise ?-corner tt|ss|ff? ?-log FILE?"
 }
 
-# "name = value" lines of an ngspice log, each name once; a number, above 0
-# unless the name is in signed. Every "Doing analysis at TEMP" line must give
-# the corner's temperature.
-proc cmp::figures {path names temp {signed {}}} {
-    set text [ratio::read_text $path "log"]
-    set values {}
-    set temps 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp {^Doing analysis at TEMP\s*=\s*(\S+)} $line -> value]} {
-            set value [ratio::number $value "$path: TEMP"]
-            if {abs($value - $temp) > 1e-6} {
-                error "$path: ran at $value C, the corner is at $temp C"
-            }
-            incr temps
-            continue
-        }
-        if {![regexp {^(\w+)\s*=(.*)$} $line -> name value] || $name ni $names} {
-            continue
-        }
-        if {[dict exists $values $name]} {
-            error "$path: $name is printed twice"
-        }
-        set value [ratio::number [string trim $value] "$path: $name"]
-        if {$value <= 0 && $name ni $signed} {
-            error "$path: $name is not positive: $value"
-        }
-        dict set values $name $value
-    }
-    if {$temps == 0} {
-        error "$path: no analysis temperature, not an ngspice log"
-    }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "$path: no $name"
-        }
-    }
-    return $values
-}
-
 proc cmp::read_deck {path temp} {
     variable deck_figures
     variable reference
     variable reference_tolerance
-    set deck [figures $path $deck_figures $temp]
+    set deck [settle::figures $path $deck_figures $temp]
     foreach {name value} $reference {
         if {abs([dict get $deck $name] / $value - 1.0) > $reference_tolerance} {
             error [format "%s: the %g fF reference reads %g fF" $path $value [dict get $deck $name]]
@@ -485,7 +446,7 @@ proc cmp::regeneration {argv} {
     if {$cells eq ""} {
         set cells [file join [file dirname $log] cells.spice]
     }
-    set bench [figures $log {delay_ns lsb_mv t_int_ns gm_pair_us} $temp]
+    set bench [settle::figures $log {delay_ns lsb_mv t_int_ns gm_pair_us} $temp]
     set wiring [wiring $cells]
     set deck_log [dict get $options deck]
     if {$deck_log eq ""} {
@@ -512,7 +473,7 @@ proc cmp::noise {argv} {
     set corner [corner $options]
     lassign [dict get $sweep::corners $corner] - - temp
     set log [bench_log $options $corner]
-    set bench [figures $log {noise_uv gm_pair_us t_int_ns} $temp]
+    set bench [settle::figures $log {noise_uv gm_pair_us t_int_ns} $temp]
     set hand [noise_hand [dict get $bench gm_pair_us] [dict get $bench t_int_ns] $temp]
     puts [format "noise at %s: %s, %.2f K, gamma %.4f, gm_pair %.5g uS, t_int %.5g ns" $corner $log \
               [expr {$temp + 273.15}] $gamma [dict get $bench gm_pair_us] [dict get $bench t_int_ns]]

@@ -21,9 +21,10 @@ namespace eval settle {
     variable usage "usage: tclsh check/settle.tcl ?-corner tt|ss|ff? ?-log FILE? ?-cells FILE? ?-ron FILE?"
 }
 
-# "name = value" lines of an ngspice log: each name once, a number above 0;
+# "name = value" lines of an ngspice log: each name once, a number above 0
+# unless the name is in signed;
 # every "Doing analysis at TEMP" line must give the corner's temperature
-proc settle::figures {path names temp} {
+proc settle::figures {path names temp {signed {}}} {
     set text [ratio::read_text $path "log"]
     set values {}
     set temps 0
@@ -44,7 +45,7 @@ proc settle::figures {path names temp} {
             error "$path: $name is printed twice"
         }
         set value [ratio::number [string trim $value] "$path: $name"]
-        if {$value <= 0} {
+        if {$value <= 0 && $name ni $signed} {
             error "$path: $name is not positive: $value"
         }
         dict set values $name $value

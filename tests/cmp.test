@@ -341,39 +341,39 @@ foreach {n factor result} {1 2.01 1  2 1.99 0  3 0.4975 1  4 0.5025 0} {
 set bench_names {offset_mv delay_ns lsb_mv t_int_ns gm_pair_us noise_uv}
 
 test cmp-10.1 {the bench log reads its six figures, the offset signed} -body {
-    cmp::figures [case cmp_log_good.txt] $bench_names 125 offset_mv
+    settle::figures [case cmp_log_good.txt] $bench_names 125 offset_mv
 } -result {offset_mv -0.0213 lsb_mv 5.5 t_int_ns 0.19 gm_pair_us 1417.56 delay_ns 0.514 noise_uv 250.0}
 
 test cmp-10.2 {a missing bench log fails} -body {
-    cmp::figures [case cmp_log_none.txt] $bench_names 125 offset_mv
+    settle::figures [case cmp_log_none.txt] $bench_names 125 offset_mv
 } -returnCodes error -match glob -result {log *cmp_log_none.txt not found}
 
 test cmp-10.3 {a log without t_int_ns fails} -body {
-    cmp::figures [case cmp_log_missing.txt] $bench_names 125 offset_mv
+    settle::figures [case cmp_log_missing.txt] $bench_names 125 offset_mv
 } -returnCodes error -match glob -result {*: no t_int_ns}
 
 test cmp-10.4 {delay_ns printed twice fails} -body {
-    cmp::figures [case cmp_log_twice.txt] $bench_names 125 offset_mv
+    settle::figures [case cmp_log_twice.txt] $bench_names 125 offset_mv
 } -returnCodes error -match glob -result {*: delay_ns is printed twice}
 
 test cmp-10.5 {a garbled gm_pair_us fails} -body {
-    cmp::figures [case cmp_log_garbled.txt] $bench_names 125 offset_mv
+    settle::figures [case cmp_log_garbled.txt] $bench_names 125 offset_mv
 } -returnCodes error -match glob -result {*: gm_pair_us is not a number: "1.41756mS"}
 
 test cmp-10.6 {an empty noise_uv fails} -body {
-    cmp::figures [case cmp_log_empty.txt] $bench_names 125 offset_mv
+    settle::figures [case cmp_log_empty.txt] $bench_names 125 offset_mv
 } -returnCodes error -match glob -result {*: noise_uv is not a number: ""}
 
 test cmp-10.7 {a zero lsb_mv fails} -body {
-    cmp::figures [case cmp_log_zero.txt] $bench_names 125 offset_mv
+    settle::figures [case cmp_log_zero.txt] $bench_names 125 offset_mv
 } -returnCodes error -match glob -result {*: lsb_mv is not positive: 0*}
 
 test cmp-10.8 {a log of another temperature fails} -body {
-    cmp::figures [case cmp_log_cold.txt] $bench_names 125 offset_mv
+    settle::figures [case cmp_log_cold.txt] $bench_names 125 offset_mv
 } -returnCodes error -match glob -result {*: ran at -40.0 C, the corner is at 125 C}
 
 test cmp-10.9 {a log without an analysis line fails} -body {
-    cmp::figures [case cmp_log_no_temp.txt] $bench_names 125 offset_mv
+    settle::figures [case cmp_log_no_temp.txt] $bench_names 125 offset_mv
 } -returnCodes error -match glob -result {*: no analysis temperature, not an ngspice log}
 
 # command line
