@@ -5,7 +5,7 @@
 # by trim_y so that the input pins of the two columns stay apart; the trim
 # switches are mirrored so that p faces the trim bank.  Inputs rise to met3
 # tracks down to the bottom edge, and rst and rstb run on met4 over them.
-# The replica's load nfet sits in the trim column above the trim gates.
+# the replica's load nfet sits in the trim column above the trim gates.
 
 namespace eval cxdac {
     variable gap 0.3
