@@ -6,11 +6,12 @@ reset: residue after the reset window, and droop in the lowest-node calibration 
 * tried low does, and top is read over one conversion (55 ns). phase b: a reset with the
 * plates all low and one with them all high, each the full-scale plate
 * transition of the calibration order. the full scale is the step of all
-* plates between the two.
+* plates between the two. the comparator loads top and rep, held in reset
+* with clk low, because the bench reads settled levels and no decision.
 .param window=400n polarity=0
 xdut b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
-xloadp 0 top 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5
-xloadn 0 rep 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5
+xcmp top rep clk outp outn vdd 0 strongarm
+vclk clk 0 0
 vvdd vdd 0 {vdd}
 vvref vref 0 {vdd}
 vvcm vcm 0 {vdd/2}

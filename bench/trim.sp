@@ -3,9 +3,11 @@ trim: shift of rep for trim codes, each after a fresh reset with the code held
 * every code starts from the operating point with rst high, where the trim
 * plates sit at mid-code (32); rst falls at 20 ns and the plates move to the
 * code. rep is read at 35 ns. b0 rises at 40 ns, which gives w0 at top.
+* the comparator loads top and rep, held in reset with clk low, because
+* the bench reads settled levels and no decision
 xdut b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
-xloadp 0 top 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5
-xloadn 0 rep 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5
+xcmp top rep clk outp outn vdd 0 strongarm
+vclk clk 0 0
 .param code0=0 code1=0 code2=0 code3=0 code4=0 code5=1
 vvdd vdd 0 {vdd}
 vvref vref 0 {vdd}

@@ -1,8 +1,12 @@
 weights: settled step at top for a step on each bottom plate after a reset
 
 * bit k steps at 15 ns + 40 ns k, between resets that end at 10 ns + 40 ns k;
-* each bit is driven at its input b, and the step is read at its plate
+* each bit is driven at its input b, and the step is read at its plate.
+* the comparator loads top and rep, held in reset with clk low, because the
+* bench reads settled steps and no decision
 xdut b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
+xcmp top rep clk outp outn vdd 0 strongarm
+vclk clk 0 0
 vvdd vdd 0 {vdd}
 vvref vref 0 {vdd}
 vt5 t5 0 {vdd}
@@ -49,7 +53,9 @@ end
 let r = w[1,10] / w[0,9]
 let ratio_min = vecmin(r)
 let ratio_max = vecmax(r)
+let b4_range_w0 = (w[0] + w[1] + w[2] + w[3] - w[4]) / w[0]
 echo "ratio_min = $&ratio_min"
 echo "ratio_max = $&ratio_max"
+echo "b4_range_w0 = $&b4_range_w0"
 .endc
 .end

@@ -182,16 +182,41 @@ proc parasitic::check_nodes {netlist path} {
     }
 }
 
+# the tuned link whose fine unit a MIM of w x l between one and two is
+proc parasitic::fine_link {tuned one two w l} {
+    set ends [list [node_index $one] [node_index $two]]
+    if {"" in $ends} {
+        return ""
+    }
+    lassign [lsort -integer $ends] low high
+    if {$high != $low + 1 || ![dict exists $tuned $low]} {
+        return ""
+    }
+    foreach size [lrange [dict get $tuned $low] 1 end] {
+        if {$w == [lindex $size 0] && $l == [lindex $size 1]} {
+            return $low
+        }
+    }
+    return ""
+}
+
 # a series pair hangs one unit from n0 on its mid net, which reads as
 # ac ground here
 proc parasitic::check_mims {netlist design path} {
     variable mim_model
+    set tuned {}
     dict with design {}
     set expected {}
     for {set k 0} {$k <= 10} {incr k} {
         if {$k < 10} {
-            dict set expected "[node_name $k] [node_name [expr {$k + 1}]]" \
-                [list $b "b = $b"]
+            set count $b
+            set text "b = $b"
+            if {[dict exists $tuned $k]} {
+                set count [llength [dict get $tuned $k]]
+                set text "[lindex [dict get $tuned $k] 0] units and [expr {$count - 1}] fine"
+                set count [expr {[lindex [dict get $tuned $k] 0] + $count - 1}]
+            }
+            dict set expected "[node_name $k] [node_name [expr {$k + 1}]]" [list $count $text]
         }
         dict set expected "[node_name $k] p\[$k\]" [list $a "a = $a"]
     }
@@ -202,7 +227,8 @@ proc parasitic::check_mims {netlist design path} {
     set faults {}
     foreach mim [dict get $netlist mims] {
         lassign $mim name one two w l count where
-        if {$w != $unit_w || $l != $unit_l} {
+        set fine_at [fine_link $tuned $one $two $w $l]
+        if {($w != $unit_w || $l != $unit_l) && $fine_at eq ""} {
             lappend faults "$where: MIM $name is $w x $l um, the unit is $unit_w x $unit_l um"
         }
         set ends {}
@@ -308,8 +334,18 @@ proc parasitic::measure {netlist design path} {
         error "$path: unexpected coupling\n  [join $faults "\n  "]"
     }
 
+    # a tuned link's plate wiring is shared over its units and its fine unit
+    set units {}
+    for {set k 0} {$k < 10} {incr k} {
+        set tuned [expr {[dict exists $design tuned] ? [dict get $design tuned] : {}}]
+        if {[dict exists $tuned $k]} {
+            lappend units [expr {[lindex [dict get $tuned $k] 0] + [llength [dict get $tuned $k]] - 1}]
+        } else {
+            lappend units $b
+        }
+    }
     return [dict create \
-                xc_plate [lmap value [lrange $series 0 9] {expr {$value / $b}}] \
+                xc_plate [lmap value [lrange $series 0 9] count $units {expr {$value / $count}}] \
                 c_plate [lmap value $shunt {expr {$value / $a}}] \
                 cross [lrange $cross 0 9] \
                 vss $vss]

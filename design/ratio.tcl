@@ -361,7 +361,7 @@ proc ratio::stamp {matrixName i j value} {
 # matrix, so wiring to p[k] loads node k and a bit step also injects
 # through it. xc_plate and c_plate are per unit of their link, cross and
 # vss are whole.
-proc ratio::weights {a b term pairs par unit {device 0}} {
+proc ratio::weights {a b term pairs par unit {device 0} {tuned {}}} {
     set a [number $a "a"]
     set b [number $b "b"]
     set term [number $term "term"]
@@ -381,6 +381,7 @@ proc ratio::weights {a b term pairs par unit {device 0}} {
         error "device capacitance must not be negative, got $device"
     }
     set par [check_parasitic $par "parasitics"]
+    set tuned [check_tuned $tuned $b]
 
     set last 10
     set size [expr {$last + 1 + $pairs}]
@@ -394,10 +395,18 @@ proc ratio::weights {a b term pairs par unit {device 0}} {
         lset rhs $k $k $shunt
     }
 
-    # series xC, and the wiring from p[k] to node k + 1
+    # series xC, and the wiring from p[k] to node k + 1; a tuned link has
+    # its whole units and one fine unit, each with the link's plate wiring
     for {set k 0} {$k < $last} {incr k} {
         set next [expr {$k + 1}]
-        stamp matrix $k $next [expr {$b * ($unit + [dict get $par xc_plate$k])}]
+        set plate [dict get $par xc_plate$k]
+        if {[dict exists $tuned $k]} {
+            lassign [dict get $tuned $k] whole fine count
+            set series [expr {$whole * ($unit + $plate) + $fine + $count * $plate}]
+        } else {
+            set series [expr {$b * ($unit + $plate)}]
+        }
+        stamp matrix $k $next $series
         set cross [dict get $par cross$k]
         stamp matrix $next "" $cross
         lset rhs $next $k $cross
@@ -414,8 +423,62 @@ proc ratio::weights {a b term pairs par unit {device 0}} {
     return [lindex [gauss $matrix $rhs] $last]
 }
 
-proc ratio::ladder {a b term pairs par corner {device 0} {w 4} {l 4} {folder ""}} {
-    return [weights $a $b $term $pairs $par [unit_ff $corner $w $l $folder] $device]
+# tuned: link index to {whole units, fine capacitance in fF, fine units}
+proc ratio::check_tuned {tuned b} {
+    if {[catch {dict size $tuned}]} {
+        error "tuned links are not a dict: \"$tuned\""
+    }
+    set result {}
+    dict for {k value} $tuned {
+        set k [integer $k "tuned link"]
+        if {$k < 0 || $k > 9} {
+            error "tuned link $k is not a link from 0 to 9"
+        }
+        if {[llength $value] != 3} {
+            error "tuned link $k needs whole units, fine capacitance and fine units, got \"$value\""
+        }
+        lassign $value whole fine count
+        set whole [integer $whole "tuned link $k, whole units"]
+        set fine [number $fine "tuned link $k, fine capacitance"]
+        set count [integer $count "tuned link $k, fine units"]
+        if {$count < 1 || $whole < 1 || $whole + $count > $b} {
+            error "tuned link $k has $whole whole and $count fine units, which must fit $b"
+        }
+        if {$fine <= 0} {
+            error "tuned link $k has a fine capacitance of $fine fF"
+        }
+        dict set result $k [list $whole $fine $count]
+    }
+    return $result
+}
+
+# the design's fine units in fF at a corner, for ratio::weights
+proc ratio::tuned_ff {design corner {folder ""}} {
+    set result {}
+    dict for {k value} [dict get $design tuned] {
+        set fine 0.0
+        foreach size [lrange $value 1 end] {
+            set fine [expr {$fine + [unit_ff $corner {*}$size $folder]}]
+        }
+        dict set result $k [list [lindex $value 0] $fine [expr {[llength $value] - 1}]]
+    }
+    return $result
+}
+
+proc ratio::ladder {a b term pairs par corner {device 0} {w 4} {l 4} {folder ""} {tuned {}}} {
+    return [weights $a $b $term $pairs $par [unit_ff $corner $w $l $folder] $device $tuned]
+}
+
+# range of the measurement of b4 by b0 to b3, in w0
+proc ratio::b4_range {weights} {
+    if {[llength $weights] < 5} {
+        error "need w0 to w4, got [llength $weights] weights"
+    }
+    lassign [lmap value [lrange $weights 0 4] {number $value "weight"}] w0 w1 w2 w3 w4
+    if {$w0 <= 0} {
+        error "w0 is not positive: $w0"
+    }
+    return [expr {($w0 + $w1 + $w2 + $w3 - $w4) / $w0}]
 }
 
 proc ratio::ratios {weights} {
@@ -471,6 +534,10 @@ proc ratio::design {path} {
             }
             dict set design $key [$child eval [list set ::ladder($key)]]
         }
+        set child_tuned {}
+        if {[$child eval {info exists ::ladder(tuned)}]} {
+            set child_tuned [$child eval {set ::ladder(tuned)}]
+        }
     } finally {
         interp delete $child
     }
@@ -481,6 +548,7 @@ proc ratio::design {path} {
     foreach key {unit_w unit_l} {
         dict set design $key [number [dict get $design $key] "$path: ladder($key)"]
     }
+    dict set design tuned [design_tuned $child_tuned $design $path]
     dict with design {
         if {$a < 1 || $b < 1} {
             error "$path: a and b must be at least one unit, got a $a b $b"
@@ -495,7 +563,47 @@ proc ratio::design {path} {
     return $design
 }
 
-proc ratio::report {params window design par units devices results paths} {
+# ladder(tuned): link index to {whole units, {w l} of each fine unit}; a
+# fine unit is a MIM from 2 um to the unit's size in its own slot
+proc ratio::design_tuned {tuned design path} {
+    if {[catch {dict size $tuned}]} {
+        error "$path: ladder(tuned) is not a dict: \"$tuned\""
+    }
+    set b [integer [dict get $design b] "$path: ladder(b)"]
+    set unit_w [number [dict get $design unit_w] "$path: ladder(unit_w)"]
+    set unit_l [number [dict get $design unit_l] "$path: ladder(unit_l)"]
+    set result {}
+    dict for {k value} $tuned {
+        set k [integer $k "$path: tuned link"]
+        if {$k < 0 || $k > 9} {
+            error "$path: tuned link $k is not a link from 0 to 9"
+        }
+        if {[llength $value] < 2} {
+            error "$path: tuned link $k needs whole units and at least one fine unit, got \"$value\""
+        }
+        set whole [integer [lindex $value 0] "$path: tuned link $k, whole units"]
+        set sizes {}
+        foreach size [lrange $value 1 end] {
+            if {[llength $size] != 2} {
+                error "$path: tuned link $k has a fine unit \"$size\", expected w and l"
+            }
+            lassign $size w l
+            set w [number $w "$path: tuned link $k, fine w"]
+            set l [number $l "$path: tuned link $k, fine l"]
+            if {$w < 2.0 || $l < 2.0 || $w > $unit_w || $l > $unit_l} {
+                error "$path: tuned link $k has a fine unit of $w x $l um, outside 2 um to the unit"
+            }
+            lappend sizes [list $w $l]
+        }
+        if {$whole < 1 || $whole + [llength $sizes] > $b} {
+            error "$path: tuned link $k has $whole whole and [llength $sizes] fine units, which must fit $b"
+        }
+        dict set result $k [list $whole {*}$sizes]
+    }
+    return $result
+}
+
+proc ratio::report {params window design par units devices results paths {all_weights {}}} {
     variable corners
     variable thesis_x
     set lines {}
@@ -516,6 +624,13 @@ proc ratio::report {params window design par units devices results paths} {
                        [dict get $design a] [dict get $design b] \
                        [dict get $design term] [dict get $design pairs] \
                        [dict get $design unit_w] [dict get $design unit_l]]
+    if {[dict exists $design tuned]} {
+        dict for {k value} [dict get $design tuned] {
+            set fine [lmap size [lrange $value 1 end] {format "%g x %g um" {*}$size}]
+            lappend lines [format "  link %d  xc of %d units and fine units of %s" \
+                               $k [lindex $value 0] [join $fine ", "]]
+        }
+    }
     foreach {name values} [list "unit MIM" $units "reset drain" $devices] {
         set text [format "  %-11s" $name]
         foreach corner $corners {
@@ -555,6 +670,14 @@ proc ratio::report {params window design par units devices results paths} {
         set verdict [expr {$below >= 0 && $above >= 0 ? "inside" : "outside"}]
         lappend lines [format "%6s %10.6f %10.6f %+11.6f %+11.6f  %s" \
                            $corner $low $high $below $above $verdict]
+    }
+
+    # b4 measured by b0 to b3, against the 0.70 w0 of the design
+    if {[dict size $all_weights]} {
+        lappend lines "" [format "%6s %10s" corner b4_range]
+        foreach corner $corners {
+            lappend lines [format "%6s %10.4f w0" $corner [b4_range [dict get $all_weights $corner]]]
+        }
     }
     return [join $lines \n]
 }
@@ -605,7 +728,7 @@ proc ratio::main {argv} {
         dict set units $corner $unit
         set weights [weights [dict get $design a] [dict get $design b] \
                          [dict get $design term] [dict get $design pairs] $par $unit \
-                         [dict get $devices $corner]]
+                         [dict get $devices $corner] [tuned_ff $design $corner]]
         dict set all_weights $corner $weights
         dict set results $corner [ratios $weights]
     }
@@ -615,7 +738,7 @@ proc ratio::main {argv} {
                     [dict create r_min [dict get $window r_min] r_max [dict get $window r_max] \
                          weights $all_weights]]
     }
-    return [report $params $window $design $par $units $devices $results $paths]
+    return [report $params $window $design $par $units $devices $results $paths $all_weights]
 }
 
 if {[info exists ::argv0] && [info script] eq $::argv0} {

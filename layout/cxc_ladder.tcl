@@ -31,6 +31,10 @@ proc cxc_ladder::main {} {
     cxc_link::draw cxc_term [concat [lrepeat $term {down tie}] [lrepeat [expr {$cols - $term}] {tie tie}]] \
         band_up 1
     cxc_link::draw cxc_link [cxc_link::shunt_columns $a $b] device 1 next 1
+    set tuned [iwacx::design tuned]
+    dict for {k value} $tuned {
+        cxc_link::draw cxc_link_$k [cxc_link::tuned_columns $a $b $value] device 1 next 1
+    }
     cxc_link::draw cxc_top [concat [lrepeat $loaded {up bus}] [lrepeat [expr {$rep - $loaded}] {up tie}] \
                                 [lrepeat [expr {$b - $rep}] {tie tie}] [lrepeat $a {down bus}]] \
         device 1 above 1 lane 1
@@ -39,7 +43,8 @@ proc cxc_ladder::main {} {
     iwacx::place dummy_ring ring 0 0
     iwacx::place cxc_term term 0 $pitch_y
     for {set k 0} {$k < 10} {incr k} {
-        iwacx::place cxc_link link_$k 0 [expr {($k + 2) * $pitch_y}]
+        set row [expr {[dict exists $tuned $k] ? "cxc_link_$k" : "cxc_link"}]
+        iwacx::place $row link_$k 0 [expr {($k + 2) * $pitch_y}]
     }
     iwacx::place cxc_top link_10 0 [expr {12 * $pitch_y}]
 

@@ -157,6 +157,19 @@ proc cxc_link::shunt_columns {a b} {
     return [concat [lrepeat $b {down up}] [lrepeat $a {down bus}]]
 }
 
+# a retuned link: its whole series units, its fine units and dummies in the
+# rest of the b columns, then the shunt
+proc cxc_link::tuned_columns {a b tuned} {
+    set whole [lindex $tuned 0]
+    set fine [lrange $tuned 1 end]
+    set columns [lrepeat $whole {down up}]
+    foreach size $fine {
+        lappend columns [list down up {*}$size]
+    }
+    set dummies [expr {$b - $whole - [llength $fine]}]
+    return [concat $columns [lrepeat $dummies {tie tie}] [lrepeat $a {down bus}]]
+}
+
 # standalone link with the ladder's unit counts; the strap along the top edge
 # stands in for the next row's band
 proc cxc_link::main {} {

@@ -551,7 +551,7 @@ proc design_case {name} {
 
 test ratio-design-1 {a good file} -body {
     design_case a4b12
-} -result {a 4 b 12 term 5 pairs 1 rep 12 unit_w 4.0 unit_l 4.0}
+} -result {a 4 b 12 term 5 pairs 1 rep 12 unit_w 4.0 unit_l 4.0 tuned {}}
 
 test ratio-design-2 {a missing file fails} -body {
     design_case absent
