@@ -11,7 +11,7 @@ namespace eval ratio {
     }
     unset key last k
     variable thesis_x 2.464
-    variable usage "usage: tclsh design/ratio.tcl ?-parasitic FILE? ?-device FILE? ?-design FILE? ?-tcl?"
+    variable usage "usage: tclsh design/ratio.tcl ?-parasitic FILE? ?-device FILE? ?-load FILE? ?-design FILE? ?-tcl?"
 }
 
 # value checks
@@ -361,7 +361,7 @@ proc ratio::stamp {matrixName i j value} {
 # matrix, so wiring to p[k] loads node k and a bit step also injects
 # through it. xc_plate and c_plate are per unit of their link, cross and
 # vss are whole.
-proc ratio::weights {a b term pairs par unit {device 0} {tuned {}}} {
+proc ratio::weights {a b term pairs par unit {device 0} {tuned {}} {load 0}} {
     set a [number $a "a"]
     set b [number $b "b"]
     set term [number $term "term"]
@@ -382,6 +382,7 @@ proc ratio::weights {a b term pairs par unit {device 0} {tuned {}}} {
     }
     set par [check_parasitic $par "parasitics"]
     set tuned [check_tuned $tuned $b]
+    set load [check_load $load]
 
     set last 10
     set size [expr {$last + 1 + $pairs}]
@@ -420,7 +421,111 @@ proc ratio::weights {a b term pairs par unit {device 0} {tuned {}}} {
         stamp matrix $mid "" $unit
     }
 
-    return [lindex [gauss $matrix $rhs] $last]
+    # the comparator's load on top depends on the step of top, so each bit
+    # is solved again with the load at its own weight until it holds
+    set loaded $matrix
+    stamp loaded $last "" [load_at $load 0.0]
+    set weights [lindex [gauss $loaded $rhs] $last]
+    if {[llength $load] == 1} {
+        return $weights
+    }
+    set result {}
+    for {set k 0} {$k <= $last} {incr k} {
+        set column [lmap row $rhs {lindex $row $k}]
+        set column [lmap value $column {list $value}]
+        set weight [lindex $weights $k]
+        for {set pass 0} {$pass < 4} {incr pass} {
+            set loaded $matrix
+            stamp loaded $last "" [load_at $load $weight]
+            set weight [lindex [gauss $loaded $column] $last 0]
+        }
+        lappend result $weight
+    }
+    return $result
+}
+
+# a load on top: one capacitance in fF, or rows {step fF} with rising steps
+# in units of vref
+proc ratio::check_load {load} {
+    if {[llength $load] == 1 && [llength [lindex $load 0]] == 1} {
+        set value [number $load "top load"]
+        if {$value < 0} {
+            error "top load must not be negative, got $value"
+        }
+        return [list $value]
+    }
+    set result {}
+    foreach row $load {
+        if {[llength $row] != 2} {
+            error "top load row \"$row\" is not a step and a capacitance"
+        }
+        lassign $row step value
+        set step [number $step "top load step"]
+        set value [number $value "top load at step $step"]
+        if {$value < 0} {
+            error "top load at step $step is negative: $value"
+        }
+        if {[llength $result] && $step <= [lindex $result end 0]} {
+            error "top load step $step does not rise"
+        }
+        lappend result [list $step $value]
+    }
+    if {[llength $result] < 2} {
+        error "a top load table needs at least two rows"
+    }
+    return $result
+}
+
+# linear between rows, held at the ends
+proc ratio::load_at {load step} {
+    if {[llength $load] == 1} {
+        return [lindex $load 0]
+    }
+    set step [expr {abs($step)}]
+    if {$step <= [lindex $load 0 0]} {
+        return [lindex $load 0 1]
+    }
+    foreach row [lrange $load 1 end] previous [lrange $load 0 end-1] {
+        lassign $previous x0 y0
+        lassign $row x1 y1
+        if {$step <= $x1} {
+            return [expr {$y0 + ($y1 - $y0) * ($step - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return [lindex $load end 1]
+}
+
+# design/load.txt: "corner step fF" rows, at least two a corner
+proc ratio::load_table {path} {
+    variable corners
+    set text [read_text $path "load file"]
+    set rows {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S+)\s+(\S+)$} $line -> corner step value]} {
+            error "$path:$line_number: expected \"corner step capacitance\", got \"$line\""
+        }
+        if {$corner ni $corners} {
+            error "$path:$line_number: unknown corner \"$corner\""
+        }
+        dict lappend rows $corner [list $step $value]
+    }
+    set result {}
+    foreach corner $corners {
+        if {![dict exists $rows $corner]} {
+            error "$path has no rows for $corner"
+        }
+        if {[catch {check_load [dict get $rows $corner]} message]} {
+            error "$path, $corner: $message"
+        }
+        dict set result $corner [check_load [dict get $rows $corner]]
+    }
+    return $result
 }
 
 # tuned: link index to {whole units, fine capacitance in fF, fine units}
@@ -603,7 +708,7 @@ proc ratio::design_tuned {tuned design path} {
     return $result
 }
 
-proc ratio::report {params window design par units devices results paths {all_weights {}}} {
+proc ratio::report {params window design par units devices results paths {all_weights {}} {loads {}}} {
     variable corners
     variable thesis_x
     set lines {}
@@ -631,7 +736,15 @@ proc ratio::report {params window design par units devices results paths {all_we
                                $k [lindex $value 0] [join $fine ", "]]
         }
     }
-    foreach {name values} [list "unit MIM" $units "reset drain" $devices] {
+    set named [list "unit MIM" $units "reset drain" $devices]
+    if {[dict size $loads]} {
+        set small {}
+        foreach corner $corners {
+            dict set small $corner [load_at [dict get $loads $corner] 0.0]
+        }
+        lappend named "top load" $small
+    }
+    foreach {name values} $named {
         set text [format "  %-11s" $name]
         foreach corner $corners {
             append text [format "  %s %.3f fF" $corner [dict get $values $corner]]
@@ -639,6 +752,9 @@ proc ratio::report {params window design par units devices results paths {all_we
         lappend lines $text
     }
     lappend lines "device [dict get $paths device]"
+    if {[dict exists $paths load]} {
+        lappend lines "load [dict get $paths load], the comparator in reset, at a small step of top"
+    }
     lappend lines "parasitic [dict get $paths parasitic], fF, xc_plate and c_plate per unit"
     lappend lines {*}[parasitic_table $par] ""
 
@@ -690,12 +806,13 @@ proc ratio::main {argv} {
     set paths [dict create \
                    parasitic [file join $root build ratio parasitic.txt] \
                    device [file join $root design device.txt] \
+                   load [file join $root design load.txt] \
                    design [file join $root design ladder.tcl]]
     set tcl_mode 0
     while {[llength $argv]} {
         set argv [lassign $argv option]
         switch -- $option {
-            -parasitic - -device - -design {
+            -parasitic - -device - -load - -design {
                 if {[llength $argv] == 0} {
                     error "option $option needs a file name\n$usage"
                 }
@@ -719,6 +836,7 @@ proc ratio::main {argv} {
     set design [design [dict get $paths design]]
     set par [parasitic [dict get $paths parasitic]]
     set devices [device [dict get $paths device]]
+    set loads [load_table [dict get $paths load]]
 
     set units {}
     set results {}
@@ -728,7 +846,8 @@ proc ratio::main {argv} {
         dict set units $corner $unit
         set weights [weights [dict get $design a] [dict get $design b] \
                          [dict get $design term] [dict get $design pairs] $par $unit \
-                         [dict get $devices $corner] [tuned_ff $design $corner]]
+                         [dict get $devices $corner] [tuned_ff $design $corner] \
+                         [dict get $loads $corner]]
         dict set all_weights $corner $weights
         dict set results $corner [ratios $weights]
     }
@@ -738,7 +857,7 @@ proc ratio::main {argv} {
                     [dict create r_min [dict get $window r_min] r_max [dict get $window r_max] \
                          weights $all_weights]]
     }
-    return [report $params $window $design $par $units $devices $results $paths $all_weights]
+    return [report $params $window $design $par $units $devices $results $paths $all_weights $loads]
 }
 
 if {[info exists ::argv0] && [info script] eq $::argv0} {

@@ -10,8 +10,8 @@
 # so units of different nets can sit side by side without joins.
 #
 # a fine unit is a smaller mim (w and l from 2 to 4 um) in the same slot,
-# with its lower left corner where the unit's is and the straps moved with
-# its plates, for the fractions of a unit that the retuned links need.
+# centred as the unit is and with its straps moved with its plates, for the
+# fractions of a unit that the retuned links need.
 
 namespace eval cap_unit {
     variable cx 3.55
@@ -48,44 +48,47 @@ proc cap_unit::draw {top bottom {w ""} {l ""}} {
         error "cap_unit: a fine unit of $w x $l um is outside 2 um to the unit"
     }
     iwacx::new_cell $name
-    set x0 [expr {$cx - 2.93}]
-    set y0 [expr {$cy - 2.2}]
-    box ${x0}um ${y0}um ${x0}um ${y0}um
+
+    # the generator's met3 is w + 1.86 by l + 0.4 um with the capm 0.73 um
+    # left of its centre, so a fine unit centred at (cx, cy) shares the
+    # unit's capm centre and the arrays keep one grid
+    set half_w [expr {($w + 1.86) / 2.0}]
+    set half_l [expr {($l + 0.4) / 2.0}]
+    box [expr {$cx - $half_w}]um [expr {$cy - $half_l}]um [expr {$cx - $half_w}]um [expr {$cy - $half_l}]um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 mim w $w l $l nx 1 ny 1
     select clear
 
-    # straps follow the plates: the top plate's right edge and the strip of
-    # the bottom plate move with w, the strip's top with l
-    set dw [expr {$w - $unit_w}]
-    set dl [expr {$l - $unit_l}]
-    set strap_right [expr {min($cx + 0.5, $x0 + $w - 0.1)}]
+    set capm_x1 [expr {$cx - 0.73 - $w / 2.0}]
+    set capm_x2 [expr {$cx - 0.73 + $w / 2.0}]
+    set strap_x1 [expr {max($cx - 2.0, $capm_x1 + 0.25)}]
+    set strap_x2 [expr {min($cx + 0.5, $capm_x2 - 0.3)}]
+    set strip_x [expr {$cx + $half_w - 0.5}]
+    set via_x [expr {$cx + $half_w - 1.08}]
     set band $iwacx::band_h
     switch $top {
         down {
             iwacx::rect metal4 0 0 $iwacx::pitch_x $band
-            iwacx::rect metal4 [expr {$cx - 2.0}] [expr {$band - 0.1}] $strap_right [expr {$cy - 1.7}]
+            iwacx::rect metal4 $strap_x1 [expr {$band - 0.1}] $strap_x2 [expr {$cy - $l / 2.0 + 0.3}]
         }
     }
     switch $top {
         up {
-            iwacx::rect metal4 [expr {$cx - 2.0}] [expr {$cy + 1.7 + $dl}] $strap_right $iwacx::pitch_y
+            iwacx::rect metal4 $strap_x1 [expr {$cy + $l / 2.0 - 0.3}] $strap_x2 $iwacx::pitch_y
         }
         tie {
-            iwacx::rect metal4 [expr {$cx + 1.0 + $dw}] [expr {$cy - 0.6 + $dl / 2.0}] \
-                [expr {$cx + 2.5 + $dw}] [expr {$cy + 0.6 + $dl / 2.0}]
+            iwacx::rect metal4 [expr {$strip_x - 1.43}] [expr {$cy - 0.6}] [expr {$strip_x + 0.07}] [expr {$cy + 0.6}]
         }
     }
     switch $bottom {
         up {
-            iwacx::rect metal4 [expr {$cx + 2.43 + $dw}] [expr {$cy + 2.0 + $dl}] \
-                [expr {$cx + 2.91 + $dw}] $iwacx::pitch_y
+            iwacx::rect metal4 $strip_x [expr {$cy + $l / 2.0}] [expr {$strip_x + 0.48}] $iwacx::pitch_y
         }
         bus {
-            iwacx::via via2 [expr {$cx + 1.85 + $dw}] [expr {$cy + 1.0 + $dl}]
-            iwacx::rect metal2 0 [expr {$cy + 0.75 + $dl}] $iwacx::pitch_x [expr {$cy + 1.25 + $dl}]
+            iwacx::via via2 $via_x [expr {$cy + 1.0}]
+            iwacx::rect metal2 0 [expr {$cy + 0.75}] $iwacx::pitch_x [expr {$cy + 1.25}]
         }
         tie {
-            iwacx::stack [expr {$cx + 1.85 + $dw}] [expr {$cy - 1.2}] 1 3
+            iwacx::stack $via_x [expr {$cy - min(1.2, $l / 2.0 - 0.3)}] 1 3
         }
     }
     return $name
