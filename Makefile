@@ -10,7 +10,7 @@ SOURCES = $(wildcard layout/*.tcl) design/ladder.tcl
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = build/lef/cxdac.lef
 
-.PHONY: headers all gds lef ratio device test signoff weights trim check-layout clean
+.PHONY: headers all gds lef ratio device load test signoff weights trim check-layout clean
 .DELETE_ON_ERROR:
 
 all: gds $(LEF) build/ratio/parasitic.txt
@@ -37,6 +37,9 @@ build/extracted/cxc_ladder.spice: build/gds/cxc_ladder.gds $(wildcard netlist/*.
 build/extracted/trim_bank.spice: build/gds/trim_bank.gds $(wildcard netlist/*.spice) signoff/cxdac.toml
 	signoff extract signoff/cxdac.toml trim_bank
 
+build/extracted/strongarm.spice: build/gds/strongarm.gds $(wildcard netlist/*.spice) signoff/cxdac.toml
+	signoff extract signoff/cxdac.toml strongarm
+
 build/ratio/parasitic.txt: build/extracted/cxc_ladder.spice design/parasitic.tcl design/ladder.tcl
 	tclsh design/parasitic.tcl
 
@@ -50,6 +53,10 @@ headers:
 # reset device drain capacitance per corner; rewrites the committed design/device.txt
 device:
 	tclsh design/device.tcl
+
+# comparator load on top against the step of top; rewrites the committed design/load.txt
+load: build/extracted/strongarm.spice
+	tclsh design/load.tcl
 
 # weights bench at the three corners, no mismatch, for the comparison with make ratio
 weights: all

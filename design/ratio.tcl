@@ -570,8 +570,8 @@ proc ratio::tuned_ff {design corner {folder ""}} {
     return $result
 }
 
-proc ratio::ladder {a b term pairs par corner {device 0} {w 4} {l 4} {folder ""} {tuned {}}} {
-    return [weights $a $b $term $pairs $par [unit_ff $corner $w $l $folder] $device $tuned]
+proc ratio::ladder {a b term pairs par corner {device 0} {w 4} {l 4} {folder ""} {tuned {}} {load 0}} {
+    return [weights $a $b $term $pairs $par [unit_ff $corner $w $l $folder] $device $tuned $load]
 }
 
 # range of the measurement of b4 by b0 to b3, in w0
@@ -697,6 +697,12 @@ proc ratio::design_tuned {tuned design path} {
             set l [number $l "$path: tuned link $k, fine l"]
             if {$w < 2.0 || $l < 2.0 || $w > $unit_w || $l > $unit_l} {
                 error "$path: tuned link $k has a fine unit of $w x $l um, outside 2 um to the unit"
+            }
+            # centred in its slot on the 5 nm grid, which a 10 nm size keeps
+            foreach value [list $w $l] {
+                if {abs($value * 100.0 - round($value * 100.0)) > 1e-6} {
+                    error "$path: tuned link $k has a fine unit of $w x $l um, off the 10 nm grid"
+                }
             }
             lappend sizes [list $w $l]
         }

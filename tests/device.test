@@ -122,4 +122,62 @@ test device-run-2 {the drain is smallest cold and largest hot} -body {
     dict with committed {expr {$ff < $tt && $tt < $ss}}
 } -result 1
 
+# a figure named by the deck
+
+test device-figure-1 {the named figure is read and cdrain is ignored} -body {
+    device::parse [log cload] cload cload
+} -result 43.5753
+
+test device-figure-2 {the default figure is still cdrain} -body {
+    device::parse [log cload] cload
+} -result 9.999
+
+test device-figure-3 {a figure the log lacks fails} -body {
+    device::parse [log good] good cload
+} -returnCodes error -result {good: no cload}
+
+test device-figure-4 {cref can't name the figure} -body {
+    device::parse [log good] good cref
+} -returnCodes error -match glob -result {*can't name the figure}
+
+# the step table of design/load.tcl
+
+source [file join $root design load.tcl]
+
+proc load_log {name} {
+    ratio::read_text [file join $::cases load_log_$name.txt] "log"
+}
+
+test load-parse-1 {a good log gives its rows in order} -body {
+    load::parse [load_log good] good
+} -result {{0.0005 43.5779} {0.1 44.3} {0.4 39.3}}
+
+test load-parse-2 {a reference 0.11 % high fails} -body {
+    load::parse [load_log ref_over] over
+} -returnCodes error -match glob -result {over: the 10 fF reference reads 10.011 fF at step 0.1}
+
+test load-parse-3 {a negative load fails} -body {
+    load::parse [load_log negative] negative
+} -returnCodes error -match glob -result {*load at step 0.1 is not positive*}
+
+test load-parse-4 {a short line fails} -body {
+    load::parse [load_log short_line] short
+} -returnCodes error -match glob -result {short: expected "load step cload cref"*}
+
+test load-parse-5 {a garbled value fails} -body {
+    load::parse [load_log garbled] garbled
+} -returnCodes error -match glob -result {*not a number*}
+
+test load-parse-6 {a step that does not rise fails} -body {
+    load::parse [load_log falling] falling
+} -returnCodes error -match glob -result {falling: step 0.05 does not rise}
+
+test load-parse-7 {two steps are too few} -body {
+    load::parse [load_log two] two
+} -returnCodes error -result {two: 2 load steps, at least 3 needed}
+
+test load-parse-8 {an empty log fails} -body {
+    load::parse "" empty
+} -returnCodes error -result {empty: 0 load steps, at least 3 needed}
+
 tcltest::cleanupTests

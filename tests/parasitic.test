@@ -265,4 +265,28 @@ test parasitic-cli-5 {a missing design file exits non-zero} -body {
     run -netlist [case good] -design [file join $cases parasitic_design_absent.tcl] -out /dev/null
 } -match glob -result {1 {parasitic: design file * not found}}
 
+# a tuned link: whole units and a fine unit of its own size
+
+set tuned_design [ratio::design [file join $cases parasitic_design_tuned.tcl]]
+
+test parasitic-tuned-1 {a fine unit of the design's size passes, its wiring shared over three units} -body {
+    set par [extract tuned $tuned_design]
+    format %.4f [dict get $par xc_plate1]
+} -result 1.9800
+
+test parasitic-tuned-2 {a fine unit of another size fails} -body {
+    extract tuned_size $tuned_design
+} -returnCodes error -match glob -result {*MIM X9 is 2.4 x 2.4 um, the unit is 4.0 x 4.0 um*}
+
+test parasitic-tuned-3 {the plain design refuses the fine unit} -body {
+    extract tuned
+} -returnCodes error -match glob -result {*is 2.5 x 2.5 um*}
+
+test parasitic-tuned-4 {the fine unit belongs to its own link only} -body {
+    list [parasitic::fine_link [dict get $tuned_design tuned] n1 n2 2.5 2.5] \
+        [parasitic::fine_link [dict get $tuned_design tuned] n2 n1 2.5 2.5] \
+        [parasitic::fine_link [dict get $tuned_design tuned] n2 n3 2.5 2.5] \
+        [parasitic::fine_link [dict get $tuned_design tuned] n1 vss 2.5 2.5]
+} -result {1 1 {} {}}
+
 tcltest::cleanupTests

@@ -611,6 +611,8 @@ proc run {args} {
 }
 
 set device_good [file join $cases ratio_device_good.txt]
+set load_good [file join $cases ratio_load_good.txt]
+set load_table [ratio::load_table $load_good]
 
 test ratio-cli-1 {a missing parasitic file exits non-zero} -body {
     run -parasitic [file join $cases ratio_parasitic_absent.txt] -device $device_good \
@@ -634,8 +636,8 @@ test ratio-cli-4 {the report has ten links} -body {
 
 test ratio-cli-5 {the Tcl mode matches the library} -body {
     lassign [run -tcl -parasitic [file join $cases ratio_parasitic_good.txt] -device $device_good \
-                 -design [file join $cases ratio_design_a4b12.tcl]] status output
-    set expected [ratio::ladder 4 12 5 1 $good ff [dict get $devices ff]]
+                 -load $load_good -design [file join $cases ratio_design_a4b12.tcl]] status output
+    set expected [ratio::ladder 4 12 5 1 $good ff [dict get $devices ff] 4 4 "" {} [dict get $load_table ff]]
     set weights [dict get $output weights]
     list $status [lsort [dict keys $output]] [llength [dict get $output tt]] \
         [lsort [dict keys $weights]] [llength [dict get $weights ss]] \
@@ -652,10 +654,11 @@ test ratio-cli-6 {a missing device file exits non-zero} -body {
 
 test ratio-cli-7 {the corners take their own device value} -body {
     lassign [run -tcl -parasitic [file join $cases ratio_parasitic_good.txt] -device $device_good \
-                 -design [file join $cases ratio_design_a4b12.tcl]] status output
+                 -load $load_good -design [file join $cases ratio_design_a4b12.tcl]] status output
     set worst 0.0
     foreach corner {tt ss ff} {
-        set expected [ratio::ladder 4 12 5 1 $good $corner [dict get $devices $corner]]
+        set expected [ratio::ladder 4 12 5 1 $good $corner [dict get $devices $corner] 4 4 "" {} \
+                          [dict get $load_table $corner]]
         set worst [expr {max($worst, [relative_deviation [dict get $output weights $corner] $expected])}]
     }
     set worst
@@ -667,5 +670,158 @@ test ratio-cli-8 {the report names the device file and its three values} -body {
     list [regexp -line {reset drain\s+tt 0\.632 fF\s+ss 0\.704 fF\s+ff 0\.562 fF} $output] \
         [regexp -line {^device .*ratio_device_good\.txt$} $output]
 } -result {1 1}
+
+# b4 measurement range
+
+test ratio-b4-1 {a common ratio r gives 1 + r + r^2 + r^3 - r^4} -body {
+    set r 1.865
+    set weights [lmap k {0 1 2 3 4 5} {expr {0.001 * $r ** $k}}]
+    expr {abs([ratio::b4_range $weights] - (1 + $r + $r ** 2 + $r ** 3 - $r ** 4)) < 1e-12}
+} -result 1
+
+test ratio-b4-2 {a binary ladder has no range} -body {
+    ratio::b4_range {1 2 4 8 16 32}
+} -result -1.0
+
+test ratio-b4-3 {it is in the units of w0} -body {
+    expr {[ratio::b4_range {2 2 2 2 4}] == [ratio::b4_range {1 1 1 1 2}]}
+} -result 1
+
+test ratio-b4-4 {four weights fail} -body {
+    ratio::b4_range {1 2 3 4}
+} -returnCodes error -match glob -result {need w0 to w4*}
+
+test ratio-b4-5 {a zero w0 fails} -body {
+    ratio::b4_range {0 2 3 4 5}
+} -returnCodes error -match glob -result {w0 is not positive*}
+
+test ratio-b4-6 {a garbled weight fails} -body {
+    ratio::b4_range {1 2 x 4 5}
+} -returnCodes error -match glob -result {*not a number*}
+
+# retuned links in the design file
+
+test ratio-tuned-1 {a design with two tuned rows} -body {
+    dict get [design_case tuned] tuned
+} -result {0 {9 {3.0 3.0} {2.5 2.5}} 2 {11 {4.0 4.0}}}
+
+test ratio-tuned-2 {a design without tuned rows has none} -body {
+    dict get [design_case a4b12] tuned
+} -result {}
+
+test ratio-tuned-3 {a fine unit under 2 um fails} -body {
+    design_case fine_small
+} -returnCodes error -match glob -result {*fine unit of 1.99 x 3.0 um, outside 2 um to the unit}
+
+test ratio-tuned-4 {a fine unit over the unit fails} -body {
+    design_case fine_large
+} -returnCodes error -match glob -result {*fine unit of 3.0 x 4.01 um, outside 2 um to the unit}
+
+test ratio-tuned-5 {a fine unit off the 10 nm grid fails} -body {
+    design_case fine_grid
+} -returnCodes error -match glob -result {*off the 10 nm grid}
+
+test ratio-tuned-6 {more units than b fails} -body {
+    design_case fine_many
+} -returnCodes error -match glob -result {*11 whole and 2 fine units, which must fit 12}
+
+test ratio-tuned-7 {a garbled fine size fails} -body {
+    design_case fine_garbled
+} -returnCodes error -match glob -result {*not a number*}
+
+test ratio-tuned-8 {row 10 is no link} -body {
+    design_case link_ten
+} -returnCodes error -match glob -result {*tuned link 10 is not a link from 0 to 9}
+
+test ratio-tuned-9 {a tuned row of b - 1 units and one unit's worth of fine is the plain row} -body {
+    set plain [ratio::weights 4 12 5 1 $good 34.4]
+    set tuned [ratio::weights 4 12 5 1 $good 34.4 0 [dict create 3 {11 34.4 1}]]
+    expr {[relative_deviation $tuned $plain] < 1e-12}
+} -result 1
+
+test ratio-tuned-10 {less series capacitance in row 3 raises ratio 4, and ratio 3 hardly moves} -body {
+    set plain [ratio::ratios [ratio::weights 4 12 5 1 $good 34.4]]
+    set tuned [ratio::ratios [ratio::weights 4 12 5 1 $good 34.4 0 [dict create 3 {11 17.2 1}]]]
+    set four [expr {[lindex $tuned 3] / [lindex $plain 3] - 1.0}]
+    set three [expr {abs([lindex $tuned 2] / [lindex $plain 2] - 1.0)}]
+    list [expr {$four > 0.01}] [expr {$three < 0.001}]
+} -result {1 1}
+
+test ratio-tuned-11 {tuned units that overflow b fail} -body {
+    ratio::weights 4 12 5 1 $good 34.4 0 [dict create 3 {11 17.2 2}]
+} -returnCodes error -match glob -result {*which must fit 12*}
+
+test ratio-tuned-12 {the design's fine units in fF follow the kit at each corner} -body {
+    set design [design_case tuned]
+    lmap corner {tt ss ff} {
+        lassign [dict get [ratio::tuned_ff $design $corner] 0] whole fine count
+        set rest [expr {$fine - [ratio::unit_ff $corner 3.0 3.0] - [ratio::unit_ff $corner 2.5 2.5]}]
+        list $whole [expr {abs($rest) < 1e-9}] $count
+    }
+} -result {{9 1 2} {9 1 2} {9 1 2}}
+
+# comparator load on top
+
+test ratio-load-1 {the table is read per corner} -body {
+    set table [ratio::load_table [file join $cases ratio_load_good.txt]]
+    list [dict get $table tt] [llength [dict get $table ss]] [llength [dict get $table ff]]
+} -result {{{0.001 40.0} {0.2 42.0} {0.4 36.0}} 2 2}
+
+test ratio-load-2 {a corner without rows fails} -body {
+    ratio::load_table [file join $cases ratio_load_no_ff.txt]
+} -returnCodes error -match glob -result {*has no rows for ff}
+
+test ratio-load-3 {a garbled value fails} -body {
+    ratio::load_table [file join $cases ratio_load_garbled.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test ratio-load-4 {steps that do not rise fail} -body {
+    ratio::load_table [file join $cases ratio_load_falling.txt]
+} -returnCodes error -match glob -result {*step 0.0005 does not rise}
+
+test ratio-load-5 {an unknown corner fails} -body {
+    ratio::load_table [file join $cases ratio_load_corner.txt]
+} -returnCodes error -match glob -result {*unknown corner "sf"}
+
+test ratio-load-6 {one row a corner fails} -body {
+    ratio::load_table [file join $cases ratio_load_one.txt]
+} -returnCodes error -match glob -result {*at least two rows}
+
+test ratio-load-7 {a missing file fails} -body {
+    ratio::load_table [file join $cases ratio_load_absent.txt]
+} -returnCodes error -match glob -result {load file * not found}
+
+test ratio-load-8 {linear between rows, held beyond the ends, in both orders of the values} -body {
+    set rising {{0.1 40.0} {0.3 44.0}}
+    set falling {{0.1 44.0} {0.3 40.0}}
+    list [ratio::load_at $rising 0.0] [ratio::load_at $rising 0.2] [ratio::load_at $rising 0.5] \
+        [ratio::load_at $falling 0.2] [ratio::load_at $falling -0.2]
+} -result {40.0 42.0 44.0 42.0 42.0}
+
+test ratio-load-9 {a constant load scales every weight alike and leaves the ratios} -body {
+    set plain [ratio::weights 4 12 5 1 $good 34.4]
+    set loaded [ratio::weights 4 12 5 1 $good 34.4 0 {} 40.0]
+    set scale [expr {[lindex $loaded 0] / [lindex $plain 0]}]
+    list [expr {$scale < 0.99}] \
+        [expr {[relative_deviation [ratio::ratios $loaded] [ratio::ratios $plain]] < 1e-9}]
+} -result {1 1}
+
+test ratio-load-10 {a flat table equals the constant load} -body {
+    set constant [ratio::weights 4 12 5 1 $good 34.4 0 {} 40.0]
+    set table [ratio::weights 4 12 5 1 $good 34.4 0 {} {{0.001 40.0} {0.5 40.0}}]
+    expr {[relative_deviation $table $constant] < 1e-9}
+} -result 1
+
+test ratio-load-11 {a load that falls for large steps raises the ratio of the largest bit} -body {
+    set constant [ratio::ratios [ratio::weights 4 12 5 1 $good 34.4 0 {} 40.0]]
+    set falling [ratio::ratios [ratio::weights 4 12 5 1 $good 34.4 0 {} {{0.001 40.0} {0.5 20.0}}]]
+    set rising [ratio::ratios [ratio::weights 4 12 5 1 $good 34.4 0 {} {{0.001 40.0} {0.5 60.0}}]]
+    list [expr {[lindex $falling end] > [lindex $constant end]}] \
+        [expr {[lindex $rising end] < [lindex $constant end]}]
+} -result {1 1}
+
+test ratio-load-12 {a negative load fails} -body {
+    ratio::weights 4 12 5 1 $good 34.4 0 {} -1.0
+} -returnCodes error -match glob -result {top load must not be negative*}
 
 tcltest::cleanupTests
