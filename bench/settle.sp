@@ -2,10 +2,10 @@ settle: msb settling at top for both b10 edges, from the driver input
 
 * the full scale at top is the step of all eleven bits together after a
 * reset; b10 then rises at 280 ns and falls at 340 ns after a second reset.
-* top and rep carry the gate of one input device of the planned comparator.
 xdut b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
-xloadp 0 top 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5
-xloadn 0 rep 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5
+* the comparator is held in reset because the bench measures settled values
+xcmp top rep clk outp outn vdd 0 strongarm
+vclk clk 0 0
 vvdd vdd 0 {vdd}
 vvref vref 0 {vdd}
 vvcm vcm 0 {vdd/2}
