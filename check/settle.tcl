@@ -9,7 +9,8 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] d
 namespace eval settle {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable factor 1.5
-    variable bench_figures {full_scale msb_step rise_ns fall_ns msb_settle_ns}
+    variable bench_figures {full_scale msb_step rise_ns fall_ns msb_settle_ns bit_settle_ns}
+    variable bits 11
     variable ron_figures {ron_pfet ron_nfet ron_ref cplate_rise cplate_fall cref}
     # the known elements of design/ron.sp, read within 0.1 %
     variable references {ron_ref 1000.0 cref 10.0}
@@ -61,10 +62,47 @@ proc settle::figures {path names temp {signed {}}} {
     return $values
 }
 
-# the bench's own pick of the slower edge must be the larger of the two
+# "bK rise R ns fall F ns" lines of the bench log, one for each bit, as a
+# dict of bit to {rise fall}; a bit whose step stays inside the band reads 0
+proc settle::bit_lines {path} {
+    variable bits
+    set text [ratio::read_text $path "log"]
+    set result {}
+    foreach line [split $text \n] {
+        if {![regexp {^b(\d+) rise (\S+) ns fall (\S+) ns$} [string trim $line] -> bit rise fall]} {
+            continue
+        }
+        if {$bit >= $bits} {
+            error "$path: b$bit is past the top bit b[expr {$bits - 1}]"
+        }
+        if {[dict exists $result $bit]} {
+            error "$path: b$bit is printed twice"
+        }
+        set times {}
+        foreach edge {rise fall} value [list $rise $fall] {
+            set value [ratio::number $value "$path: b$bit $edge"]
+            if {$value < 0} {
+                error "$path: b$bit $edge is negative: $value"
+            }
+            lappend times $value
+        }
+        dict set result $bit $times
+    }
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        if {![dict exists $result $bit]} {
+            error "$path: no line for b$bit"
+        }
+    }
+    return $result
+}
+
+# the bench's own picks: msb_settle_ns the slower b10 edge, and
+# bit_settle_ns the slowest edge of every bit, whose b10 line is the msb's
 proc settle::read_bench {path temp} {
     variable bench_figures
+    variable bits
     set bench [figures $path $bench_figures $temp]
+    set lines [bit_lines $path]
     dict with bench {
         set slower [expr {max($rise_ns, $fall_ns)}]
         if {abs($msb_settle_ns / $slower - 1.0) > 1e-5} {
@@ -72,6 +110,23 @@ proc settle::read_bench {path temp} {
         }
         if {$msb_step >= $full_scale} {
             error "$path: msb_step $msb_step V is not below full_scale $full_scale V"
+        }
+        set top [expr {$bits - 1}]
+        lassign [dict get $lines $top] rise fall
+        if {abs($rise / $rise_ns - 1.0) > 1e-5 || abs($fall / $fall_ns - 1.0) > 1e-5} {
+            error "$path: b$top rise $rise ns and fall $fall ns are not rise_ns $rise_ns and fall_ns $fall_ns"
+        }
+        set slowest 0.0
+        dict for {bit times} $lines {
+            foreach edge {rise fall} time $times {
+                if {$time > $slowest} {
+                    set slowest $time
+                    set slowest_edge "b$bit $edge"
+                }
+            }
+        }
+        if {abs($bit_settle_ns / $slowest - 1.0) > 1e-5} {
+            error "$path: bit_settle_ns $bit_settle_ns is not the slowest edge, $slowest_edge at $slowest ns"
         }
     }
     return $bench

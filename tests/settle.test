@@ -136,9 +136,9 @@ test settle-4.3 {pfet and nfet exchanged fails with fall slower} -body {
 
 # bench log
 
-test settle-5.1 {a bench log reads its five figures} -body {
+test settle-5.1 {a bench log reads its six figures} -body {
     settle::read_bench [case settle_log_good.txt] 125
-} -result {full_scale 1.40943 msb_step 0.630753 rise_ns 2.66571 fall_ns 1.81198 msb_settle_ns 2.66571}
+} -result {full_scale 1.50378 msb_step 0.671084 rise_ns 2.57988 fall_ns 1.80965 msb_settle_ns 2.57988 bit_settle_ns 2.57988}
 
 test settle-5.2 {a missing log fails} -body {
     settle::read_bench [case settle_log_none.txt] 125
@@ -162,7 +162,7 @@ test settle-5.6 {a zero fall_ns fails} -body {
 
 test settle-5.7 {msb_settle_ns on the faster edge fails} -body {
     settle::read_bench [case settle_log_faster.txt] 125
-} -returnCodes error -match glob -result {*: msb_settle_ns 1.81198 is not the slower edge, 2.66571 ns}
+} -returnCodes error -match glob -result {*: msb_settle_ns 1.80965 is not the slower edge, 2.57988 ns}
 
 test settle-5.8 {a log of another temperature fails} -body {
     settle::read_bench [case settle_log_cold.txt] 125
@@ -175,13 +175,13 @@ test settle-5.9 {a log with no analysis line fails} -body {
 test settle-5.10 {a step as large as the full scale fails} -body {
     set path [file join [tcltest::temporaryDirectory] settle_log_step.txt]
     set channel [open $path w]
-    puts $channel [string map {"msb_step = 0.630753" "msb_step = 1.40943"} \
+    puts $channel [string map {"msb_step = 0.671084" "msb_step = 1.50378"} \
                        [ratio::read_text [case settle_log_good.txt] log]]
     close $channel
     settle::read_bench $path 125
 } -cleanup {
     file delete $path
-} -returnCodes error -match glob -result {*: msb_step 1.40943 V is not below full_scale 1.40943 V}
+} -returnCodes error -match glob -result {*: msb_step 1.50378 V is not below full_scale 1.50378 V}
 
 # on-resistance log
 
@@ -278,7 +278,7 @@ test settle-8.2 {a missing bench log fails} -body {
 test settle-8.3 {a miss exits with an error} -body {
     set path [file join [tcltest::temporaryDirectory] settle_log_double.txt]
     set channel [open $path w]
-    puts $channel [string map {2.66571 5.33142} [ratio::read_text [case settle_log_good.txt] log]]
+    puts $channel [string map {2.57988 5.15976} [ratio::read_text [case settle_log_good.txt] log]]
     close $channel
     settle::main [list -log $path -ron [case settle_ron_good.txt] \
                       -cells [case settle_cells_schematic.spice]]
@@ -286,5 +286,86 @@ test settle-8.3 {a miss exits with an error} -body {
     file delete $path
 } -returnCodes error -match glob -output {*slower, MISS*} \
     -result {the slower edge is outside a factor of 1.5 of its estimate}
+
+# every bit
+
+# the good log with its text mapped, in a temporary file
+proc edited {map} {
+    set path [file join [tcltest::temporaryDirectory] settle_log_edited.txt]
+    set channel [open $path w]
+    puts $channel [string map $map [ratio::read_text [case settle_log_good.txt] log]]
+    close $channel
+    return $path
+}
+
+proc slowest {map} {
+    dict get [settle::read_bench [edited $map] 125] bit_settle_ns
+}
+
+test settle-9.1 {a bench log reads a line for each bit} -body {
+    set lines [settle::bit_lines [case settle_log_good.txt]]
+    list [dict size $lines] [dict get $lines 10] [dict get $lines 0]
+} -result {11 {2.57988 1.80965} {0.239646 0.246739}}
+
+foreach {n about map result} {
+    2 {a lower bit's fall slower than b10}
+      {"fall 1.55415 ns" "fall 3.1 ns" "bit_settle_ns = 2.57988" "bit_settle_ns = 3.1"} 3.1
+    3 {a lower bit's rise slower than b10}
+      {"b9 rise 2.36141" "b9 rise 2.9" "bit_settle_ns = 2.57988" "bit_settle_ns = 2.9"} 2.9
+    4 {a lower bit within 1e-5 of b10}
+      {"b9 rise 2.36141" "b9 rise 2.57990"} 2.57988
+} {
+    test settle-9.$n "bit_settle_ns on the slowest edge: $about" -body {
+        slowest $map
+    } -cleanup {
+        file delete [file join [tcltest::temporaryDirectory] settle_log_edited.txt]
+    } -result $result
+}
+
+foreach {n about map result} {
+    5 {b10 while b7's fall is slower}
+      {"fall 1.55415 ns" "fall 3.1 ns"} {b7 fall at 3.1 ns}
+    6 {b7's fall while b10's rise is slower}
+      {"fall 1.55415 ns" "fall 2.4 ns" "bit_settle_ns = 2.57988" "bit_settle_ns = 2.4"} {b10 rise at 2.57988 ns}
+    7 {b10 while b9's rise is 5e-5 slower}
+      {"b9 rise 2.36141" "b9 rise 2.58"} {b9 rise at 2.58 ns}
+} {
+    test settle-9.$n "bit_settle_ns on a faster edge fails: $about" -body {
+        slowest $map
+    } -cleanup {
+        file delete [file join [tcltest::temporaryDirectory] settle_log_edited.txt]
+    } -returnCodes error -match glob -result "*: bit_settle_ns * is not the slowest edge, $result"
+}
+
+foreach {n about map result} {
+    8 {a missing bit fails}
+      {"b4 rise 0.270156 ns fall 1.09311 ns\n" ""} {*: no line for b4}
+    9 {a bit printed twice fails}
+      {"b3 rise 0.318099 ns fall 0.97599 ns" "b3 rise 0.318099 ns fall 0.97599 ns\nb3 rise 0.318099 ns fall 0.97599 ns"}
+      {*: b3 is printed twice}
+    10 {a bit past b10 fails}
+      {"b0 rise" "b11 rise 1 ns fall 1 ns\nb0 rise"} {*: b11 is past the top bit b10}
+    11 {a garbled bit time fails}
+      {"b5 rise 0.586786 ns" "b5 rise 0.586786x ns"} {*: b5 rise is not a number: "0.586786x"}
+    12 {a negative bit time fails}
+      {"b2 rise 0.310028 ns fall 0.859516 ns" "b2 rise 0.310028 ns fall -0.1 ns"} {*: b2 fall is negative: -0.1}
+    13 {a b10 line other than rise_ns fails}
+      {"b10 rise 2.57988" "b10 rise 2.6"} {*: b10 rise 2.6 ns and fall 1.80965 ns are not rise_ns 2.57988 and fall_ns 1.80965}
+    14 {a b10 line other than fall_ns fails}
+      {"b10 rise 2.57988 ns fall 1.80965" "b10 rise 2.57988 ns fall 1.7"} {*: b10 rise 2.57988 ns and fall 1.7 ns are not rise_ns 2.57988 and fall_ns 1.80965}
+} {
+    test settle-9.$n $about -body {
+        settle::read_bench [edited [subst -nocommands -novariables $map]] 125
+    } -cleanup {
+        file delete [file join [tcltest::temporaryDirectory] settle_log_edited.txt]
+    } -returnCodes error -match glob -result $result
+}
+
+test settle-9.15 {a bit inside the band reads zero} -body {
+    set path [edited {"b0 rise 0.239646 ns fall 0.246739 ns" "b0 rise 0 ns fall 0 ns"}]
+    list [dict get [settle::bit_lines $path] 0] [dict get [settle::read_bench $path 125] bit_settle_ns]
+} -cleanup {
+    file delete $path
+} -result {{0.0 0.0} 2.57988}
 
 tcltest::cleanupTests

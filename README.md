@@ -234,6 +234,22 @@ metal beneath, on the two nodes with plates in the row of link 5. The first thre
 the locked rows of the specification; `trim_*`, `reset_residue` and `droop`
 are the project's own rows in `signoff/cxdac.toml`.
 
+The `settle` bench loads `top` and `rep` with `strongarm`, its clock held
+low, and also times both edges of every lower bit, b0 to b9, one bit every
+120 ns with its edges 60 ns apart and no reset between the bits. The
+project row `bit_settle` takes the slowest of all 22 edges against the
+limit of `msb_settle`. The step of b0 (0.23 LSB at ss) lies inside the 0.25
+LSB band, so b0 reads 0 ns. In place of a fixed 50 ps step the deck
+tightens the charge and truncation tolerances, which keeps one run near 7 s
+and each edge within 35 ps of the fixed-step result. In `signoff sim
+signoff/cxdac.toml settle --samples 0` on the content of the commit that
+added the row, the slowest edge was the b10 rise at every corner, 2.464,
+3.470 and 1.818 ns at tt, ss and ff, and b10 fell in 1.382, 2.453 and 0.859
+ns. `msb_switch_half` gave 7.22 ns on both rows at ss. With the pfet of the
+bit 3 driver at half width (`tests/faults/bit3_driver_half.patch`) the
+falling edge of bit 3 at ss moved from 1.216 to 1.334 ns and `bit_settle`
+stayed at 3.471 ns, so the fault stands in `signoff/pending`.
+
 The calib rows (INL, missing codes, ENOB) wait for the comparator and the
 calibration. The two trim range rows are out of reach: six binary bits give
 31 steps above code 32 and 32 below, so 8 w0 each way would need a step of
