@@ -29,14 +29,14 @@ def determinant(m):
             + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
 
 
-def expected(device=0.4e-15):
+def expected(device=0.4e-15, load=0.0):
     """Weights of the drawn case at top, by Cramer's rule on its three node
-    equations, written out in this test."""
+    equations, written out in this test; load is on top to ground."""
     unit = 2e-15 * 1.15 * 1.15
     wide = 2e-15 * 2.15 * 1.15
     c00 = unit + unit + 1e-15 + wide + device
     c11 = wide + unit + 0.5e-15 + wide
-    c22 = wide + 2 * unit + 0.2e-15 + 1.5e-15
+    c22 = wide + 2 * unit + 0.2e-15 + 1.5e-15 + load
     matrix = [[c00, -wide, 0.0], [-wide, c11, -wide], [0.0, -wide, c22]]
     steps = [[unit, 0.0, 0.0], [0.0, unit, 0.2e-15], [0.0, 0.0, 2 * unit]]
     result = []
@@ -169,6 +169,105 @@ class DrawnCase(unittest.TestCase):
                            "--bits", "4")
         self.assertEqual(code, 1)
         self.assertIn("no w3", output)
+
+
+class BenchInstances(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        with open(case("weights_case_show_two.txt")) as handle:
+            self.two = handle.read()
+
+    def test_instance_keeps_its_own_devices(self):
+        with open(case("weights_case_show.txt")) as handle:
+            alone = weights.read_devices(handle.read(), "show")
+        self.assertEqual(weights.read_devices(self.two, "show", "xdut"), alone)
+
+    def test_other_instance_read_alone(self):
+        devices = weights.read_devices(self.two, "show", "xcmp")
+        self.assertEqual(sorted(devices), ["x10", "x3"])
+        self.assertEqual(devices["x10"]["capbd"], 5e-15)
+
+    def test_two_instances_without_a_name_fail(self):
+        with self.assertRaisesRegex(weights.CheckError, "more than one bench instance"):
+            weights.read_devices(self.two, "show")
+
+    def test_command_with_instance_passes(self):
+        log = case_log(self.folder.name, expected(), "weights_case_show_two.txt")
+        code, output = run("--netlist", NETLIST, "--deck", DECK, "--log", log,
+                           "--instance", "xdut")
+        self.assertEqual(code, 0, output)
+
+    def test_missing_instance_fails(self):
+        log = case_log(self.folder.name, expected(), "weights_case_show_two.txt")
+        code, output = run("--netlist", NETLIST, "--deck", DECK, "--log", log,
+                           "--instance", "xtop")
+        self.assertEqual(code, 1, output)
+        self.assertIn("no device of bench instance xtop", output)
+
+    def test_single_instance_named_passes(self):
+        log = case_log(self.folder.name, expected())
+        code, output = run("--netlist", NETLIST, "--deck", DECK, "--log", log,
+                           "--instance", "xdut")
+        self.assertEqual(code, 0, output)
+
+
+class ComparatorLoad(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.log = case_log(self.folder.name, expected(load=0.5e-15))
+
+    def command(self, load, *args):
+        return run("--netlist", NETLIST, "--deck", DECK, "--log", self.log,
+                   "--load", load, *args)
+
+    def test_smallest_step_at_each_corner(self):
+        path = case("weights_load_case.txt")
+        for corner, step, farads in (("tt", 0.0005, 0.5e-15), ("ss", 0.0005, 0.55e-15),
+                                     ("ff", 0.001, 0.48e-15)):
+            found = weights.read_load(path, corner)
+            self.assertEqual(found[0], step, corner)
+            self.assertAlmostEqual(found[1] / farads, 1.0, places=12, msg=corner)
+
+    def test_corner_without_rows_fails(self):
+        with self.assertRaisesRegex(weights.CheckError, "no load at corner ss"):
+            weights.read_load(case("weights_load_double.txt"), "ss")
+
+    def test_load_passes(self):
+        code, output = self.command(case("weights_load_case.txt"), "--corner", "tt")
+        self.assertEqual(code, 0, output)
+        self.assertIn("comparator load 0.5000 fF on top at tt", output)
+
+    def test_dropping_the_load_fails(self):
+        code, output = run("--netlist", NETLIST, "--deck", DECK, "--log", self.log)
+        self.assertEqual(code, 1, output)
+        self.assertIn("weights differ", output)
+
+    def test_load_twice_too_large_fails(self):
+        code, output = self.command(case("weights_load_double.txt"), "--corner", "tt")
+        self.assertEqual(code, 1, output)
+        self.assertIn("3 weights differ", output)
+
+    def test_missing_load_fails(self):
+        code, output = self.command(case("weights_load_none.txt"), "--corner", "tt")
+        self.assertEqual(code, 1, output)
+        self.assertIn("not found", output)
+
+    def test_garbled_load_fails(self):
+        code, output = self.command(case("weights_load_garbled.txt"), "--corner", "tt")
+        self.assertEqual(code, 1, output)
+        self.assertIn("weights_load_garbled.txt:3: load at step 0.002 is not a number", output)
+
+    def test_load_without_corner_fails(self):
+        code, output = self.command(case("weights_load_case.txt"))
+        self.assertEqual(code, 2, output)
+        self.assertIn("--load and --corner go together", output)
+
+    def test_corner_other_than_the_deck_fails(self):
+        code, output = self.command(case("weights_load_case.txt"), "--corner", "ss")
+        self.assertEqual(code, 1, output)
+        self.assertIn("runs corner tt, the load is taken at ss", output)
 
 
 class Worst(unittest.TestCase):

@@ -13,7 +13,7 @@ set checks {
     numpy_weights {signoff sim signoff/cxdac.toml weights --corner tt --samples 0 \
         > build/weights_tt.out 2>&1 && python3 xcheck/weights.py \
         --netlist build/signoff/cxdac.sim.weights/spec/weights/tt/cells.spice \
-        --cell cxdac --plates p{k} \
+        --cell cxdac --plates p{k} --instance xdut --load design/load.txt --corner tt \
         --floating xladder_n0,xladder_n1,xladder_n2,xladder_n3,xladder_n4,xladder_n5,xladder_n6,xladder_n7,xladder_n8,xladder_n9,top,rep,xtrim_t}
     settle_estimate {signoff sim signoff/cxdac.toml settle --corner ss --samples 0 \
         > build/settle_ss.out 2>&1 && tclsh check/settle.tcl -corner ss}

@@ -247,7 +247,9 @@ def instance_of(device, path):
     return parts[1], ".".join(parts[2:-1])
 
 
-def read_devices(text, path):
+def read_devices(text, path, instance=None):
+    """Capacitances of the devices of one bench instance, by their instance
+    in the netlist; without instance the log must hold only one."""
     lines = text.split("\n")
     starts = [k for k, line in enumerate(lines) if line.strip() == SECTION_START]
     ends = [k for k, line in enumerate(lines) if line.strip() == SECTION_END]
@@ -268,12 +270,15 @@ def read_devices(text, path):
         if fields[0] == "device":
             block = []
             for device in fields[1:]:
-                owner, instance = instance_of(device, path)
-                if instance in devices:
-                    raise CheckError(f"{where}: device {device} is printed twice")
-                devices[instance] = {}
+                owner, name = instance_of(device, path)
                 bench.add(owner)
-                block.append(instance)
+                if instance is not None and owner != instance:
+                    block.append(None)
+                    continue
+                if (owner, name) in devices:
+                    raise CheckError(f"{where}: device {device} is printed twice")
+                devices[owner, name] = {}
+                block.append((owner, name))
             continue
         if block is None or len(fields) != len(block) + 1:
             raise CheckError(f"{where}: can't parse \"{lines[k].strip()}\"")
@@ -281,20 +286,68 @@ def read_devices(text, path):
             continue
         if fields[0] not in DEVICE_KEYS:
             raise CheckError(f"{where}: unexpected device parameter {fields[0]}")
-        for instance, value in zip(block, fields[1:]):
-            if fields[0] in devices[instance]:
-                raise CheckError(f"{where}: {fields[0]} of {instance} is printed twice")
-            farads = number(value, f"{where}: {fields[0]} of {instance}")
+        for key, value in zip(block, fields[1:]):
+            if key is None:
+                continue
+            name = key[1]
+            if fields[0] in devices[key]:
+                raise CheckError(f"{where}: {fields[0]} of {name} is printed twice")
+            farads = number(value, f"{where}: {fields[0]} of {name}")
             if farads < 0:
-                raise CheckError(f"{where}: {fields[0]} of {instance} is negative: {value}")
-            devices[instance][fields[0]] = farads
-    if len(bench) > 1:
-        raise CheckError(f"{path}: devices of more than one bench instance: {sorted(bench)}")
-    for instance, values in devices.items():
+                raise CheckError(f"{where}: {fields[0]} of {name} is negative: {value}")
+            devices[key][fields[0]] = farads
+    if instance is None and len(bench) > 1:
+        raise CheckError(f"{path}: devices of more than one bench instance: {sorted(bench)}; "
+                         "name one with --instance")
+    if instance is not None and instance not in bench:
+        raise CheckError(f"{path}: no device of bench instance {instance}, only of "
+                         f"{sorted(bench)}")
+    for (_, name), values in devices.items():
         for key in DEVICE_KEYS:
             if key not in values:
-                raise CheckError(f"{path}: device {instance} has no {key}")
-    return devices
+                raise CheckError(f"{path}: device {name} has no {key}")
+    return {name: values for (_, name), values in devices.items()}
+
+
+# comparator load
+
+# "corner step fF" lines of design/load.tcl: the comparator's load on top
+# against the step of top in units of vref
+def read_load(path, corner):
+    text = read_text(path, "load file")
+    rows = {}
+    for line_number, line in enumerate(text.split("\n"), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        where = f"{path}:{line_number}"
+        fields = line.split()
+        if len(fields) != 3:
+            raise CheckError(f"{where}: expected \"corner step fF\", got \"{line}\"")
+        if fields[0] != corner:
+            continue
+        step = number(fields[1], f"{where}: step")
+        load = number(fields[2], f"{where}: load at step {fields[1]}")
+        if step <= 0 or load <= 0:
+            raise CheckError(f"{where}: step and load must be positive: \"{line}\"")
+        if step in rows:
+            raise CheckError(f"{where}: step {fields[1]} at {corner} is listed twice")
+        rows[step] = load
+    if not rows:
+        raise CheckError(f"{path} has no load at corner {corner}")
+    # the small-signal load at the reset level; a linear solve can't follow
+    # its few percent of change over the larger steps
+    step = min(rows)
+    return step, rows[step] * 1e-15
+
+
+def deck_corner(deck_path):
+    text = read_text(deck_path, "bench deck")
+    found = re.findall(r"^\.include\s+\S*/corners/(\w+)\.spice\s*$", text,
+                       re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise CheckError(f"{deck_path} includes {len(found)} corner files, expected one")
+    return found[0].lower()
 
 
 # nodal solve
@@ -343,7 +396,8 @@ def netlist_nets(netlist):
     return nets
 
 
-def solve(netlist, kit, devices, plates, out, held):
+def solve(netlist, kit, devices, plates, out, held, load=0.0):
+    """Weights at out; load is a capacitance from out to ground."""
     known = netlist_nets(netlist)
     for net in plates + [out]:
         if net not in known:
@@ -351,6 +405,9 @@ def solve(netlist, kit, devices, plates, out, held):
     if out in held:
         raise CheckError(f"output {out} is a held net")
     parts = capacitors(netlist, kit, devices, held)
+    if load:
+        parts.append((out, "0", load))
+        held = held | {"0"}
     nets = sorted({net for a, b, _ in parts for net in (a, b)} | set(netlist["ports"]))
     index = {net: k for k, net in enumerate(nets)}
     matrix = numpy.zeros((len(nets), len(nets)))
@@ -426,7 +483,13 @@ def options(argv):
                         help="driven nets besides the plates, comma separated")
     parser.add_argument("--floating",
                         help="the floating nets, comma separated; every other net is held")
+    parser.add_argument("--instance",
+                        help="bench instance of the cell; devices of other instances are skipped")
+    parser.add_argument("--load", help="comparator load on out, as design/load.tcl writes it")
+    parser.add_argument("--corner", choices=["tt", "ss", "ff"], help="corner of the load")
     args = parser.parse_args(argv)
+    if (args.load is None) != (args.corner is None):
+        parser.error("--load and --corner go together")
     if args.bits < 1:
         parser.error("--bits must be at least 1")
     if "{k}" not in args.plates:
@@ -449,13 +512,20 @@ def main(argv):
             raise CheckError(f"the netlist has no floating net {missing[0]}")
         held = netlist_nets(netlist) - floating
     kit = mim_parameters(args.deck)
+    load = 0.0
+    if args.load:
+        step, load = read_load(args.load, args.corner)
+        corner = deck_corner(args.deck)
+        if corner != args.corner:
+            raise CheckError(f"{args.deck} runs corner {corner}, the load is taken at "
+                             f"{args.corner}")
     text = read_text(args.log, "bench log")
     bench = read_weights(text, args.log, args.bits)
-    devices = read_devices(text, args.log)
+    devices = read_devices(text, args.log, args.instance and args.instance.lower())
 
     out = args.out.lower()
-    model = solve(netlist, kit, devices, plates, out, held)
-    bare = solve(netlist, kit, None, plates, out, held)
+    model = solve(netlist, kit, devices, plates, out, held, load)
+    bare = solve(netlist, kit, None, plates, out, held, load)
     lines, misses = report(bench, model)
     errors, worst = compare(bench, bare)
     print(f"netlist {args.netlist}, {len(netlist['mims'])} MIM, "
@@ -463,8 +533,14 @@ def main(argv):
     print(f"bench log {args.log}")
     print(f"MIM {1e15 * kit['sw_cap_mim_ca']:.4f} fF/um2 and dw {1e6 * kit['sw_cap_mim_dw']:.4f} um "
           f"from {kit['path']}")
+    if load:
+        print(f"comparator load {1e15 * load:.4f} fF on {out} at {args.corner}, "
+              f"step {step:g} vref, from {args.load}")
     print("\n".join(lines))
     print(f"without the devices' capacitance: worst w{worst} at {100 * errors[worst]:+.3f} %")
+    if load:
+        errors, worst = compare(bench, solve(netlist, kit, devices, plates, out, held))
+        print(f"without the comparator load: worst w{worst} at {100 * errors[worst]:+.3f} %")
     if misses:
         raise CheckError(f"{misses} weights differ from the bench by more than "
                          f"{100 * TOLERANCE:g} %")

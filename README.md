@@ -30,7 +30,7 @@ On a fresh machine, two commands build and test the project:
 | command | does |
 | --- | --- |
 | `make` | draws every cell to `build/gds`, writes the LEF view of `cxdac` to `build/lef`, extracts `cxc_ladder` and writes its per-link parasitics to `build/ratio/parasitic.txt` |
-| `make test` | runs the tests and six comparisons on the extracted cells: `weights_agree` (bench against the hand calculation of `design/ratio.tcl`), `numpy_weights` (bench against the numpy solve of `xcheck/weights.py`), `settle_estimate` (settling against R_on times the MSB load), and `cmp_pelgrom`, `cmp_regeneration` and `cmp_noise` (the comparator's offset sigma, decision time and noise against Pelgrom's law, C/gm times ln of the gain, and 4 k T gamma / (gm t_int)); it ends in a line `N passed, N failed` |
+| `make test` | runs the tests and six comparisons on the extracted cells: `weights_agree` (bench against the hand calculation of `design/ratio.tcl`), `numpy_weights` (bench against the numpy solve of `xcheck/weights.py`, with the comparator's load on `top` from `design/load.txt`), `settle_estimate` (settling against R_on times the MSB load), and `cmp_pelgrom`, `cmp_regeneration` and `cmp_noise` (the comparator's offset sigma, decision time and noise against Pelgrom's law, C/gm times ln of the gain, and 4 k T gamma / (gm t_int)); it ends in a line `N passed, N failed` |
 
 Other targets:
 
