@@ -2,7 +2,8 @@ Design review
 =============
 
 The architecture was reviewed before design work began, a second review of
-the plan added five cases and a third review of the built ladder added two.
+the plan added five cases, a third review of the built ladder added two and
+a fourth review of the built DAC and comparator added four.
 Each finding is kept here with the case that fails, the fix now in the
 design, and the test or run that covers it. A test that is not built yet is
 named as such and has a row in ``signoff/pending``.
@@ -54,7 +55,9 @@ Architecture review
        leave the window.
      - high
      - 4 um units over a met1 shield, a = 5 and b = 14 chosen from the
-       extracted ladder, and a termination of seven whole units.
+       extracted ladder. The termination is three whole units, and the
+       fine units of the retuned rows (DR19) are MIMs of their own that
+       follow the units over the corners.
      - The ``weights`` rows at tt, ss, ff and over 30 samples in
        ``signoff run signoff/cxdac.toml``; ``make ratio``; the
        ``weights_agree`` check in ``make test`` (0.5 % per ratio, 1 % per
@@ -72,11 +75,11 @@ Architecture review
        drive; switches are 0.84 um fingers and the fault halves the finger.
      - The sweep of ``doc/switch_sizing.md`` at ss: two pfet fingers and one
        nfet finger settle the slower edge in 3.19 ns, and 6.49 ns with the
-       b10 fingers halved. In ``signoff run signoff/cxdac.toml`` the
-       ``settle`` bench gives 3.46 ns at ss and 3.55 ns at most over 30
-       samples, and the ``msb_switch_half`` fault is caught at 7.30 ns.
-       ``settle_estimate`` in ``make test`` holds the bench within a factor
-       of 1.5 of R_on times the MSB load (1.23 at ss).
+       b10 fingers halved. In the CI run of commit c98cd76 the ``settle``
+       bench, with the comparator on ``top``, gives 3.47 ns at ss and
+       3.59 ns at most over 30 samples, and the ``msb_switch_half`` fault is
+       caught. ``settle_estimate`` in ``make test`` holds the bench within a
+       factor of 1.5 of R_on times the MSB load (1.24 at ss).
    * - DR6
      - A standard nfet cannot reset the nodes to vdd/2 at the slow corner in
        time.
@@ -86,9 +89,10 @@ Architecture review
        study (``doc/reset_study.md``), whose capacitance the ratio
        calculation counts.
      - The ``reset_residue`` row of the ``reset`` bench at tt, ss and ff in
-       CI (at most 4.2e-5 LSB, at ss), and the same bench at ss, -40 C
-       outside CI (6.9e-4 LSB, ``signoff sim signoff/cxdac.toml reset
-       --corner ss --at temp=-40``).
+       CI (at most 1.8e-4 LSB, at ss, in the CI run of commit c98cd76),
+       and the same bench at ss, -40 C outside CI (6.2e-4 LSB,
+       ``signoff sim signoff/cxdac.toml reset --corner ss --at temp=-40``
+       on the same cells).
    * - DR7
      - A solve of the netlist's explicit capacitors misses the reset
        devices' capacitance and differs from ngspice by about 1 %.
@@ -145,7 +149,8 @@ Second review
        ``trim[5:0]`` once the reset devices have opened.
      - The ``trim`` bench starts every code from the reset state with the
        code held and reads ``rep`` after the release: 31 steps up and 32
-       down from code 32, step 0.233 to 0.244 w0 over tt, ss and ff.
+       down from code 32, step 0.213 to 0.226 w0 over tt, ss and ff in the
+       CI run of commit c98cd76.
        ``trim_residue_mv`` comes with ``calib`` (``iwacx:bench:calib``).
    * - DR12
      - An address change while ``clk`` is high opens a second wordline and
@@ -160,7 +165,8 @@ Second review
        case (b10 up, b9 to b7 kept low, b6 on trial) n7 reaches -0.14 V at
        ff, 125 C, not -0.18 V.
      - The ``droop`` row of the ``reset`` bench at ss and ff, both at
-       125 C: 0.052 LSB at ff and 0.016 LSB at ss, against 0.1 LSB.
+       125 C: 0.046 LSB at ff and 0.014 LSB at ss, against 0.1 LSB, in the
+       CI run of commit c98cd76.
        ``bench/reset_leak.sp`` gives 30.3 nA from a fixed -0.18 V, which the
        bench does not reach.
    * - DR14
@@ -169,8 +175,10 @@ Second review
      - ``settle`` times both b10 edges and reports the slower;
        ``bp_switch`` has separate pfet and nfet finger counts (two and one).
      - The ``settle`` bench prints ``rise_ns`` and ``fall_ns``; the rising
-       edge is the slower at every corner (3.46 ns against 2.43 ns at ss).
-       ``msb_switch_half`` halves both devices of the b10 pair.
+       edge is the slower at every corner (3.47 ns against 2.45 ns at ss).
+       ``msb_switch_half`` halves both devices of the b10 pair. The
+       ``bit_settle`` row times both edges of every bit; a bit 3 driver
+       with its pfet at half width survives it (``signoff/pending``).
 
 Third review
 ------------
@@ -199,7 +207,45 @@ Third review
        w0/2.
      - Six trim bits with a step of at most w0/4 on a divider node
        (``trim_bank``), and the b4 headroom row of ``calib``.
-     - The ``trim_step`` row (at most 0.244 w0, at ff). The range of 8 w0
+     - The ``trim_step`` row (at most 0.226 w0, at ff, in the CI run of
+       commit c98cd76). The range of 8 w0
        each way, also a row, is out of reach with six binary bits at that
        step (31 steps up), and stands in ``signoff/pending`` with its best
        figures. ``b4_headroom_w0`` comes with ``calib``.
+
+Fourth review
+-------------
+
+The fourth review found DR17 to DR20. DR19 is closed by the retuned ladder
+below. DR17 (seven trim bits), DR18 (majority decisions) and DR20 (droop
+over a calibration conversion) come with the trim and calibration work and
+have rows in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Item
+     - Failing case
+     - Rule now in the design
+     - Covered by
+   * - DR19
+     - The kT/C noise that ``top`` and ``rep`` keep at release is shared by
+       every strobe of a conversion, so no majority removes it, and on the
+       first ladder three sigma of it nearly filled the b4 measurement range
+       (w0 + w1 + w2 + w3 - w4, 0.40 w0 at ff with links 1 to 4 at 1.894
+       to 1.900).
+     - Links 1 to 4 are retuned to about 1.851 at tt. Rows 0 to 2 carry 9,
+       11 and 12 whole series units and two fine units each (2.84, 3.05 and
+       3.28 um square), row 3 keeps 14 units, and the termination is three
+       units. The fine units sit centred in unit slots, and dummies fill
+       the rest of each row.
+     - The ``b4_range`` rows of the ``weights`` bench (at least 0.70 w0 at
+       tt, ss, ff and over 30 samples), with the drawn comparator on
+       ``top`` and ``rep``: 0.875, 0.975 and 0.749 w0 at tt, ss and ff and
+       at least 0.863 w0 over 30 samples in the CI run of commit c98cd76.
+       ``make ratio`` prints the range at each corner.
+       The budget's other terms (the trim residue, the differential reset
+       residue, the frozen reset noise and the strobe noise left by a
+       majority) come with the ``calib`` bench and its ``b4_headroom_w0``
+       row (``iwacx:bench:calib``).

@@ -40,6 +40,7 @@ Other targets:
 | `make weights` | runs the `weights` bench at the three corners without mismatch |
 | `make signoff` | runs `signoff run` on `signoff/cxdac.toml` and `signoff/rom.toml` |
 | `make device` | reruns `design/device.sp` and rewrites `design/device.txt` |
+| `make load` | reruns `design/load.sp` on the extracted `strongarm` and rewrites `design/load.txt`, the comparator's load on `top` against the step of `top` |
 | `make lef` | copies the built LEF view to the committed `lef/cxdac.lef`, which the `rebuilt` check of sign-off compares with `build/lef/cxdac.lef` |
 | `make trim` | runs `design/trim_sizing.sp`: the trim step and the range of each sign in units of w0 at tt, ss and ff, on the schematic and the extracted `trim_bank` |
 | `make headers` | writes the corner headers that `design/reset_study.tcl` reads |
@@ -85,11 +86,11 @@ its shield, and sign-off requires `make check-layout` to fail on it.
 
 | cell | contents |
 | --- | --- |
-| `cap_unit` | one 4 um by 4 um `sky130_fd_pr__cap_mim_m3_1`, plates strapped to the cell edges |
+| `cap_unit` | one 4 um by 4 um `sky130_fd_pr__cap_mim_m3_1`, plates strapped to the cell edges; a fine unit is a smaller MIM (2 to 4 um a side) centred in the same slot |
 | `cap_xunit` | a row of three units in parallel |
 | `cxc_link` | one link: a shunt C of 5 units, a series xC of 14 units, the `nfet_01v8_lvt` reset device of 2/0.35 um from the node to `vcm`, and a met1 shield on `vss` under every floating plate and route |
 | `dummy_ring` | 66 dummy units around the array, both plates on `vss` |
-| `cxc_ladder` | the termination, eleven links, the replica `rep` of 11 units (8 of them with their bottom plates on `rb`), the dummy ring and the shield |
+| `cxc_ladder` | the termination of 3 units, eleven links, the replica `rep` of 11 units (8 of them with their bottom plates on `rb`), the dummy ring and the shield; rows 0 to 2 carry retuned series capacitors of whole and fine units |
 | `bp_switch` | bottom-plate switch: two pfet fingers from `vref` to `p` and one nfet finger from `p` to `vss`, 0.84/0.15 um each, gate `in` |
 | `drv_inv` | driver inverter, pfet 0.84/0.15 um, nfet 0.42/0.15 um |
 | `drv_nand2` | 2-input NAND, pfets 0.84/0.15 um in parallel, nfets 0.84/0.15 um in series |
@@ -193,69 +194,63 @@ bench with three hand values in `make test` (`cmp_pelgrom`,
 
 ## Results
 
-`signoff run signoff/cxdac.toml` on the content of the commit that merged
-the comparator ends with only pending rows failing in spec. DRC, pex, lef
-and rebuilt pass for every cell, LVS for every cell but the two rings
-(below). The faults of that run could not apply their patches to the
-changed ladder; the patches were redrawn afterwards and the CI run of the
-merged commit applies them.
+`.ci/run` on a clean clone of commit c98cd76 ends `signoff run
+signoff/cxdac.toml` in SIGNOFF OPEN with only pending rows failing in spec.
+DRC, pex, lef and rebuilt pass for every cell, LVS for every cell but the
+two rings (below), and the three faults are caught. The figures below are
+from that run.
 
 | row | limit | tt | ss | ff | over 30 samples |
 | --- | --- | --- | --- | --- | --- |
-| `ratio_min` | at least 1.834008 | 1.85444 | 1.84823 | 1.86178 | 1.85236 (tt) |
-| `ratio_max` | at most 1.909091 | 1.89414 | 1.89082 | 1.89991 | 1.89599 (tt) |
-| `msb_settle` (ns) | at most 5 | 2.473 | 3.516 | 1.834 | 3.620 (ss) |
+| `ratio_min` | at least 1.834008 | 1.85085 | 1.84083 | 1.86079 | 1.84906 (tt) |
+| `ratio_max` | at most 1.909091 | 1.88034 | 1.86975 | 1.89201 | 1.88293 (tt) |
+| `b4_range` (w0) | at least 0.70 | 0.8754 | 0.9754 | 0.7485 | 0.8634 (tt) |
+| `msb_settle` (ns) | at most 5 | 2.464 | 3.471 | 1.818 | 3.586 (ss) |
+| `bit_settle` (ns) | at most 5 | 2.464 | 3.471 | 1.818 | |
 | `dac_area` (um2) | at most 20,000 | 19,449 | | | |
-| `trim_step` (w0) | at most 0.25 | 0.2363 | 0.2315 | 0.2439 | |
-| `trim_range_pos` (w0) | at least 8 | 7.289 | 7.147 | 7.517 | |
-| `trim_range_neg` (w0) | at least 8 | 7.522 | 7.377 | 7.756 | |
-| `reset_residue` (LSB) | at most 0.1 | under 1e-6 | 4.2e-5 | under 1e-6 | |
-| `droop` (LSB), at 125 C | at most 0.1 | | 0.0159 | 0.0516 | |
+| `trim_step` (w0) | at most 0.25 | 0.2179 | 0.2126 | 0.2258 | |
+| `trim_range_pos` (w0) | at least 8 | 6.721 | 6.564 | 6.961 | |
+| `trim_range_neg` (w0) | at least 8 | 6.934 | 6.774 | 7.181 | |
+| `reset_residue` (LSB) | at most 0.1 | under 1e-6 | 1.8e-4 | under 1e-6 | |
+| `droop` (LSB), at 125 C | at most 0.1 | | 0.0137 | 0.0464 | |
 | `offset` (mV) | -6 to 6 | -0.020 | -0.020 | -0.020 | -1.738 to 2.793 (tt) |
 | `offset_sigma` (mV) | at most 2 | | | | 1.438 (tt) |
 | `cmp_delay` (ns) | at most 1.5 | 0.702 | 1.130 | 0.457 | |
-| `kickback` (LSB) | at most 0.25 | 0.073 | 0.255 | 0.202 | |
-| `offset_on_dac` (mV) | -6 to 6 | -2.880 | -2.358 | -4.321 | |
+| `kickback` (LSB) | at most 0.25 | 0.076 | 0.241 | 0.204 | |
+| `offset_on_dac` (mV) | -6 to 6 | -2.883 | -2.361 | -4.325 | |
 
-The `cmp` bench also prints the input noise (248, 294 and 227 uV rms at tt,
-ss and ff) and the integration time t_int (0.209, 0.367 and 0.125 ns), from
-`signoff sim signoff/cxdac.toml cmp --samples 0` on the same content. The
-noise is about 0.2 w0, so three sigma of it alone exceeds the b4 range of
-the calibration at tt (0.56 w0); `signoff/pending` carries this to the calib
-bench. `kickback` misses at ss by 0.005 LSB and stands in `signoff/pending`
-with its attempts.
+The `weights`, `settle`, `trim` and `reset` benches load `top` and `rep`
+with the extracted `strongarm`, its clock held low, because they read
+settled levels and no decision. The `cmp` bench also prints the input noise
+(248, 294 and 227 uV rms at tt, ss and ff) and the integration time t_int
+(0.209, 0.367 and 0.125 ns), from `signoff sim signoff/cxdac.toml cmp
+--samples 0` on the content of the commit that merged the comparator. The
+noise is about 0.2 w0, so three sigma of it alone exceeds the b4 range at
+ff, and `signoff/pending` carries the budget to the calib bench.
+
+`kickback` was 0.255 LSB at ss on the first ladder and is 0.241 LSB on the
+retuned one. No change was made to the comparator or the replica for it, and
+the margin is 0.009 LSB.
 
 `msb_settle` is the slower of the two b10 edges, the rising one at every
-corner. In the run at commit dd2c2bf, rise and fall were 2.438 and 1.368 ns at tt, 3.461 and 2.435 ns at
-ss and 1.783 and 0.811 ns at ff, and the `msb_switch_half` fault settled in
-7.31 ns at ss, `xcap_short` raises `ratio_max` to 1.969 at ff, and
-under `shield_gone` the layout check reports 30 shapes without `vss`
-metal beneath, on the two nodes with plates in the row of link 5. The first three of the rows above (`weights`, `settle`) are
-the locked rows of the specification; `trim_*`, `reset_residue` and `droop`
-are the project's own rows in `signoff/cxdac.toml`.
+corner. `bit_settle` also times both edges of every lower bit, b0 to b9, one
+bit every 120 ns with its edges 60 ns apart and no reset between the bits,
+and takes the slowest of all 22 edges. The step of b0 (0.23 LSB at ss) lies
+inside the 0.25 LSB band, so b0 reads 0 ns. In place of a fixed 50 ps step
+the deck tightens the charge and truncation tolerances, which keeps one run
+near 7 s and each edge within 35 ps of the fixed-step result. The slowest
+edge is the b10 rise at every corner, and b10 falls in 1.382, 2.453 and
+0.859 ns. In `signoff sim` runs on the content of commit 36b9751,
+`msb_switch_half` gave 7.22 ns on both rows at ss. With the pfet of the bit
+3 driver at half width (`tests/faults/bit3_driver_half.patch`) the falling
+edge of bit 3 at ss moved from 1.216 to 1.334 ns and `bit_settle` stayed at
+3.471 ns, so that fault stands in `signoff/pending`.
 
-The `settle` bench loads `top` and `rep` with `strongarm`, its clock held
-low, and also times both edges of every lower bit, b0 to b9, one bit every
-120 ns with its edges 60 ns apart and no reset between the bits. The
-project row `bit_settle` takes the slowest of all 22 edges against the
-limit of `msb_settle`. The step of b0 (0.23 LSB at ss) lies inside the 0.25
-LSB band, so b0 reads 0 ns. In place of a fixed 50 ps step the deck
-tightens the charge and truncation tolerances, which keeps one run near 7 s
-and each edge within 35 ps of the fixed-step result. In `signoff sim
-signoff/cxdac.toml settle --samples 0` on the content of the commit that
-added the row, the slowest edge was the b10 rise at every corner, 2.464,
-3.470 and 1.818 ns at tt, ss and ff, and b10 fell in 1.382, 2.453 and 0.859
-ns. `msb_switch_half` gave 7.22 ns on both rows at ss. With the pfet of the
-bit 3 driver at half width (`tests/faults/bit3_driver_half.patch`) the
-falling edge of bit 3 at ss moved from 1.216 to 1.334 ns and `bit_settle`
-stayed at 3.471 ns, so the fault stands in `signoff/pending`.
-
-The calib rows (INL, missing codes, ENOB) wait for the comparator and the
-calibration. The two trim range rows are out of reach: six binary bits give
-31 steps above code 32 and 32 below, so 8 w0 each way would need a step of
-0.258 w0, past the 0.25 w0 limit of the step. Three sigma of the planned
-2 mV comparator offset is about 5.3 w0, inside the reached range. Both rows
-stand in `signoff/pending` with their figures.
+The calib rows (INL, missing codes, ENOB) wait for the calibration. The two
+trim range rows are out of reach with six bits: 31 steps above code 32 and
+32 below would need a step of 0.258 w0, past the 0.25 w0 limit of the
+step, and the retune raised w0 against the same bank. Both rows stand in
+`signoff/pending` with their figures.
 
 LVS of sign-off refuses `guard_p` and `guard_n` because their schematics
 hold no device. Tests layout-5.1 to 5.3 extract each ring with Magic and
@@ -264,13 +259,21 @@ require the one net of its port and no device.
 In `make test`, `weights_agree` holds the hand calculation within 0.5 % per
 ratio and 1 % per weight, `numpy_weights` the numpy solve within 1 % per
 weight at tt, and `settle_estimate` the slower b10 edge at ss within a
-factor of 1.5 of its hand estimate. Their figures at commit 0b8398c:
+factor of 1.5 of its hand estimate. Their figures in the same CI run:
 
 | check | figure | limit |
 | --- | --- | --- |
-| `weights_agree` | worst ratio +0.085 % (link 1, ss), worst weight -0.430 % (w0, ss) | 0.5 % per ratio, 1 % per weight |
-| `numpy_weights` | worst -0.058 % (w0); +2.102 % without the devices' capacitance | 1 % per weight |
-| `settle_estimate` | bench over estimate 1.227 on the rising edge at ss (3.460 ns against 2.820 ns) | factor of 1.5 |
+| `weights_agree` | worst ratio -0.108 % (link 10, ss), worst weight -0.440 % (w0, ss) | 0.5 % per ratio, 1 % per weight |
+| `numpy_weights` | worst +0.208 % (w9); +2.175 % without the devices' capacitance, +9.436 % without the comparator's load | 1 % per weight |
+| `settle_estimate` | bench over estimate 1.239 on the rising edge at ss (3.471 ns against 2.801 ns) | factor of 1.5 |
+
+Both weight checks take the comparator's load on `top` from
+`design/load.txt`. The load falls for large steps of `top`, because the
+pair's common source follows `inp` while the tail is off: at ff it is
+43.8 fF for a small step, 45.6 fF at 0.15 vref and 39.3 fF at 0.4 vref.
+The hand calculation solves each bit with the load at its own step, which
+brings ratio 10 from +0.98 % to -0.07 % of the bench at ff. The numpy solve
+is linear and takes the load of a small step.
 
 ## Ladder design
 
@@ -278,40 +281,61 @@ factor of 1.5 of its hand estimate. Their figures at commit 0b8398c:
 parameters n = 8, m = 1, n_msb = 1, r_msb = 2 and epsilon = 0.05, after
 *Design and Implementation of a Digitally Compensated N-Bit C-xC SAR ADC
 Model*, sections 5.2.2 and 5.2.3: r_min 1.834008, r_max 1.909091, r_nom
-1.871549 and x 2.463867. The ladder uses a = 5 and b = 14 units with a
-termination of seven whole units, and `rep` is made of 11 units and two small units. `make
-ratio` takes the extracted parasitic of each link, the MIM corner
-parameters of the kit and the drain capacitance of the reset device at each
-corner (`design/device.txt`, 1.262 fF at tt, 1.406 fF at ss and 1.124 fF at
-ff from `make device`).
+1.871549 and x 2.463867. The ladder uses a = 5 and b = 14 units, and `rep`
+is made of 11 units and two small units. `make ratio` takes the extracted
+parasitic of each link, the MIM corner parameters of the kit, the drain
+capacitance of the reset device at each corner (`design/device.txt`, 1.262
+fF at tt, 1.406 fF at ss and 1.124 fF at ff from `make device`) and the
+comparator's load on `top` (`design/load.txt` from `make load`), and prints
+the b4 range w0 + w1 + w2 + w3 - w4 at each corner.
 
-Link ratios of the `weights` bench on the extracted `cxdac`, from `signoff
-run signoff/cxdac.toml` at commit 0b8398c, the same run as the results above:
+Calibration measures b4 with b0 to b3, so the range of that measurement is
+1 + r + r^2 + r^3 - r^4 in w0 for a common ratio r of links 1 to 4. On the
+first ladder, with a termination of seven units, links 1 to 4 came out
+highest (up to 1.900 at ff) and the range was 0.40 w0 at ff. The ratio of
+link k + 1 is set by the series capacitor of row k against everything
+below it, so rows 0 to 2 carry less series capacitance and the termination
+is three units. Row 3 keeps its 14 units, and links 1 to 4 sit near 1.851
+at tt. Whole units are too coarse for that step, so each retuned row has
+two fine units, MIMs of their own centred in unit slots, and dummies in its
+remaining slots. The fine units follow the units over the corners to about
+1 %, which moves a ratio by about 0.05 %.
+
+| row | series capacitor | fine unit | series capacitance at tt |
+| --- | --- | --- | --- |
+| 0 | 9 units and 2 fine units | 2.84 x 2.84 um, 17.9 fF | 10.04 units |
+| 1 | 11 units and 2 fine units | 3.05 x 3.05 um, 20.5 fF | 12.19 units |
+| 2 | 12 units and 2 fine units | 3.28 x 3.28 um, 23.5 fF | 13.37 units |
+| 3 to 9 | 14 units | | 14 units |
+
+Link ratios of the `weights` bench on the extracted `cxdac` in the same CI
+run as the results above:
 
 | link | tt | ss | ff |
 | --- | --- | --- | --- |
-| 1 | 1.8937 | 1.8905 | 1.8996 |
-| 2 | 1.8875 | 1.8794 | 1.8982 |
-| 3 | 1.8827 | 1.8735 | 1.8944 |
-| 4 | 1.8814 | 1.8717 | 1.8933 |
-| 5 | 1.8810 | 1.8712 | 1.8930 |
-| 6 | 1.8809 | 1.8710 | 1.8929 |
-| 7 | 1.8809 | 1.8709 | 1.8929 |
-| 8 | 1.8809 | 1.8709 | 1.8929 |
-| 9 | 1.8809 | 1.8709 | 1.8929 |
-| 10 | 1.8546 | 1.8484 | 1.8620 |
+| 1 | 1.8509 | 1.8441 | 1.8608 |
+| 2 | 1.8531 | 1.8431 | 1.8658 |
+| 3 | 1.8509 | 1.8408 | 1.8635 |
+| 4 | 1.8515 | 1.8419 | 1.8631 |
+| 5 | 1.8727 | 1.8626 | 1.8847 |
+| 6 | 1.8787 | 1.8684 | 1.8907 |
+| 7 | 1.8803 | 1.8698 | 1.8920 |
+| 8 | 1.8802 | 1.8693 | 1.8908 |
+| 9 | 1.8774 | 1.8689 | 1.8891 |
+| 10 | 1.8618 | 1.8582 | 1.8800 |
 
 Outside CI, `design/crossings.tcl` ran the `weights` and `settle` benches
-on the cells of commit 0b8398c at the crossings of the specification's
-ranges. Every ratio stays in the window and the slower b10 edge within
-5 ns:
+on the cells of the retuned ladder (the content of commit c98cd76) at the
+crossings of the specification's ranges. Every ratio stays in the window,
+the b4 range above 0.70 w0 and the slowest edge within 5 ns:
 
-| crossing | ratio_min | ratio_max | rise (ns) | fall (ns) |
-| --- | --- | --- | --- | --- |
-| ss, -40 C, 1.62 V | 1.84826 | 1.88900 | 3.934 | 1.740 |
-| ff, 125 C, 1.62 V | 1.86215 | 1.90188 | 2.077 | 1.391 |
-| ss, 125 C, 1.62 V, low passives | 1.86280 | 1.90234 | 2.785 | 1.955 |
-| ff, -40 C, 1.98 V, high passives | 1.84771 | 1.88861 | 2.266 | 1.017 |
+| crossing | ratio_min | ratio_max | b4_range (w0) | rise (ns) | fall (ns) |
+| --- | --- | --- | --- | --- | --- |
+| ss, -40 C, 1.62 V | 1.84032 | 1.87007 | 0.9794 | 3.941 | 1.758 |
+| ff, 125 C, 1.62 V | 1.86365 | 1.89206 | 0.7401 | 2.111 | 1.454 |
+| ss, 125 C, 1.62 V, low passives | 1.86399 | 1.89264 | 0.7334 | 2.811 | 2.002 |
+| ff, -40 C, 1.98 V, high passives | 1.83973 | 1.86928 | 0.9853 | 2.247 | 1.048 |
 
-The `reset` bench at ss, -40 C (`--at temp=-40`) gives a residue of
-6.9e-4 LSB.
+The `reset` bench at ss, -40 C (`signoff sim signoff/cxdac.toml reset
+--corner ss --at temp=-40 --samples 0` on the same cells) gives a residue
+of 6.2e-4 LSB.
