@@ -66,6 +66,11 @@ proc device::parse {text what {figure cdrain}} {
 }
 
 proc device::run {body corner work {figure cdrain}} {
+    return [parse [simulate $body $corner $work] "ngspice at $corner" $figure]
+}
+
+# the deck at a corner in its own folder; returns the log
+proc device::simulate {body corner work} {
     set folder [file join $work $corner]
     file mkdir $folder
     set path [file join $folder run.sp]
@@ -76,7 +81,7 @@ proc device::run {body corner work {figure cdrain}} {
     if {[catch {exec ngspice -b $path 2>@1} text]} {
         error "ngspice failed at $corner:\n$text"
     }
-    return [parse $text "ngspice at $corner" $figure]
+    return $text
 }
 
 proc device::main {argv} {

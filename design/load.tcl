@@ -45,17 +45,7 @@ proc load::parse {text what} {
 }
 
 proc load::run {body corner work} {
-    set folder [file join $work $corner]
-    file mkdir $folder
-    set path [file join $folder run.sp]
-    set channel [open $path w]
-    puts $channel [device::deck $body $corner]
-    close $channel
-    set ::env(OMP_NUM_THREADS) 1
-    if {[catch {exec ngspice -b $path 2>@1} text]} {
-        error "ngspice failed at $corner:\n$text"
-    }
-    return [parse $text "ngspice at $corner"]
+    return [parse [device::simulate $body $corner $work] "ngspice at $corner"]
 }
 
 proc load::main {argv} {

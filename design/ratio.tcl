@@ -230,17 +230,25 @@ proc ratio::options {argv defaults usage} {
     return $result
 }
 
-# "key value" lines with # comments, every key once
-proc ratio::key_values {path what keys} {
+# line numbers and lines of a data file, without # comments and blank lines
+proc ratio::data_lines {path what} {
     set text [read_text $path $what]
     set result {}
     set line_number 0
     foreach line [split $text \n] {
         incr line_number
         set line [string trim [regsub {#.*$} $line ""]]
-        if {$line eq ""} {
-            continue
+        if {$line ne ""} {
+            lappend result $line_number $line
         }
+    }
+    return $result
+}
+
+# "key value" lines with # comments, every key once
+proc ratio::key_values {path what keys} {
+    set result {}
+    foreach {line_number line} [data_lines $path $what] {
         if {![regexp {^(\S+)\s+(\S+)$} $line -> key value]} {
             error "$path:$line_number: expected \"key value\", got \"$line\""
         }
@@ -498,15 +506,8 @@ proc ratio::load_at {load step} {
 # design/load.txt: "corner step fF" rows, at least two a corner
 proc ratio::load_table {path} {
     variable corners
-    set text [read_text $path "load file"]
     set rows {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {$line eq ""} {
-            continue
-        }
+    foreach {line_number line} [data_lines $path "load file"] {
         if {![regexp {^(\S+)\s+(\S+)\s+(\S+)$} $line -> corner step value]} {
             error "$path:$line_number: expected \"corner step capacitance\", got \"$line\""
         }
