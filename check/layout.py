@@ -40,6 +40,9 @@ LABELS = {
 
 METALS = ["li1", "met1", "met2", "met3", "met4"]
 
+# an always-on transistor: the supply of its gate and of its other diffusion
+ALWAYS_ON = {"NMOS": ("vdd", "vss"), "PMOS": ("vss", "vdd")}
+
 
 class CheckError(Exception):
     pass
@@ -173,7 +176,7 @@ def main(argv):
     parser.add_argument("gds")
     parser.add_argument("--cell")
     parser.add_argument("--floating", default="top,rep",
-                        help="port labels of floating nets; every unlabelled plate net without a pfet is floating too")
+                        help="port labels of floating nets; every unlabelled plate net that no transistor drives is floating too")
     parser.add_argument("--nets", type=int, help="the number of floating nets the cell must hold")
     parser.add_argument("--array-gap", type=float, default=5.0,
                         help="capm units at most this far apart, in um, belong to one array")
@@ -195,11 +198,23 @@ def main(argv):
 
     # ports
     floating_labels = [name for name in args.floating.split(",") if name]
-    pfets = [device for device in circuit.each_device() if device.device_class().name == "PMOS"]
-    required = ["vss"] + floating_labels + (["vdd"] if pfets else [])
-    for name in required:
+    for name in ["vss"] + floating_labels:
         if name not in labels:
             raise CheckError("%s has no label %s" % (cell.name, name))
+    vss_ids = set(labels["vss"])
+    labelled = {cluster for ids in labels.values() for cluster in ids}
+    kinds = {name: [] for name in ALWAYS_ON}
+    for device in circuit.each_device():
+        kinds[device.device_class().name].append(device)
+
+    def terminal(device, name):
+        return device.net_for_terminal(name).cluster_id
+
+    # an nfet on vss whose gate carries no label may be held on by vdd
+    unknown_gates = [device for device in kinds["NMOS"] if terminal(device, "G") not in labelled and
+                     vss_ids & {terminal(device, "S"), terminal(device, "D")}]
+    if (kinds["PMOS"] or unknown_gates) and "vdd" not in labels:
+        raise CheckError("%s has no label vdd" % cell.name)
     names = {}
     for name, ids in sorted(labels.items()):
         if len(ids) > 1:
@@ -216,11 +231,22 @@ def main(argv):
         held = names.get(net.cluster_id)
         return held[0] if held else net.expanded_name()
 
-    # floating nets: plates not driven by a pfet and not a driven port
-    pfet_nets = set()
-    for device in pfets:
-        for terminal in ("S", "D"):
-            pfet_nets.add(device.net_for_terminal(terminal).cluster_id)
+    # driven nets: a pfet's diffusions, and the far diffusion of an always-on
+    # transistor whose other diffusion is on the supply of its kind
+    driven = {terminal(device, name) for device in kinds["PMOS"] for name in ("S", "D")}
+    for kind, (gate_supply, tie_supply) in ALWAYS_ON.items():
+        gate_ids = set(labels.get(gate_supply, ()))
+        tie_ids = set(labels.get(tie_supply, ()))
+        for device in kinds[kind]:
+            if terminal(device, "G") not in gate_ids:
+                continue
+            source, drain = terminal(device, "S"), terminal(device, "D")
+            if source in tie_ids:
+                driven.add(drain)
+            if drain in tie_ids:
+                driven.add(source)
+
+    # floating nets: the floating ports and every unlabelled plate not driven
     capm_all = extraction.layers["capm"]
     floating = []
     for net in circuit.each_net():
@@ -232,7 +258,7 @@ def main(argv):
             if not plate:
                 report("capm", cell.bbox(), "floating net %s holds no mim plate" % name_of(net))
             floating.append(net)
-        elif plate and not held and cluster not in pfet_nets:
+        elif plate and not held and cluster not in driven:
             floating.append(net)
     if args.nets is not None and len(floating) != args.nets:
         report("capm", cell.bbox(), "%d floating nets found, %d expected" % (len(floating), args.nets))
@@ -285,7 +311,6 @@ def main(argv):
     for outline in grown.each():
         members = [unit for unit in units if outline.inside(unit.bbox().center())]
         arrays.append((outline.bbox(), members))
-    vss_ids = set(labels["vss"])
     for outline, members in arrays:
         xs = sorted({unit.bbox().center().x for unit in members})
         ys = sorted({unit.bbox().center().y for unit in members})

@@ -119,6 +119,25 @@ class Layout(unittest.TestCase):
             "met1 (4.000, -6.750) (6.000, -6.250): " + SHIELD,
             "met2 (5.400, -6.850) (7.300, -3.000): " + SHIELD])
 
+    def test_plate_on_always_on_nfet_passes(self):
+        output = self.passes("nfet_on", "--nets", "1")
+        self.assertIn("1 floating nets, 1 arrays, 4 transistors", output)
+
+    def test_plate_on_always_on_nfet_without_pfet_passes(self):
+        self.passes("nfet_on_without_pfet", "--nets", "1")
+
+    def test_plate_on_always_on_pfet_passes(self):
+        output = self.passes("pfet_on", "--nets", "1")
+        self.assertIn("1 floating nets, 1 arrays, 3 transistors", output)
+
+    def test_nfet_gate_on_signal_leaves_plate_floating(self):
+        self.fails("nfet_gate_on_signal", ["capm (-1.000, -10.500) (30.100, 15.000): "
+                                           "2 floating nets found, 1 expected"], "--nets", "1")
+
+    def test_always_on_nfet_to_vcm_leaves_plate_floating(self):
+        self.fails("nfet_on_to_vcm", ["capm (-1.000, -10.500) (30.100, 15.000): "
+                                      "2 floating nets found, 1 expected"], "--nets", "1")
+
     def test_two_top_cells_named_passes(self):
         self.passes("two_top_cells", "--cell", "two_top_cells")
 
@@ -130,6 +149,9 @@ class Layout(unittest.TestCase):
 
     def test_missing_vdd_label(self):
         self.cannot_run("no_vdd_label", "no_vdd_label has no label vdd")
+
+    def test_missing_vdd_label_with_always_on_nfet(self):
+        self.cannot_run("nfet_on_no_vdd_label", "nfet_on_no_vdd_label has no label vdd")
 
     def test_unknown_layer(self):
         self.cannot_run("unknown_layer", "unknown layer 99/0")

@@ -260,6 +260,117 @@ def reset_patch_missing():
     return drawing
 
 
+# the centre unit's top plate without its label p, and a stack from p's met4
+# down to met2 over the shield
+def plate_unlabelled():
+    drawing = base()
+    drawing.labels = [entry for entry in drawing.labels if entry[0] != "p"]
+    drawing.add("met3", 9.0, -1.9, 9.8, -1.1)
+    via(drawing, "via3", 9.5, -1.5)
+    via(drawing, "via2", 9.25, -1.4, 0.15)
+    return drawing
+
+
+# an nfet in its own P+ ring from p to a source net, gate on a net given by
+# the route of its met2 from (12.0, -10.5)
+def plate_on_nfet(source, gate):
+    drawing = plate_unlabelled()
+
+    # ring tied up to the shield, li on vss under the drain route
+    tap_ring(drawing, "psdm", 10.0, -9.0, 14.0, -4.0, 0.4, metal=False)
+    via(drawing, "mcon", 12.0, -4.2, 0.15)
+    drawing.add("met1", 11.7, -4.4, 12.3, -2.9)
+    drawing.add("li1", 8.8, -9.0, 10.2, -2.5)
+    drawing.add("diff", 11.0, -7.5, 13.0, -5.5)
+    drawing.add("poly", 11.8, -8.2, 12.2, -4.8)
+    drawing.add("nsdm", 10.8, -7.7, 13.2, -5.3)
+
+    # drain out of the ring and up to p
+    via(drawing, "licon", 11.4, -6.5, 0.2)
+    drawing.add("li1", 11.1, -7.0, 11.7, -6.0)
+    via(drawing, "mcon", 11.4, -6.5, 0.15)
+    drawing.add("met1", 11.1, -7.0, 11.7, -6.0)
+    drawing.add("met1", 9.0, -6.65, 11.7, -6.35)
+    drawing.add("met1", 9.0, -6.75, 9.5, -6.25)
+    via(drawing, "via1", 9.25, -6.5, 0.15)
+    drawing.add("met2", 9.0, -6.85, 9.5, -1.1)
+
+    # source: li to the ring, or met2 out of it to the label vcm
+    via(drawing, "licon", 12.6, -6.5, 0.2)
+    if source == "vss":
+        drawing.add("li1", 12.3, -7.0, 13.8, -6.0)
+    else:
+        drawing.add("li1", 12.3, -7.0, 12.9, -6.0)
+        via(drawing, "mcon", 12.6, -6.5, 0.15)
+        drawing.add("met1", 12.3, -7.0, 12.9, -6.0)
+        via(drawing, "via1", 12.6, -6.5, 0.15)
+        drawing.add("met2", 12.4, -6.7, 15.5, -6.3)
+        drawing.label(source, "met2", 15.2, -6.5)
+
+    # gate contact below the channel
+    drawing.add("poly", 11.6, -8.5, 12.4, -7.9)
+    via(drawing, "licon", 12.0, -8.2)
+    drawing.add("li1", 11.7, -8.45, 12.3, -7.95)
+    via(drawing, "mcon", 12.0, -8.2)
+    drawing.add("met1", 11.7, -8.45, 12.3, -7.95)
+    via(drawing, "via1", 12.0, -8.2, 0.15)
+    drawing.add("met2", 11.8, -10.5, 12.2, -7.95)
+    gate(drawing)
+    return drawing
+
+
+# gate along the bottom and up to the N+ ring of the pfet
+def gate_on_vdd(drawing):
+    drawing.add("met2", 11.8, -10.5, 26.2, -10.1)
+    drawing.add("met2", 25.8, -10.5, 26.2, 2.45)
+    via(drawing, "via1", 26.0, 2.25, 0.15)
+
+
+def gate_on_signal(drawing):
+    drawing.label("g", "met2", 12.0, -10.3)
+
+
+def without_pfet(drawing):
+    drawing.cut(["diff", "poly", "psdm"], 24.7, 4.4, 27.3, 7.6)
+    return drawing
+
+
+# the pfet of the base from vdd to p, gate on the P+ ring
+def plate_on_pfet():
+    drawing = plate_unlabelled()
+
+    # source to the N+ ring
+    via(drawing, "licon", 25.4, 6.0, 0.2)
+    drawing.add("li1", 24.4, 5.5, 25.7, 6.5)
+
+    # drain down to p
+    via(drawing, "licon", 26.6, 6.0, 0.2)
+    drawing.add("li1", 26.3, 5.5, 26.9, 6.5)
+    via(drawing, "mcon", 26.6, 6.0, 0.15)
+    drawing.add("met1", 26.3, 5.5, 26.9, 6.5)
+    via(drawing, "via1", 26.6, 6.0, 0.15)
+    drawing.add("met2", 26.4, -1.7, 26.8, 6.2)
+    drawing.add("met2", 9.0, -1.7, 26.8, -1.1)
+
+    # gate up to the P+ ring
+    drawing.add("poly", 25.7, 7.4, 26.3, 8.1)
+    via(drawing, "licon", 26.0, 7.8)
+    drawing.add("li1", 25.75, 7.55, 26.25, 8.05)
+    via(drawing, "mcon", 26.0, 7.8)
+    drawing.add("met1", 25.7, 7.5, 26.3, 8.1)
+    via(drawing, "via1", 26.0, 7.8, 0.15)
+    drawing.add("met2", 25.8, 7.6, 26.2, 11.9)
+    via(drawing, "via1", 26.0, 11.75, 0.15)
+    return drawing
+
+
+# no pfet, so only the nfet on vss with its gate on the N+ ring needs vdd
+def nfet_on_no_vdd_label():
+    drawing = without_pfet(plate_on_nfet("vss", gate_on_vdd))
+    drawing.labels = [entry for entry in drawing.labels if entry[0] != "vdd"]
+    return drawing
+
+
 def unknown_layer():
     drawing = base()
     drawing.add((99, 0), 20.0, 20.0, 21.0, 21.0)
@@ -286,8 +397,14 @@ CASES = {
     "n_ring_vss": n_ring_vss,
     "reset_route_long": reset_route_long,
     "reset_patch_missing": reset_patch_missing,
+    "nfet_on": lambda: plate_on_nfet("vss", gate_on_vdd),
+    "nfet_on_without_pfet": lambda: without_pfet(plate_on_nfet("vss", gate_on_vdd)),
+    "nfet_gate_on_signal": lambda: plate_on_nfet("vss", gate_on_signal),
+    "nfet_on_to_vcm": lambda: plate_on_nfet("vcm", gate_on_vdd),
+    "pfet_on": plate_on_pfet,
     "no_top_label": lambda: without_label("top"),
     "no_vdd_label": lambda: without_label("vdd"),
+    "nfet_on_no_vdd_label": nfet_on_no_vdd_label,
     "unknown_layer": unknown_layer,
     "label_off_metal": label_off_metal,
 }

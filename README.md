@@ -61,10 +61,14 @@ Sign-off does not judge the layout rules of the specification, so
 `check/layout.py` does. It is KLayout Python, run by `$PYTHON_EXE` (default
 `python3`), and reads a GDS flat, extracts its connectivity with
 `LayoutToNetlist` and names nets by the port labels of the top cell. A
-floating net is a net that holds a MIM plate, carries no port label other
-than `top` and `rep` and reaches no pfet, which on `cxdac` gives the ten link
-nodes, `top`, `rep` and the trim node `t`. The check prints one line with
-cell, layer and coordinates in um for each of these violations:
+floating net is a net that holds a MIM plate, carries no port label other than
+`top` and `rep`, and reaches no pfet and no always-on transistor tied to a
+supply (an nfet with its gate on `vdd` and its other diffusion on `vss`, or a
+pfet with its gate on `vss` and its other diffusion on `vdd`; one whose other
+diffusion is on no supply drives nothing). On `cxdac` these are the ten link
+nodes, `top`, `rep` and the trim node `t`, and the replica load holds `rb` at
+`vss`. The check prints one line with cell, layer and coordinates in um for
+each of these violations:
 
 | rule | violation |
 | --- | --- |
@@ -72,15 +76,16 @@ cell, layer and coordinates in um for each of these violations:
 | dummies | a grid position on an edge row or column of a MIM array without a unit whose two plates are on `vss` |
 | guard rings | a transistor outside the opening of a closed P+ tap ring on `vss`, or a pfet outside a closed N+ tap ring on `vdd` |
 
-The li1 and met1 of a floating net inside the ring of its own reset device
-are that device's terminal and need no shield. Everything outside the ring,
-the drain route, its via stack and the band's drop, lies over a li1 patch on
-the ring. The check exits with 1 on a violation and with 2 when it can't
-run: a missing or unreadable GDS, an unknown layer, a missing `vss`, `top`,
-`rep` or (with a pfet) `vdd` label, a label on no metal, or a count of
-floating nets other than the one `make check-layout` passes (12 on
-`cxc_ladder`, 13 on `cxdac`). The fault `shield_gone` draws link 5 without
-its shield, and sign-off requires `make check-layout` to fail on it.
+The li1 and met1 of a floating net inside the ring of its own reset device are
+that device's terminal and need no shield. Everything outside the ring, the
+drain route, its via stack and the band's drop, lies over a li1 patch on the
+ring. The check exits with 1 on a violation or on a count of floating nets
+other than the one `make check-layout` passes (12 on `cxc_ladder`, 13 on
+`cxdac`), and with 2 when it can't run: a missing or unreadable GDS, an
+unknown layer, a missing `vss`, `top`, `rep` or (with a pfet, or an nfet on
+`vss` whose gate carries no label) `vdd` label, or a label on no metal. The
+fault `shield_gone` draws link 5 without its shield, and sign-off requires
+`make check-layout` to fail on it.
 
 ## Cells
 
