@@ -309,11 +309,6 @@ proc cxdac::main {} {
     }
     set drain_x [replica_load $load_x $load_y [expr {$x_edge - 0.3}] [expr {$trim_vdd + 0.25}] $lane_y2]
     iwacx::rect metal2 [expr {$ladder_x - 0.5}] $lane_y1 [expr {$drain_x + 0.25}] $lane_y2
-    # a plain label, no port: the layout check takes an unlabelled plate net
-    # without a pfet for a floating node, and rb is held by the nfet
-    box ${ladder_x}um ${lane_y1}um [expr {$ladder_x + 0.5}]um ${lane_y2}um
-    label rb c metal2
-    select clear
 
     # vref: both switch rails up to a met2 line along the top edge
     set vref_bit [expr {$x_switch + $vref_x}]
