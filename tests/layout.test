@@ -209,7 +209,10 @@ test layout-7.1 {the dac labels each port of its schematic once, in the top cell
     regexp -line {^\.subckt cxdac (.*)$} [read $channel] -> ports
     close $channel
     lassign [probe {cxdac::main; load cxdac; select top cell; select clear; select area label
-                    lmap label [lindex [what -list] 1] {lindex $label 0}}] status output
+                    lmap label [lindex [what -list] 1] {
+                        if {[lindex $label 2] ne ""} continue
+                        lindex $label 0
+                    }}] status output
     regexp -line {^result: (.*)$} $output -> labels
     list $status [expr {[lsort $labels] eq [lsort $ports]}] [llength $labels]
 } -result {0 1 24}
