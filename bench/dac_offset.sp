@@ -6,13 +6,14 @@ dac_offset: input of the comparator at which it flips when it sits on the dac
 * and resumes, bisecting vx over +-40 mV. the offset is top - rep + vx at
 * the flip, read just before the rising edge. the comparator's own offset
 * is the cmp bench's; the difference is what the kick does on the dac.
-xdac 0 0 0 0 0 0 0 0 0 0 0 rst t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
+xdac 0 0 0 0 0 0 0 0 0 0 0 rst t6 t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
 xcmp inp rep clk outp outn vdd 0 strongarm
 vx inp top 0
 vvdd vdd 0 {vdd}
 vvref vref 0 {vdd}
 vvcm vcm 0 {vdd/2}
-vt5 t5 0 {vdd}
+vt6 t6 0 {vdd}
+vt5 t5 0 0
 vt4 t4 0 0
 vt3 t3 0 0
 vt2 t2 0 0

@@ -9,12 +9,13 @@ kickback: change of top minus rep across a decision of the comparator on the dac
 * w1 edges. their decisions are printed: on the dac the comparator's
 * threshold moves (see the dac_offset bench), so they need not follow w1.
 .param period=5n
-xdac 0 0 0 0 b6 0 0 0 0 b1 0 rst t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
+xdac 0 0 0 0 b6 0 0 0 0 b1 0 rst t6 t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
 xcmp top rep clk outp outn vdd 0 strongarm
 vvdd vdd 0 {vdd}
 vvref vref 0 {vdd}
 vvcm vcm 0 {vdd/2}
-vt5 t5 0 {vdd}
+vt6 t6 0 {vdd}
+vt5 t5 0 0
 vt4 t4 0 0
 vt3 t3 0 0
 vt2 t2 0 0

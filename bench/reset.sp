@@ -9,13 +9,14 @@ reset: residue after the reset window, and droop in the lowest-node calibration 
 * plates between the two. the comparator loads top and rep, held in reset
 * with clk low, because the bench reads settled levels and no decision.
 .param window=400n polarity=0
-xdut b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
+xdut b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst t6 t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
 xcmp top rep clk outp outn vdd 0 strongarm
 vclk clk 0 0
 vvdd vdd 0 {vdd}
 vvref vref 0 {vdd}
 vvcm vcm 0 {vdd/2}
-vt5 t5 0 {vdd}
+vt6 t6 0 {vdd}
+vt5 t5 0 0
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0

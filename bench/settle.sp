@@ -5,7 +5,7 @@ settle: settling at top for both edges of every bit, from the driver input
 * and bit k below it rises at 400 ns + 120 ns k and falls 60 ns later. the
 * lower bits get no reset of their own: each returns top to where it was,
 * and a reset took more time points than the two edges of a bit.
-xdut b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
+xdut b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst t6 t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
 * the comparator is held in reset because the bench measures settled values
 xcmp top rep clk outp outn vdd 0 strongarm
 vclk clk 0 0
@@ -13,7 +13,8 @@ vvdd vdd 0 {vdd}
 vvref vref 0 {vdd}
 vvcm vcm 0 {vdd/2}
 vrst rst 0 pwl(0 {vdd} 100n {vdd} 100.05n 0 175n 0 175.05n {vdd} 270n {vdd} 270.05n 0)
-vt5 t5 0 {vdd}
+vt6 t6 0 {vdd}
+vt5 t5 0 0
 vt4 t4 0 0
 vt3 t3 0 0
 vt2 t2 0 0

@@ -1,14 +1,14 @@
 trim: shift of rep for trim codes, each after a fresh reset with the code held
 
 * every code starts from the operating point with rst high, where the trim
-* plates sit at mid-code (32); rst falls at 20 ns and the plates move to the
+* plates sit at mid-code (64); rst falls at 20 ns and the plates move to the
 * code. rep is read at 35 ns. b0 rises at 40 ns, which gives w0 at top.
 * the comparator loads top and rep, held in reset with clk low, because
 * the bench reads settled levels and no decision
-xdut b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
+xdut b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst t6 t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
 xcmp top rep clk outp outn vdd 0 strongarm
 vclk clk 0 0
-.param code0=0 code1=0 code2=0 code3=0 code4=0 code5=1
+.param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=1
 vvdd vdd 0 {vdd}
 vvref vref 0 {vdd}
 vvcm vcm 0 {vdd/2}
@@ -30,15 +30,16 @@ vt2 t2 0 {code2 * vdd}
 vt3 t3 0 {code3 * vdd}
 vt4 t4 0 {code4 * vdd}
 vt5 t5 0 {code5 * vdd}
+vt6 t6 0 {code6 * vdd}
 
 .control
 set num_threads=1
 option reltol=1e-4 method=gear
 setplot const
-compose rep_at values 0 0 0 0 0 0 0 0 0
+compose rep_at values 0 0 0 0 0 0 0 0 0 0
 let index = 0
-foreach code 0 31 32 33 34 36 40 48 63
-  foreach bit 0 1 2 3 4 5
+foreach code 0 63 64 65 66 68 72 80 96 127
+  foreach bit 0 1 2 3 4 5 6
     let level = floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1))
     alterparam code$bit = $&level
   end
@@ -49,7 +50,7 @@ foreach code 0 31 32 33 34 36 40 48 63
   meas tran top_after find v(top) at=60n
   setplot const
   let rep_at[index] = tran.rep_read
-  if $code = 32
+  if $code = 64
     let w0_volts = tran.top_after - tran.top_before
   end
   let index = index + 1
@@ -63,20 +64,14 @@ let trim_step_w0 = step_up
 if step_down > step_up
   let trim_step_w0 = step_down
 end
-let trim_range_pos_w0 = shift[8]
+let trim_range_pos_w0 = shift[9]
 let trim_range_neg_w0 = -shift[0]
-let bit_weight = shift[3]
-echo "trim bit 0: $&bit_weight w0"
-let bit_weight = shift[4]
-echo "trim bit 1: $&bit_weight w0"
-let bit_weight = shift[5]
-echo "trim bit 2: $&bit_weight w0"
-let bit_weight = shift[6]
-echo "trim bit 3: $&bit_weight w0"
-let bit_weight = shift[7]
-echo "trim bit 4: $&bit_weight w0"
+foreach bit 0 1 2 3 4 5
+  let bit_weight = shift[$bit + 3]
+  echo "trim bit $bit: $&bit_weight w0"
+end
 let bit_weight = -shift[0]
-echo "trim bit 5: $&bit_weight w0"
+echo "trim bit 6: $&bit_weight w0"
 let w0_mv = w0_volts * 1e3
 echo "w0_mv = $&w0_mv"
 echo "trim_step_w0 = $&trim_step_w0"

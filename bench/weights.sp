@@ -4,12 +4,13 @@ weights: settled step at top for a step on each bottom plate after a reset
 * each bit is driven at its input b, and the step is read at its plate.
 * the comparator loads top and rep, held in reset with clk low, because the
 * bench reads settled steps and no decision
-xdut b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
+xdut b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst t6 t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
 xcmp top rep clk outp outn vdd 0 strongarm
 vclk clk 0 0
 vvdd vdd 0 {vdd}
 vvref vref 0 {vdd}
-vt5 t5 0 {vdd}
+vt6 t6 0 {vdd}
+vt5 t5 0 0
 vt4 t4 0 0
 vt3 t3 0 0
 vt2 t2 0 0

@@ -4,7 +4,8 @@
 # met3 of the unit on its left and of the unit below.
 # top: down (to the met4 band along the cell's lower edge), up (strap to the
 # top edge) or tie (to the generator's met4 strip of the bottom plate)
-# bottom: none, lane0 to lane2 (via2 to a met2 lane under the plate), tie
+# bottom: none, lane0 to lane2 (via2 to a met2 lane under the plate), down
+# (strip to the band along the lower edge), tie
 # (vias to the met1 shield on the lane1 spot) or up (strip to the top edge)
 
 namespace eval cap_small {
@@ -44,7 +45,7 @@ proc cap_small::draw {top bottom} {
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
         return $name
     }
-    if {$top ni {down up tie} || ($bottom ni {none tie up} && ![dict exists $lanes $bottom])} {
+    if {$top ni {down up tie} || ($bottom ni {none tie up down} && ![dict exists $lanes $bottom])} {
         error "cap_small: no flavour $top/$bottom"
     }
     iwacx::new_cell $name
@@ -72,6 +73,9 @@ proc cap_small::draw {top bottom} {
         none {}
         up {
             iwacx::rect metal4 [expr {$cx + 1.43}] [expr {$cy + 1.0}] [expr {$cx + 1.91}] $pitch_y
+        }
+        down {
+            iwacx::rect metal4 [expr {$cx + 1.43}] 0 [expr {$cx + 1.91}] [expr {$cy - 1.0}]
         }
         tie {
             iwacx::stack [expr {$cx + $via_x}] [lane_y lane1] 1 3

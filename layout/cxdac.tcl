@@ -57,7 +57,7 @@ proc cxdac::directions {} {
         lappend ports b\[$k\] input signal
     }
     lappend ports rst input signal
-    for {set k 5} {$k >= 0} {incr k -1} {
+    for {set k 6} {$k >= 0} {incr k -1} {
         lappend ports trim\[$k\] input signal
     }
     lappend ports top output analog rep output analog vcm input analog vref input analog
@@ -167,12 +167,36 @@ proc cxdac::main {} {
     set x_edge [expr {$x_driver + $inv_w}]
     set x_trim_switch [expr {$x_edge + $gate_w}]
     set x_right [expr {$x_trim_switch + $switch_w}]
-    set x_bank [expr {$x_right + $ring_p + $ring_n + 2 * $gap}]
     set bottom [expr {2 * $pitch_y}]
     set top [expr {13 * $pitch_y}]
-    set gates {{nor2 trim[5] q[5]} {nand2 trim[4] q[4]} {nand2 trim[3] q[3]} {nand2 trim[2] q[2]}
-        {nand2 trim[1] q[1]} {nand2 trim[0] q[0]}}
+    # a gate row per q net in the order of their lanes in the bank, so that
+    # each row meets or jogs down to its own; the top bit sits at mid-code
+    # during reset through a nor with rst, the others are held low by nands
+    set bits [dict size $q_lanes]
+    set nets [lsort -real -index 1 [lmap {net ys} $q_lanes {list $net [tcl::mathfunc::min {*}$ys]}]]
+    set gates {}
+    foreach item $nets {
+        set net [lindex $item 0]
+        regexp {\[(\d+)\]} $net -> k
+        lappend gates [list [expr {$k == $bits - 1 ? "nor2" : "nand2"}] trim\[$k\] $net]
+    }
     set trim_top [expr {$trim_y + (1 + [llength $gates]) * $pitch_y}]
+
+    # room for one vertical a jog between the trim switches and the bank,
+    # past the rings where the jogs outnumber their width
+    set jog_count 0
+    set row 1
+    foreach gate $gates {
+        set p_y [expr {$trim_y + $row * $pitch_y + $signal_y}]
+        set lanes [dict get $q_lanes [lindex $gate 2]]
+        if {$p_y < [tcl::mathfunc::min {*}$lanes] || $p_y > [tcl::mathfunc::max {*}$lanes]} {
+            incr jog_count
+        }
+        incr row
+    }
+    set rings [expr {$ring_p + $ring_n + 2 * $gap}]
+    set jog_room [expr {0.64 + 0.66 * max(0, $jog_count - 1)}]
+    set x_bank [expr {$x_right + max($rings, ceil($jog_room * 100.0) / 100.0)}]
     if {$trim_y < $bottom || $trim_top > $top} {
         error "the trim column ($trim_y to $trim_top um) leaves the bit column ($bottom to $top um)"
     }
@@ -192,6 +216,11 @@ proc cxdac::main {} {
     iwacx::place cxdac_guard_p guard_p [expr {$ring_x - $gap - $ring_p}] [expr {$ring_y - $gap - $ring_p}]
     set ring_bottom [expr {$ring_y - $gap - $ring_p / 2.0}]
     set ring_top [expr {$top + $gap + $ring_n + $gap + $ring_p / 2.0}]
+    if {$x_bank > $x_right + $rings} {
+        # the bank's shield meets guard_p across the room of the jogs
+        iwacx::rect metal1 [expr {$x_right + $rings - $ring_p}] [expr {$ring_bottom - $ring_p / 2.0}] \
+            [expr {$x_bank + 0.5}] [expr {$ring_top + $ring_p / 2.0}]
+    }
 
     # bit column
     for {set k 0} {$k <= 10} {incr k} {
@@ -281,10 +310,12 @@ proc cxdac::main {} {
     set trim_vdd [expr {$x_trim_switch}]
     set y [expr {$trim_y + $pitch_y}]
     iwacx::rect metal1 [expr {$x_edge + $inv_w - $rail}] [expr {$y - 0.5}] [expr {$trim_vdd + $rail}] $y
-    set y [expr {$trim_y + $pitch_y + 0.7}]
+    # in the top gate row, above the jogs
+    set y [expr {$trim_y + [llength $gates] * $pitch_y + 0.7}]
+    set guard_x [expr {$x_right + $rings - 0.45}]
     iwacx::via via1 [expr {$x_right - $rail / 2.0}] $y
-    iwacx::via via1 [expr {$x_bank - 0.45}] $y
-    iwacx::rect metal2 [expr {$x_right - $rail / 2.0}] [expr {$y - 0.25}] [expr {$x_bank - 0.45}] [expr {$y + 0.25}]
+    iwacx::via via1 $guard_x $y
+    iwacx::rect metal2 [expr {$x_right - $rail / 2.0}] [expr {$y - 0.25}] $guard_x [expr {$y + 0.25}]
 
     # bit switch and driver vss rails to guard_p
     foreach x [list [expr {$x_switch + $rail / 2.0}] $x_edge] {
@@ -333,8 +364,28 @@ proc cxdac::main {} {
     iwacx::rect metal2 1.3 1.0 [expr {$rst_x + 0.25}] 1.5
     iwacx::rect metal2 [expr {$rst_x - 0.25}] 1.0 [expr {$rst_x + 0.25}] [expr {$bank_rst + 0.25}]
     iwacx::rect metal2 [expr {$rst_x - 0.25}] [expr {$bank_rst - 0.25}] [expr {$x_bank + 0.5}] [expr {$bank_rst + 0.25}]
+    # rst feeds below the nand gates take the stub column; the nor gate of
+    # the top row takes a column of its own past the rstb line, since the
+    # stub column holds the nand inputs in between
+    set low_feeds {}
+    set high_feeds {}
+    foreach b_y $rst_feeds {
+        if {$b_y < [tcl::mathfunc::min {*}$rstb_feeds]} {
+            lappend low_feeds $b_y
+        } else {
+            lappend high_feeds $b_y
+        }
+    }
     iwacx::stack $stub_x 1.25 2 4
-    met4_line $stub_x 1.25 $stub_x [tcl::mathfunc::max {*}$rst_feeds]
+    met4_line $stub_x 1.25 $stub_x [tcl::mathfunc::max {*}$low_feeds]
+    if {[llength $high_feeds]} {
+        set rst_high_x [expr {$y_end + 0.9}]
+        iwacx::stack $rst_high_x 1.25 2 4
+        met4_line $rst_high_x 1.25 $rst_high_x [tcl::mathfunc::max {*}$high_feeds]
+        foreach b_y $high_feeds {
+            met4_line $stub_x $b_y $rst_high_x $b_y
+        }
+    }
 
     # rep: the ladder's band on to the trim bank over a met3 vss strip,
     # tied to guard_p at both ends; the strip keeps capm.11 from the trim

@@ -1,23 +1,25 @@
-# the offset trim bank on rep: six binary groups, the ground group and c_s
-# on one floating node t, the fine units from rep to vss, a ring of dummies
-# and the reset device of t
+# the offset trim bank on rep: seven binary groups, two ground units and
+# c_s on one floating node t, the fine units from rep to vss, a ring of
+# dummies and the reset device of t
 #
-# inner slots fill row by row from the lower left: the binary groups in
-# the first q_cols columns in the order of trim_bank::slots, so that their
-# lanes meet the rows of the trim switches, the ground group in the slots
-# beside and above them. c_s and then the fine units take the upper left
-# slots, next to the rep port.
+# inner slots fill row by row from the lower left, the binary groups from
+# q[0] up to q[6], then the ground units. a group that would be the third q
+# net of a row starts the next row, so that each q net owns one span of
+# height at the left edge, where a vertical joins its lanes, and the spans
+# rise with the bit as the rows of the trim switches do. c_s and then the
+# fine units take the upper left slots, next to the rep port.
 # each row has up to three met2 lanes under the plates: lane1 for vss and
-# lane0 and lane2 for the first and second q net of the row, so that each q
-# net owns one span of height at the left edge, where a vertical joins its
-# lanes. t runs on met4 bands in the row gaps to a spine in the last column
-# gap, and down the spine to the reset device below the ring.
+# lane0 and lane2 for the first and second q net of the row. t runs on met4
+# bands in the row gaps to a spine in the last column gap, and down the
+# spine to the reset device below the ring. c_s has its top plate on rep
+# and its bottom plate on t, so that the switched plates of the row below
+# face t and not rep.
 
 namespace eval trim_bank {
     variable cols 7
-    variable q_cols 6
+    variable bits 7
     variable rows 20
-    variable ground 66
+    variable ground 6
     variable fine 2
     variable base 4.6
     variable shield_y 4.3
@@ -30,35 +32,39 @@ namespace eval trim_bank {
 # nets of the inner slots, row by row from the lower left
 proc trim_bank::slots {ground fine} {
     variable cols
-    variable q_cols
+    variable bits
     variable rows
-    set binary {}
-    foreach k {5 4 3 2 1 0} {
-        lappend binary {*}[lrepeat [expr {1 << $k}] q\[$k\]]
-    }
     set total [expr {$cols * $rows}]
-    set units [expr {[llength $binary] + $ground + 1 + $fine}]
-    if {$units > $total} {
-        error "trim_bank: $units units do not fit $total slots"
-    }
-    set upper [concat rep [lrepeat $fine fine]]
     set first [expr {($rows - 1) * $cols}]
-    set order {}
-    for {set index 0} {$index < $total} {incr index} {
-        if {$index >= $first && $index - $first < [llength $upper]} {
-            lappend order [lindex $upper [expr {$index - $first}]]
-        } elseif {[llength $binary] > 0 && $index % $cols < $q_cols} {
-            set binary [lassign $binary net]
-            lappend order $net
-        } elseif {$ground > 0} {
-            lappend order vss
-            incr ground -1
-        } else {
-            lappend order dummy
-        }
+    set upper [concat rep [lrepeat $fine fine]]
+    set nets {}
+    for {set k 0} {$k < $bits} {incr k} {
+        lappend nets {*}[lrepeat [expr {1 << $k}] q\[$k\]]
     }
-    if {[llength $binary] > 0 || $ground > 0} {
-        error "trim_bank: [llength $binary] binary and $ground ground units left past the upper row"
+    lappend nets {*}[lrepeat $ground vss]
+
+    set order {}
+    set previous ""
+    foreach net $nets {
+        # a third q net in the row starts the next row
+        set column [expr {[llength $order] % $cols}]
+        if {$net ne $previous && [string match q* $net] && $column > 0} {
+            set row [lrange $order end-[expr {$column - 1}] end]
+            if {[llength [lsort -unique $row]] >= 2} {
+                lappend order {*}[lrepeat [expr {$cols - $column}] dummy]
+            }
+        }
+        if {[llength $order] == $first} {
+            lappend order {*}$upper
+        }
+        lappend order $net
+        set previous $net
+    }
+    if {[llength $order] > $total} {
+        error "trim_bank: [llength $order] slots do not fit $total"
+    }
+    while {[llength $order] < $total} {
+        lappend order {*}[expr {[llength $order] == $first ? $upper : "dummy"}]
     }
     return $order
 }
@@ -79,7 +85,7 @@ proc trim_bank::row_flavours {nets} {
         switch -glob $net {
             q* {lappend flavours [list down [dict get $lanes $net]]}
             vss {lappend flavours {down lane1}}
-            rep {lappend flavours {down up}}
+            rep {lappend flavours {up down}}
             fine {lappend flavours {up tie}}
             dummy {lappend flavours {tie tie}}
         }

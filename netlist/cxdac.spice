@@ -1,6 +1,6 @@
 * dac block: the c-xc ladder, a driver and a bottom-plate switch per bit,
 * and the offset trim on rep, gated to mid-code while rst is high
-.subckt cxdac b[10] b[9] b[8] b[7] b[6] b[5] b[4] b[3] b[2] b[1] b[0] rst trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] top rep vcm vref vdd vss
+.subckt cxdac b[10] b[9] b[8] b[7] b[6] b[5] b[4] b[3] b[2] b[1] b[0] rst trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] top rep vcm vref vdd vss
 xladder p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 top rep rb rst vcm vss cxc_ladder
 
 * replica load, always on: rb follows a kick as the bit switches let the
@@ -33,19 +33,21 @@ xsw9 g9 p9 vref vdd vss bp_switch
 xdrv10 b[10] g10 vdd vss drv_inv
 xsw10 g10 p10 vref vdd vss bp_switch
 
-* trim plates: code 32 while rst is high, trim[5:0] once rst is low
+* trim plates: code 64 while rst is high, trim[6:0] once rst is low
 xrstb rst rstb vdd vss drv_inv
 xgate0 trim[0] rstb h0 vdd vss drv_nand2
 xgate1 trim[1] rstb h1 vdd vss drv_nand2
 xgate2 trim[2] rstb h2 vdd vss drv_nand2
 xgate3 trim[3] rstb h3 vdd vss drv_nand2
 xgate4 trim[4] rstb h4 vdd vss drv_nand2
-xgate5 trim[5] rst h5 vdd vss drv_nor2
+xgate5 trim[5] rstb h5 vdd vss drv_nand2
+xgate6 trim[6] rst h6 vdd vss drv_nor2
 xtsw0 h0 q0 vref vdd vss bp_switch
 xtsw1 h1 q1 vref vdd vss bp_switch
 xtsw2 h2 q2 vref vdd vss bp_switch
 xtsw3 h3 q3 vref vdd vss bp_switch
 xtsw4 h4 q4 vref vdd vss bp_switch
 xtsw5 h5 q5 vref vdd vss bp_switch
-xtrim q5 q4 q3 q2 q1 q0 rep rst vcm vss trim_bank
+xtsw6 h6 q6 vref vdd vss bp_switch
+xtrim q6 q5 q4 q3 q2 q1 q0 rep rst vcm vss trim_bank
 .ends

@@ -1,8 +1,8 @@
-* offset trim bank on rep: bits 0 to 5 of 1 to 32 units from t to q[k],
-* 66 units from t to vss, c_s of one unit from t to rep, two fine units
-* from rep to vss, the reset nfet of t, and 66 dummies, 58 in the ring and
-* 8 in the array; all units 2 um by 2 um
-.subckt trim_bank q[5] q[4] q[3] q[2] q[1] q[0] rep rst vcm vss
+* offset trim bank on rep: bits 0 to 6 of 1 to 64 units from t to q[k],
+* six units from t to vss, c_s of one unit from rep to t, two fine units
+* from rep to vss, the reset nfet of t, and 62 dummies, 58 in the ring and
+* 4 in the array; all units 2 um by 2 um
+.subckt trim_bank q[6] q[5] q[4] q[3] q[2] q[1] q[0] rep rst vcm vss
 xb0_1 t q[0] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xb1_1 t q[1] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xb1_2 t q[1] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -66,73 +66,77 @@ xb5_29 t q[5] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xb5_30 t q[5] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xb5_31 t q[5] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xb5_32 t q[5] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_1 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_2 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_3 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_4 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_5 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_6 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_7 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_8 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_9 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_10 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_11 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_12 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_13 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_14 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_15 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_16 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_17 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_18 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_19 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_20 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_21 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_22 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_23 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_24 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_25 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_26 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_27 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_28 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_29 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_30 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_31 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_32 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_33 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_34 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_35 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_36 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_37 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_38 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_39 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_40 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_41 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_42 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_43 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_44 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_45 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_46 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_47 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_48 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_49 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_50 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_51 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_52 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_53 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_54 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_55 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_56 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_57 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_58 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_59 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_60 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_61 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_62 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_63 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xb6_64 t q[6] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xg1 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xg2 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xg3 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xg4 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xg5 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xg6 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg7 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg8 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg9 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg10 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg11 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg12 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg13 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg14 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg15 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg16 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg17 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg18 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg19 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg20 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg21 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg22 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg23 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg24 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg25 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg26 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg27 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg28 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg29 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg30 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg31 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg32 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg33 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg34 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg35 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg36 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg37 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg38 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg39 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg40 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg41 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg42 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg43 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg44 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg45 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg46 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg47 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg48 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg49 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg50 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg51 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg52 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg53 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg54 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg55 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg56 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg57 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg58 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg59 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg60 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg61 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg62 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg63 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg64 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg65 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg66 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xs1 t rep sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xs1 rep t sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xf1 rep vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xf2 rep vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xm1 t rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
