@@ -18,16 +18,16 @@ rp9 p9 d9 1k
 rp10 p10 d10 1k
 
 * rails for the forced cases, open otherwise
-sf0 n0 f0 force 0 rail
-sf1 n1 f1 force 0 rail
-sf2 n2 f2 force 0 rail
-sf3 n3 f3 force 0 rail
-sf4 n4 f4 force 0 rail
-sf5 n5 f5 force 0 rail
-sf6 n6 f6 force 0 rail
-sf7 n7 f7 force 0 rail
-sf8 n8 f8 force 0 rail
-sf9 n9 f9 force 0 rail
+sf0 n0 fn0 force 0 rail
+sf1 n1 fn1 force 0 rail
+sf2 n2 fn2 force 0 rail
+sf3 n3 fn3 force 0 rail
+sf4 n4 fn4 force 0 rail
+sf5 n5 fn5 force 0 rail
+sf6 n6 fn6 force 0 rail
+sf7 n7 fn7 force 0 rail
+sf8 n8 fn8 force 0 rail
+sf9 n9 fn9 force 0 rail
 sftop top ftop force 0 rail
 sfrep rep frep force 0 rail
 .model rail sw vt=0.5 vh=0.1 ron=1 roff=1e15

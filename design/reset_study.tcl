@@ -1,4 +1,4 @@
-# reset study: runs the weights bench and design/reset_study.sp for each
+# reset study: runs design/reset_weights.sp and design/reset_study.sp for each
 # reset candidate at each corner, and writes the candidate table
 
 source [file join [file dirname [file normalize [info script]]] ratio.tcl]
@@ -580,7 +580,7 @@ proc reset_study::job {candidate corner paths long} {
     puts $channel [ladder $candidate $core]
     close $channel
 
-    set body [with_threads [ratio::read_text [file join $root bench weights.sp] "weights bench"]]
+    set body [with_threads [ratio::read_text [file join $root design reset_weights.sp] "weights deck"]]
     set channel [open [file join $folder weights.sp] w]
     puts $channel [deck "weights, $candidate at $corner" $header_text $ladder_path $body]
     close $channel

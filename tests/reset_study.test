@@ -119,4 +119,30 @@ test reset-header-2 {a header without vdd fails} -setup {
     tcltest::removeDirectory headers
 } -returnCodes error -result {header tt has no .param vdd}
 
+# rail cases
+
+test reset-force-1 {every force switch of the study deck reaches the rail source of its node} -body {
+    set zero [lrepeat 11 0]
+    set sequence [dict create plates [list [list 0 $zero]] windows {{rails 3}} \
+                      force {{2 {0 1}}} end 6 droop_start 4 long 2]
+    set rails {}
+    foreach line [split [reset_study::sources $sequence 1.8] \n] {
+        if {[regexp {^vf(\S+) (\S+) 0 } $line -> node net]} {
+            dict set rails $node $net
+        }
+    }
+    set deck [ratio::read_text [file join $root design reset_study.sp] "study deck"]
+    set wrong {}
+    set forced {}
+    foreach line [split $deck \n] {
+        if {[regexp {^sf\S* (\S+) (\S+) force 0 rail} $line -> node net]} {
+            lappend forced $node
+            if {![dict exists $rails $node] || [dict get $rails $node] ne $net} {
+                lappend wrong $line
+            }
+        }
+    }
+    list [lsort $forced] $wrong
+} -result {{n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 rep top} {}}
+
 tcltest::cleanupTests
