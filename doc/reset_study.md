@@ -1,12 +1,14 @@
 # Reset study of the C-xC ladder
 
-Each floating node n0 to n9, `top` and `rep` is reset to `vcm` by an nfet with its gate on `rst` (the architecture, Capacitor network). This study sizes that device and its window against three rows: the reset residue after the calibration's worst transitions and from the rails (DR6, DR15), the leakage droop in the lowest-node calibration state (DR13), and the shift of the link ratios by the device's capacitance. The residue limit is 0.1 LSB at `top` at ss 125 C, ss -40 C, tt and ff. The droop limit is 0.1 LSB over one conversion at ss and ff, 125 C.
+Every floating node n0 to n9, `top`, `rep` and the trim node `t` of `cxdac` is reset to `vcm` by one `nfet_01v8_lvt` of W = 2 um, L = 0.35 um with its gate on `rst`, and there are no bridge switches (the architecture, Capacitor network). The reset window is 80 cycles of 5 ns (400 ns), and the comparator is clocked in the last two of them, cycles 79 and 80. At that window the `reset` bench gives a residue of 1.8e-4 LSB at ss, 6.2e-4 LSB at ss, -40 C, and 0 at tt and ff to the precision that the bench prints (runs 9 and 11). Its droop is 0.046 LSB at ff, 125 C and 0.014 LSB at ss, 125 C (run 11). The limit of both rows is 0.1 LSB.
 
-The chosen reset is one `nfet_01v8_lvt` of W = 2 um, L = 0.35 um on every floating node, on `top` and on `rep`, with no bridge switches, and a window of 22 cycles of 5 ns (110 ns), with the comparator clocked in cycles 21 and 22. It meets every row with margin: the largest residue at `top` is 0.038 LSB (ss -40 C), the droop is 0.054 LSB (ff 125 C), and the smaller ratio margin is 0.0101 (ff, link 1) against 0.0114 for the drawn ladder (run 1).
+This study chose that device. It sized the device and its window against three rows: the reset residue after the calibration's worst transitions and from the rails (DR6, DR15), the leakage droop in the lowest-node calibration state (DR13), and the shift of the link ratios by the device's capacitance. The residue limit is 0.1 LSB at `top` at ss 125 C, ss -40 C, tt and ff. The droop limit is 0.1 LSB over one conversion at ss and ff, 125 C.
+
+The study chose a window of 22 cycles (110 ns), with the comparator clocked in cycles 21 and 22. Runs 1 to 5 and the sections Method to Not covered are the study's record at 22 cycles, made on the ladder of that time. At 22 cycles the largest residue at `top` was 0.038 LSB (ss -40 C), the droop 0.054 LSB (ff 125 C), and the smaller ratio margin 0.0101 (ff, link 1) against 0.0114 for the drawn ladder (run 1). The rail cases of these runs put only `top` and `rep` on the rails, because the force switches of n0 to n9 reached no source. With every node on the rails the same device needs 61 cycles at ss, -40 C, as in the `reset` bench. The last section, Rail case of the study, gives the runs that show this.
 
 ## Runs
 
-All commands run from the repository root after `make` and `make headers`, which write the extracted ladder and the corner headers that the study reads (options `-ladder` and `-headers`). Each run uses one ngspice thread per job and two jobs at a time.
+All commands run from the repository root after `make` and `make headers`, which write the extracted ladder and the corner headers that the study reads (options `-ladder` and `-headers`). Each run uses one ngspice thread per job and two jobs at a time. Runs 1 to 5 ran on the ladder and the study deck of commit c706ba6, and runs 6 to 11 on the ladder and the cells of this commit.
 
 | run | command | time |
 |---|---|---|
@@ -15,6 +17,12 @@ All commands run from the repository root after `make` and `make headers`, which
 | 3 | `tclsh design/reset_study.tcl -window 40 -candidates "lvt_2_0.35 lvt_2_0.35_bridge_1_0.35" -corners "$(echo ss_cold_m{1..10})"` | 1 min 14 s |
 | 4 | `tclsh design/reset_study.tcl -window 22 -candidates lvt_2_0.35 -work build/reset_confirm -out build/reset_confirm.txt -at 22` | 15 s |
 | 5 | the loop below | 2 min 10 s |
+| 6 | `tclsh design/reset_study.tcl -candidates lvt_2_0.35 -work build/reset_rails -out build/reset_rails.txt -at 80` | 28 s |
+| 7 | run 6 with the study deck of commit fead6b4 (`git show fead6b4:design/reset_study.sp`) in place of `design/reset_study.sp`, with `-work build/reset_record -out build/reset_record.txt` | 28 s |
+| 8 | the run deck of run 9 with every node written out, described below | 12 s a temperature |
+| 9 | `signoff sim signoff/cxdac.toml reset --corner ss --at temp=-40 --samples 0` | 31 s |
+| 10 | `signoff sim signoff/cxdac.toml reset --corner ss --at temp=-40 --at window=110n --samples 0` | 29 s |
+| 11 | `signoff sim signoff/cxdac.toml reset --samples 0 -j 2` | 1 min 22 s |
 
 ```sh
 make build/ratio/parasitic.txt
@@ -28,18 +36,20 @@ done
 
 Runs 1 to 3 write the table `design/reset_study.txt`; each rewrites it from every result in `build/reset_study`, so after run 3 it holds all three. Runs 2 and 3 use bash brace expansion for the ten seeds. The driver writes, for each candidate and corner, a folder `build/reset_study/CANDIDATE/CORNER` with `weights.sp` and `reset_study.sp`; each deck runs again with plain `ngspice -b` from inside that folder.
 
+Runs 6 and 7 write their tables to `build`, not to `design/reset_study.txt`. Run 8 takes the run deck and `cells.spice` that run 9 leaves under `spec/reset` in its output folder and replaces the control section with one transient of 400 ns for each polarity of the rails, which writes every node. The settling time of a node is the last time it lies 0.1 LSB or more from `vcm`, with the bench's own LSB (5.01 mV at ss, -40 C). The same deck with `.temp 125` gives the figures at ss, 125 C. This deck is not kept in the repository.
+
 ## Method
 
-The drawn devices are removed from the extracted ladder, and each candidate's devices are placed on n0 to n9, `top` and `rep`. A bridge candidate adds one lvt nfet with its gate on `rst` across each xC, from n_k to n_k+1 and from n9 to `top`. Device areas are those of one finger with 0.29 um diffusions (ad = 0.29 W, pd = 2 (W + 0.29)), as for the drawn 1 um device.
+Each job first runs `design/reset_weights.sp`, the weights bench of the record on the candidate's ladder alone, with `rb` on `vss`. `bench/weights.sp` now runs on `cxdac` with the comparator. The drawn devices are removed from the extracted ladder, and each candidate's devices are placed on n0 to n9, `top` and `rep`. A bridge candidate adds one lvt nfet with its gate on `rst` across each xC, from n_k to n_k+1 and from n9 to `top`. Device areas are those of one finger with 0.29 um diffusions (ad = 0.29 W, pd = 2 (W + 0.29)), as for the drawn 1 um device.
 
-The corners are tt (1.8 V, 27 C), ss (1.62 V, 125 C, cap high), ff (1.98 V, -40 C, cap low), ss -40 C at 1.62 V and ff 125 C at 1.98 V. Each job first runs the `weights` bench on the candidate's ladder at its corner. These weights give the LSB (vdd times their sum over 256, 5.42 mV at ss and 6.32 mV at ff for the chosen device in run 1), the ratio extremes, and the decisions of the calibration sequence.
+The corners are tt (1.8 V, 27 C), ss (1.62 V, 125 C, cap high), ff (1.98 V, -40 C, cap low), ss -40 C at 1.62 V and ff 125 C at 1.98 V. The weights at the job's corner give the LSB (vdd times their sum over 256, 5.42 mV at ss and 6.32 mV at ff for the chosen device in run 1), the ratio extremes, and the decisions of the calibration sequence.
 
 The study deck then runs one transient with the bottom plates driven by sources through 1 kOhm and with rst and the plates changing on 5 ns cycles.
 
 1. Offset trim and its check with the code held: two resets with every bit low.
 2. For b4 to b10, the down measurement (reset with b_i high, b_i switched low, the bits below tried high one per cycle) and the up measurement (reset with b_i low and the bits below high, b_i switched high, the bits below tried low). The decisions are those a comparator takes on that corner's weights.
 3. Eleven resets with every bit low, each followed by one bit's settled step, and a reset after the last step.
-4. Four rail cases: every floating node, `top` and `rep` are forced for one cycle by ideal switches to vss, to vdd, and alternately (n0 at vss or at vdd first), and released as rst rises.
+4. Four rail cases: every floating node, `top` and `rep` are forced for one cycle by ideal switches to vss, to vdd, and alternately (n0 at vss or at vdd first), and released as rst rises. In runs 1 to 5 the switches of n0 to n9 reached no source, so only `top` and `rep` were forced (Rail case of the study).
 5. The droop state below.
 
 At each reset the plates move to the next reset state as rst rises, so every node starts from where the previous measurement left it. The residue |v - vcm| of every node is read at the end of each cycle of a 160-cycle window; a window of N cycles ends at the N-th mark. The window of a candidate is the shortest N after which `top` stays below 0.1 LSB at ss, ss -40 C, tt and ff. Run 4 repeats the sequence with real 22-cycle windows and gives the same residue at `top` (0.0385 LSB at ss -40 C, against 0.0384 LSB at the 22nd mark in run 1).
@@ -48,7 +58,7 @@ The droop state is the measurement of b10 upwards: reset with b10 low and b9 to 
 
 ## Candidates
 
-Window in cycles of 5 ns and in ns; residue of `top` in LSB at that window; droop in LSB; ratio extremes over tt, ss and ff and the smaller margin to the window [1.834008, 1.909091]. For every candidate that margin is r_max minus the largest ratio, which is at ff, link 1 (link 2 for the two bridged 2 um candidates). All figures are from run 1. A figure past its limit is marked (fails).
+These are the study's record at 22 cycles. Its rail cases forced only `top` and `rep`, so the rails column and the window hold for the calibration transitions alone. Window in cycles of 5 ns and in ns; residue of `top` in LSB at that window; droop in LSB; ratio extremes over tt, ss and ff and the smaller margin to the window [1.834008, 1.909091]. For every candidate that margin is r_max minus the largest ratio, which is at ff, link 1 (link 2 for the two bridged 2 um candidates). All figures are from run 1. A figure past its limit is marked (fails).
 
 | reset device, W/L in um | bridges, W/L | window | every node and `rep` closed | ss 125 C | ss -40 C | tt | ff | droop ss 125 C | droop ff 125 C | ratio min / max | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -107,7 +117,7 @@ The short lvt device is weak at ss -40 C. The drawn 1/0.15 needs 103 cycles ther
 
 The droop grows with the width and hardly falls with the length beyond 0.25 um: 0.021 to 0.024 LSB at ff 125 C for 1 um of width at L = 0.25 to 1 um, and 0.052 to 0.054 LSB for 2 um (run 1). At L = 0.15 um it is much larger and not proportional to the width (0.062 LSB at 1 um, 0.189 LSB at 1.5 um). The lowest node is -0.140 V for the drawn device at ff 125 C, not the -0.18 V of DR13, and its droop is 0.062 LSB rather than 0.1 LSB.
 
-The rail cases and the calibration transitions need nearly the same window. For the drawn device the calibration needs 103 cycles and the rails 100, and for the chosen one 19 and 20 (run 1).
+The rail cases and the calibration transitions need nearly the same window. For the drawn device the calibration needs 103 cycles and the rails 100, and for the chosen one 19 and 20 (run 1). With every node forced, the rails of the chosen device need 56 cycles at `top` and 61 on every node (run 6), so this finding does not hold.
 
 Bridges shorten the window about twice, not 4.6 times (49 to 24 cycles for 1/0.35, 20 to 13 for 2/0.35). They remove the alternating mode, but the uniform settling of the calibration transitions and of the rail cases still runs through the reset devices alone. The replica `rep` has no bridge, so with bridges it keeps the slow reset of its own device: from the rails it is at 0.45 LSB after 13 cycles at ss -40 C for the 2/0.35 device (run 1). Series devices are slow at ss -40 C; two 1/0.15 in series do not close within 160 cycles.
 
@@ -129,6 +139,20 @@ The shorter windows cost margin elsewhere. Lvt 3/0.35 closes in 12 cycles, but i
 
 The residue is read before rst falls, so the release pedestal and the comparator's kickback are not in these figures. The plates are driven by sources through 1 kOhm, not by the switches. The device areas are those of one finger; the extracted areas of the new layout, or a two-finger device with a shared drain on the node, change the drain capacitance and the junction part of the leakage. The crossings ff 125 C at 1.62 V and the passive cross corners were not run, and the mismatch rows rest on ten seeds each.
 
-## Window in the design
+## Rail case of the study
 
-The `reset` bench on the extracted `cxdac` starts every floating node, `top`, `rep` and the trim node `t` from alternating rails through `.ic`, with the reset devices switched on at the same instant. The nodes tied to `vss` are pulled up hard, because their reset device then has its source on the node, and through the series capacitors they lift their neighbours above `vdd`. Those neighbours are discharged only by a device with its source at `vcm` and a gate drive of vdd/2, so they slew. On the drawn 2/0.35 device this case needs about 200 ns at ss, 125 C and about 350 ns at ss, -40 C to come within 0.1 LSB on every node, more than the 22 cycles that the study's rail case gave. The window of the design is therefore 80 cycles (400 ns), with the comparator clocked in cycles 79 and 80. At that window the bench gives a residue of 4.2e-5 LSB at ss, under 1e-6 LSB at tt and ff, and 6.9e-4 LSB at ss, -40 C (`signoff sim signoff/cxdac.toml reset`, with `--at temp=-40` for the last). The droop does not depend on the window.
+The study's rail case closed in 22 cycles because it never put n0 to n9 on the rails. In the study deck of runs 1 to 5, the switch that forces node n_k connects it to a net f_k, while the driver's rail sources drive the nets fn0 to fn9. The nets f0 to f9 reach nothing else, so only `top` and `rep`, whose nets ftop and frep match, were forced. The link nodes started each rail case from the previous reset, near `vcm`, with a share of the step of `top`. At the start of the alternating case with `top` at vss, n9 was at 0.37 V and n0 at 0.80 V (run 7). The four rail cases were thus two, `top` at vss or at vdd, and the slowest node was n9, next to `top`. This commit connects the switches to fn0 to fn9, and `tests/reset_study.test` checks that every force switch of the deck reaches the rail source of its node.
+
+Each run below starts every node from alternating rails except where noted, and the table gives the cycles of 5 ns after which a node stays within 0.1 LSB of `vcm` at ss, -40 C. For runs 6 and 7 it is the worst of the four rail cases.
+
+| set-up | n0 | n1 | n2 | n3 | n4 | n5 | n6 | n7 | n8 | n9 | `top` | `rep` | `t` |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| study deck of runs 1 to 5, only `top` and `rep` forced (run 7) | 1 | 1 | 2 | 4 | 6 | 7 | 10 | 14 | 21 | 22 | 20 | 13 | - |
+| study deck, every node forced (run 6) | 49 | 54 | 57 | 59 | 60 | 61 | 61 | 61 | 61 | 60 | 56 | 13 | - |
+| `reset` bench, both polarities (run 8) | 49 | 54 | 57 | 60 | 61 | 61 | 61 | 61 | 61 | 60 | 57 | 28 | 42 |
+
+Run 7 gives the record's figures on the present ladder and the headers of `make headers`: 19 cycles for the calibration, 20 for the rails at `top` and 22 on every node, against 19, 20 and 22 in run 1. The retune of the ladder and the corner headers therefore do not explain the difference. With the switches connected (run 6), the alternating cases need 61 cycles at ss, -40 C, and from vss or vdd alone every node closes within 15. The bench (run 8) then agrees with run 6 within one cycle on every node of the ladder and on `top`, at ss, -40 C and at ss, 125 C. The study's other departures from the bench are its plates on sources through 1 kOhm, all plates low rather than b10 low and the rest high, no trim node, `rb` tied to `vss`, no comparator and its LSB of 5.41 mV against the bench's 5.01 mV. Together they move no node of the ladder by more than one cycle. Only `rep` differs by more, 28 cycles in the bench against 13. In the bench it also carries the trim node, which starts from a rail and reaches `rep` through one unit.
+
+At 22 cycles and ss, -40 C, run 6 leaves n9 at 125 LSB and `top` at 25 LSB. The bench with its window shortened to 110 ns gives a residue of 134 LSB (run 10). At ss, 125 C the rails need 37 cycles in run 6 and 186 ns on n6 in run 8. At 80 cycles run 6 leaves at most 6.1e-4 LSB (n6 at ss, -40 C), and the bench gives 6.2e-4 LSB (run 9). The calibration transitions of run 6 close at `top` in 19 cycles, as in run 1.
+
+The window of 80 cycles therefore rests on the rail case, with 19 cycles of margin over the 61 that the slowest node needs at ss, -40 C. The findings and the choice above compare candidates by a rail case that forced only `top` and `rep`. Only the chosen device was run again with every node forced.
