@@ -8,7 +8,7 @@ The study chose a window of 22 cycles (110 ns), with the comparator clocked in c
 
 ## Runs
 
-All commands run from the repository root after `make` and `make headers`, which write the extracted ladder and the corner headers that the study reads (options `-ladder` and `-headers`). Each run uses one ngspice thread per job and two jobs at a time. Runs 1 to 5 ran on the ladder and the study deck of commit c706ba6, and runs 6 to 11 on the ladder and the cells of this commit.
+All commands run from the repository root after `make` and `make headers`, which write the extracted ladder and the corner headers that the study reads (options `-ladder` and `-headers`). Each run uses one ngspice thread per job and two jobs at a time. Runs 1 to 5 ran on the ladder and the study deck of commit c706ba6, and runs 6 to 11 on the ladder, the cells and the study deck of commit a9e1343.
 
 | run | command | time |
 |---|---|---|
@@ -141,7 +141,7 @@ The residue is read before rst falls, so the release pedestal and the comparator
 
 ## Rail case of the study
 
-The study's rail case closed in 22 cycles because it never put n0 to n9 on the rails. In the study deck of runs 1 to 5, the switch that forces node n_k connects it to a net f_k, while the driver's rail sources drive the nets fn0 to fn9. The nets f0 to f9 reach nothing else, so only `top` and `rep`, whose nets ftop and frep match, were forced. The link nodes started each rail case from the previous reset, near `vcm`, with a share of the step of `top`. At the start of the alternating case with `top` at vss, n9 was at 0.37 V and n0 at 0.80 V (run 7). The four rail cases were thus two, `top` at vss or at vdd, and the slowest node was n9, next to `top`. This commit connects the switches to fn0 to fn9, and `tests/reset_study.test` checks that every force switch of the deck reaches the rail source of its node.
+The study's rail case closed in 22 cycles because it never put n0 to n9 on the rails. In the study deck of runs 1 to 5, the switch that forces node n_k connects it to a net f_k, while the driver's rail sources drive the nets fn0 to fn9. The nets f0 to f9 reach nothing else, so only `top` and `rep`, whose nets ftop and frep match, were forced. The link nodes started each rail case from the previous reset, near `vcm`, with a share of the step of `top`. At the start of the alternating case with `top` at vss, n9 was at 0.37 V and n0 at 0.80 V (run 7). The four rail cases were thus two, `top` at vss or at vdd, and the slowest node was n9, next to `top`. Commit a9e1343 connects the switches to fn0 to fn9, and `tests/reset_study.test` checks that every force switch of the deck reaches the rail source of its node.
 
 Each run below starts every node from alternating rails except where noted, and the table gives the cycles of 5 ns after which a node stays within 0.1 LSB of `vcm` at ss, -40 C. For runs 6 and 7 it is the worst of the four rail cases.
 
