@@ -32,7 +32,7 @@ let strobes = first + 2 + steps
 alter vx dc = range
 let stop_at = 5.5n + 5n * first
 stop when time > $&stop_at
-tran 10p 200n
+tran 10p 400n
 
 let supply = v(vdd)[0]
 let half = supply / 2
@@ -101,6 +101,70 @@ if failed eq 0
   let width_mv = (hi - lo) * 1000
   echo "flip found within an interval of $&width_mv mV of vx"
   echo "dac_offset_mv = $&dac_offset_mv"
+end
+
+* trim code search, two strobes a code: the first settles rep after the
+* code moves, the second decides
+if failed eq 0
+  alter vx dc = 0
+  let code = 0
+  let trial = 64
+  let bit = 6
+  let k = k + 1
+  while bit ge 0
+    foreach index 0 1 2 3 4 5 6
+      let level = supply * (floor((code + 2^bit) / 2^$index) - 2 * floor((code + 2^bit) / 2^($index + 1)))
+      alter vt$index dc = level
+    end
+    let k = k + 2
+    delete all
+    let stop_at = 5.5n + 5n * k
+    stop when time > $&stop_at
+    resume
+    let last = length(time) - 1
+    let decision = v(outp)[last] gt half
+    let trial = code + 2^bit
+    echo "trim code $&trial decision $&decision"
+    if decision
+      let code = code + 2^bit
+    end
+    let bit = bit - 1
+  end
+  let trim_code = code
+  echo "trim_code = $&trim_code"
+
+  * rep at the flip code and at both ends, each read just before a rising edge
+  compose ends values 0 0 0
+  let slot = 0
+  foreach reading flip low high
+    let target = trim_code
+    if slot eq 1
+      let target = 0
+    end
+    if slot eq 2
+      let target = 127
+    end
+    foreach index 0 1 2 3 4 5 6
+      let level = supply * (floor(target / 2^$index) - 2 * floor(target / 2^($index + 1)))
+      alter vt$index dc = level
+    end
+    let k = k + 2
+    delete all
+    let stop_at = 2.4n + 5n * k
+    stop when time > $&stop_at
+    resume
+    let last = length(time) - 1
+    let ends[slot] = v(rep)[last]
+    let slot = slot + 1
+  end
+  let trim_low_mv = (ends[0] - ends[1]) * 1000
+  let trim_high_mv = (ends[2] - ends[0]) * 1000
+  let trim_margin_mv = trim_low_mv
+  if trim_high_mv lt trim_low_mv
+    let trim_margin_mv = trim_high_mv
+  end
+  echo "rep at the flip code: $&trim_low_mv mV above code 0, $&trim_high_mv mV below code 127"
+  echo "trim_margin_mv = $&trim_margin_mv"
 end
 .endc
 .end

@@ -1,8 +1,9 @@
 trim: shift of rep for trim codes, each after a fresh reset with the code held
 
 * every code starts from the operating point with rst high, where the trim
-* plates sit at mid-code (64); rst falls at 20 ns and the plates move to the
-* code. rep is read at 35 ns. b0 rises at 40 ns, which gives w0 at top.
+* plates sit at the held code (15); rst falls at 20 ns and the plates move to
+* the code. rep is read at 35 ns and its shift is taken against mid-code
+* (64). b0 rises at 40 ns, which gives w0 at top.
 * the comparator loads top and rep, held in reset with clk low, because
 * the bench reads settled levels and no decision
 xdut b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst t6 t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac

@@ -20,6 +20,7 @@ namespace eval cxdac {
     variable load_width 0.42
     variable load_fingers 3
     variable load_y 71.0
+    variable held 15
 }
 
 proc cxdac::size {cell} {
@@ -130,6 +131,7 @@ proc cxdac::main {} {
     variable rep_y1
     variable rep_y2
     variable load_y
+    variable held
     set pitch_y $iwacx::pitch_y
     set rail $iwacx::rail_w
     set signal_y [iwacx::signal_y]
@@ -170,15 +172,15 @@ proc cxdac::main {} {
     set bottom [expr {2 * $pitch_y}]
     set top [expr {13 * $pitch_y}]
     # a gate row per q net in the order of their lanes in the bank, so that
-    # each row meets or jogs down to its own; the top bit sits at mid-code
-    # during reset through a nor with rst, the others are held low by nands
-    set bits [dict size $q_lanes]
+    # each row meets or jogs down to its own. during reset the plates sit at
+    # the held code: its bits are held high by nors with rst, the others low
+    # by nands with rstb
     set nets [lsort -real -index 1 [lmap {net ys} $q_lanes {list $net [tcl::mathfunc::min {*}$ys]}]]
     set gates {}
     foreach item $nets {
         set net [lindex $item 0]
         regexp {\[(\d+)\]} $net -> k
-        lappend gates [list [expr {$k == $bits - 1 ? "nor2" : "nand2"}] trim\[$k\] $net]
+        lappend gates [list [expr {($held >> $k) & 1 ? "nor2" : "nand2"}] trim\[$k\] $net]
     }
     set trim_top [expr {$trim_y + (1 + [llength $gates]) * $pitch_y}]
 

@@ -33,15 +33,17 @@ xsw9 g9 p9 vref vdd vss bp_switch
 xdrv10 b[10] g10 vdd vss drv_inv
 xsw10 g10 p10 vref vdd vss bp_switch
 
-* trim plates: code 64 while rst is high, trim[6:0] once rst is low
+* trim plates: code 15 while rst is high, trim[6:0] once rst is low; the
+* rise from 15 to the code at release centres the systematic offset of top
+* over rep near code 64
 xrstb rst rstb vdd vss drv_inv
-xgate0 trim[0] rstb h0 vdd vss drv_nand2
-xgate1 trim[1] rstb h1 vdd vss drv_nand2
-xgate2 trim[2] rstb h2 vdd vss drv_nand2
-xgate3 trim[3] rstb h3 vdd vss drv_nand2
+xgate0 trim[0] rst h0 vdd vss drv_nor2
+xgate1 trim[1] rst h1 vdd vss drv_nor2
+xgate2 trim[2] rst h2 vdd vss drv_nor2
+xgate3 trim[3] rst h3 vdd vss drv_nor2
 xgate4 trim[4] rstb h4 vdd vss drv_nand2
 xgate5 trim[5] rstb h5 vdd vss drv_nand2
-xgate6 trim[6] rst h6 vdd vss drv_nor2
+xgate6 trim[6] rstb h6 vdd vss drv_nand2
 xtsw0 h0 q0 vref vdd vss bp_switch
 xtsw1 h1 q1 vref vdd vss bp_switch
 xtsw2 h2 q2 vref vdd vss bp_switch
