@@ -9,13 +9,13 @@ xcmp top rep clk outp outn vdd 0 strongarm
 vclk clk 0 0
 vvdd vdd 0 {vdd}
 vvref vref 0 {vdd}
-vt6 t6 0 {vdd}
+vt6 t6 0 0
 vt5 t5 0 0
 vt4 t4 0 0
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
+vt3 t3 0 {vdd}
+vt2 t2 0 {vdd}
+vt1 t1 0 {vdd}
+vt0 t0 0 {vdd}
 vvcm vcm 0 {vdd/2}
 vrst rst 0 pulse({vdd} 0 10n 0.2n 0.2n 27.8n 40n)
 vb0 b0 0 pulse(0 {vdd} 15n 0.2n 0.2n 20.8n 1u)

@@ -174,35 +174,47 @@ test layout-5.3 {a guard_n cut across both sides is two nets} -body {
 } -result {vdd 2}
 
 
-test layout-6.1 {the trim bank puts each bit's units, the ground group, c_s and the fine units in its slots} -body {
+test layout-6.1 {the trim bank puts each bit's units, the ground units, c_s and the fine units in its slots} -body {
     lassign [probe {trim_bank::slots $trim_bank::ground $trim_bank::fine}] status output
     regexp {result: (.*)} $output -> slots
     set counts {}
-    foreach net {q[0] q[1] q[2] q[3] q[4] q[5] vss rep fine} {
+    foreach net {q[0] q[1] q[2] q[3] q[4] q[5] q[6] vss rep fine} {
         lappend counts [llength [lsearch -exact -all $slots $net]]
     }
     list $status $counts [lsearch -exact $slots rep] [lsearch -exact -all $slots fine] [llength $slots]
-} -result {0 {1 2 4 8 16 32 66 1 2} 133 {134 135} 140}
+} -result {0 {1 2 4 8 16 32 64 6 1 2} 133 {134 135} 140}
 
 test layout-6.2 {a ground group larger than the array fails} -body {
-    said [probe {trim_bank::slots 75 2}] "*141 units do not fit 140 slots*"
+    said [probe {trim_bank::slots 12 2}] "*slots do not fit 140*"
 } -result 1
 
 test layout-6.3 {a row with three q nets fails} -body {
     said [probe {trim_bank::row_flavours {q[5] q[4] q[3] vss}}] "*more than two q nets*"
 } -result 1
 
-test layout-6.4 {the binary groups stay in the first six columns} -body {
+test layout-6.4 {each row holds at most two q nets, and each bit's rows start at or above the rows of the bit below} -body {
     lassign [probe {set slots [trim_bank::slots $trim_bank::ground $trim_bank::fine]
-                    lsort -unique -integer [lmap index [lsearch -glob -all $slots q*] {
-                        expr {$index % $trim_bank::cols}}]}] status output
-    list $status [regexp -line {^result: (.*)$} $output -> columns] $columns
-} -result {0 1 {0 1 2 3 4 5}}
+                    set most 0
+                    for {set row 0} {$row < $trim_bank::rows} {incr row} {
+                        set nets [lrange $slots [expr {$row * $trim_bank::cols}] [expr {($row + 1) * $trim_bank::cols - 1}]]
+                        set most [expr {max($most, [llength [lsort -unique [lsearch -glob -all -inline $nets q*]]])}]
+                    }
+                    set rising 1
+                    for {set k 1} {$k < $trim_bank::bits} {incr k} {
+                        set first [lsearch -exact $slots q\[$k\]]
+                        set below [lindex [lsearch -exact -all $slots q\[[expr {$k - 1}]\]] end]
+                        if {$first < $below} {
+                            set rising 0
+                        }
+                    }
+                    list $most $rising}] status output
+    list $status [regexp -line {^result: (.*)$} $output -> result] $result
+} -result {0 1 {2 1}}
 
-test layout-6.5 {the fine units tie their bottom plates and take rep up} -body {
+test layout-6.5 {c_s takes rep up and t down, the fine units tie their bottom plates and take rep up} -body {
     lassign [probe {lindex [trim_bank::row_flavours {rep fine fine dummy}] 0}] status output
     list $status [regexp {result: (.*)} $output -> flavours] $flavours
-} -result {0 1 {{down up} {up tie} {up tie} {tie tie}}}
+} -result {0 1 {{up down} {up tie} {up tie} {tie tie}}}
 
 test layout-7.1 {the dac labels each port of its schematic once, in the top cell} -body {
     set channel [open [file join $root netlist cxdac.spice] r]
@@ -215,10 +227,10 @@ test layout-7.1 {the dac labels each port of its schematic once, in the top cell
                     }}] status output
     regexp -line {^result: (.*)$} $output -> labels
     list $status [expr {[lsort $labels] eq [lsort $ports]}] [llength $labels]
-} -result {0 1 24}
+} -result {0 1 25}
 
 test layout-7.2 {a trim column that leaves the bit column fails} -body {
-    said [probe {set cxdac::trim_y 40.0; cxdac::main}] "*trim column (40.0 to 82.0 um) leaves the bit column*"
+    said [probe {set cxdac::trim_y 40.0; cxdac::main}] "*trim column (40.0 to 88.0 um) leaves the bit column*"
 } -result 1
 
 # common centroid of the built pair, and copies with one finger moved or a
