@@ -143,14 +143,13 @@ Second review
      - Trim plates that do not move after reset leave ``rep`` untrimmed, so
        every reset erases the offset trim, and a code from 0 trims one sign
        only.
-     - In ``cxdac`` the trim plates are gated by ``rst``: a NAND with
-       ``rstb`` for ``trim[4:0]`` and a NOR with ``rst`` for ``trim[5]``
-       hold them at code 32 while ``rst`` is high, and they move to
-       ``trim[5:0]`` once the reset devices have opened.
+     - In ``cxdac`` the trim plates are gated by ``rst``: NORs with ``rst``
+       for ``trim[3:0]`` and NANDs with ``rstb`` for ``trim[6:4]`` hold them
+       at code 15 while ``rst`` is high, and they move to ``trim[6:0]`` once
+       the reset devices have opened (DR17 gives the held code).
      - The ``trim`` bench starts every code from the reset state with the
-       code held and reads ``rep`` after the release: 31 steps up and 32
-       down from code 32, step 0.213 to 0.226 w0 over tt, ss and ff in the
-       CI run of commit c98cd76.
+       code held and reads ``rep`` after the release, against code 64.
+       Figures are in the README's results.
        ``trim_residue_mv`` comes with ``calib`` (``iwacx:bench:calib``).
    * - DR12
      - An address change while ``clk`` is high opens a second wordline and
@@ -197,28 +196,27 @@ Third review
        the b4 measurement.
      - The reset study compared wider, longer, stacked and bridged devices;
        2/0.35 um without bridges closes the calibration transitions in 22
-       cycles. The rail case of the ``reset`` bench (alternating rails on
-       every node) needs about 350 ns at ss, -40 C, so the window is 80
-       cycles (400 ns), with the comparator clocked in its last two.
+       cycles in its record. That record's rail case forced only ``top`` and
+       ``rep`` (``doc/reset_study.md``); forced on every node, as in the
+       ``reset`` bench, the rails need 61 cycles (304 ns) at ss, -40 C, so
+       the window is 80 cycles (400 ns), with the comparator clocked in its
+       last two.
      - ``doc/reset_study.md``; the ``reset_residue`` row at every corner in
        CI, and the crossing run at ss, -40 C above.
    * - DR16
      - At ff the b4 measurement range is smaller than a trim residue of
        w0/2.
-     - Six trim bits with a step of at most w0/4 on a divider node
-       (``trim_bank``), and the b4 headroom row of ``calib``.
-     - The ``trim_step`` row (at most 0.226 w0, at ff, in the CI run of
-       commit c98cd76). The range of 8 w0
-       each way, also a row, is out of reach with six binary bits at that
-       step (31 steps up), and stands in ``signoff/pending`` with its best
-       figures. ``b4_headroom_w0`` comes with ``calib``.
+     - Seven trim bits (DR17) with a step of at most w0/4 on a divider
+       node (``trim_bank``), and the b4 headroom row of ``calib``.
+     - The ``trim_step``, ``trim_range_pos`` and ``trim_range_neg`` rows.
+       ``b4_headroom_w0`` comes with ``calib``.
 
 Fourth review
 -------------
 
 The fourth review found DR17 to DR20. DR19 is closed by the retuned ladder
-below. DR17 (seven trim bits), DR18 (majority decisions) and DR20 (droop
-over a calibration conversion) come with the trim and calibration work and
+and DR17 by the seven-bit trim below. DR18 (majority decisions) and DR20
+(droop over a calibration conversion) come with the calibration work and
 have rows in ``signoff/pending`` until then.
 
 .. list-table::
@@ -249,3 +247,18 @@ have rows in ``signoff/pending`` until then.
        residue, the frozen reset noise and the strobe noise left by a
        majority) come with the ``calib`` bench and its ``b4_headroom_w0``
        row (``iwacx:bench:calib``).
+   * - DR17
+     - Six trim bits cannot reach plus and minus 8 w0 at a step of w0/4, and
+       the offset that the trim cancels is one-sided: ``top`` sits above
+       ``rep`` after a reset, and the comparator's threshold on the DAC
+       adds to it.
+     - ``trim[6:0]``: the ground group of ``t`` became the seventh binary
+       group of 64 units, with six ground units left on ``t``. The plates
+       sit at code 15 while ``rst`` is high, so the rise to the code at
+       release lifts ``rep`` by a fixed charge, and the comparator on the
+       DAC flips near code 53 to 62 instead of 102 to 111.
+     - The ``trim_step``, ``trim_range_pos`` and ``trim_range_neg`` rows at
+       tt, ss and ff, and the ``trim_centre`` rows of the ``dac_offset``
+       bench (the flip code at least 6 mV at ``rep`` from both ends of the
+       range, at tt, ss, ff and over 30 samples, each sample's code
+       printed as ``trim_code``).

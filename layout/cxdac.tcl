@@ -6,6 +6,8 @@
 # switches are mirrored so that p faces the trim bank.  Inputs rise to met3
 # tracks down to the bottom edge, and rst and rstb run on met4 over them.
 # the replica's load nfet sits in the trim column above the trim gates.
+# the trim switches have six pfet and two nfet fingers, because q[6] carries
+# 64 units, three times the msb plate, and its plates move at every release.
 
 namespace eval cxdac {
     variable gap 0.3
@@ -140,11 +142,13 @@ proc cxdac::main {} {
     cxc_ladder::main
     trim_bank::main
     bp_switch::draw bp_switch 2 1 0.84
+    bp_switch::draw bp_switch_trim 6 2 0.84
     drv_inv::draw drv_inv 0.84 0.42
     drv_nand2::draw drv_nand2 0.84 0.84
     drv_nor2::draw drv_nor2 1.68 0.42
     set q_lanes $trim_bank::q_lanes
     lassign [size bp_switch] switch_w
+    lassign [size bp_switch_trim] trim_switch_w
     lassign [size drv_inv] inv_w
     lassign [size drv_nand2] gate_w
     lassign [size drv_nor2] nor_w
@@ -159,6 +163,7 @@ proc cxdac::main {} {
     set bank_rst [lindex [pin_centre trim_bank rst] 1]
     set bank_rep [lindex [pin_centre trim_bank rep] 1]
     set vref_x [lindex [pin_centre bp_switch vref] 0]
+    set trim_vref_x [lindex [pin_centre bp_switch_trim vref] 0]
 
     # floorplan
     set cols [expr {[iwacx::design a] + [iwacx::design b]}]
@@ -168,7 +173,7 @@ proc cxdac::main {} {
     set x_driver [expr {$x_switch + $switch_w}]
     set x_edge [expr {$x_driver + $inv_w}]
     set x_trim_switch [expr {$x_edge + $gate_w}]
-    set x_right [expr {$x_trim_switch + $switch_w}]
+    set x_right [expr {$x_trim_switch + $trim_switch_w}]
     set bottom [expr {2 * $pitch_y}]
     set top [expr {13 * $pitch_y}]
     # a gate row per q net in the order of their lanes in the bank, so that
@@ -256,7 +261,7 @@ proc cxdac::main {} {
         lassign $gate kind trim_net q_net
         set y [expr {$trim_y + $row * $pitch_y}]
         iwacx::place drv_$kind gate_$row $x_edge $y
-        place_mirrored bp_switch trim_switch_$row $x_trim_switch $y
+        place_mirrored bp_switch_trim trim_switch_$row $x_trim_switch $y
         input $trim_net $stub_x [expr {$y + $signal_y}] [expr {$stub_x + 0.91 + $track_pitch * ($row - 1)}]
         if {$kind eq "nor2"} {
             set b_y [expr {$y + $nor_b}]
@@ -345,7 +350,7 @@ proc cxdac::main {} {
 
     # vref: both switch rails up to a met2 line along the top edge
     set vref_bit [expr {$x_switch + $vref_x}]
-    set vref_trim [expr {$x_right - $vref_x}]
+    set vref_trim [expr {$x_right - $trim_vref_x}]
     iwacx::via via1 $vref_bit [expr {$top - 0.4}]
     iwacx::via via1 $vref_trim [expr {$trim_top - 0.5}]
     iwacx::rect metal2 [expr {$vref_bit - 0.25}] [expr {$top - 0.65}] [expr {$vref_bit + 0.25}] $ladder_h

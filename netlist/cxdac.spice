@@ -1,3 +1,15 @@
+* trim switch: six pfet fingers from vref to p, two nfet fingers from p to vss
+.subckt bp_switch_trim in p vref vdd vss
+xp1 p in vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xp2 p in vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xp3 p in vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xp4 p in vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xp5 p in vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xp6 p in vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xn1 p in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xn2 p in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+.ends
+
 * dac block: the c-xc ladder, a driver and a bottom-plate switch per bit,
 * and the offset trim on rep, gated to mid-code while rst is high
 .subckt cxdac b[10] b[9] b[8] b[7] b[6] b[5] b[4] b[3] b[2] b[1] b[0] rst trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] top rep vcm vref vdd vss
@@ -44,12 +56,12 @@ xgate3 trim[3] rst h3 vdd vss drv_nor2
 xgate4 trim[4] rstb h4 vdd vss drv_nand2
 xgate5 trim[5] rstb h5 vdd vss drv_nand2
 xgate6 trim[6] rstb h6 vdd vss drv_nand2
-xtsw0 h0 q0 vref vdd vss bp_switch
-xtsw1 h1 q1 vref vdd vss bp_switch
-xtsw2 h2 q2 vref vdd vss bp_switch
-xtsw3 h3 q3 vref vdd vss bp_switch
-xtsw4 h4 q4 vref vdd vss bp_switch
-xtsw5 h5 q5 vref vdd vss bp_switch
-xtsw6 h6 q6 vref vdd vss bp_switch
+xtsw0 h0 q0 vref vdd vss bp_switch_trim
+xtsw1 h1 q1 vref vdd vss bp_switch_trim
+xtsw2 h2 q2 vref vdd vss bp_switch_trim
+xtsw3 h3 q3 vref vdd vss bp_switch_trim
+xtsw4 h4 q4 vref vdd vss bp_switch_trim
+xtsw5 h5 q5 vref vdd vss bp_switch_trim
+xtsw6 h6 q6 vref vdd vss bp_switch_trim
 xtrim q6 q5 q4 q3 q2 q1 q0 rep rst vcm vss trim_bank
 .ends

@@ -103,7 +103,7 @@ fault `shield_gone` draws link 5 without its shield, and sign-off requires
 | `guard_p` | P+ substrate ring on `vss` under a met1 ring |
 | `guard_n` | N-well ring with an N+ tap on `vdd` under a met1 ring |
 | `cap_small` | one 2 um by 2 um `sky130_fd_pr__cap_mim_m3_1` on a 5.0 um by 3.54 um pitch |
-| `trim_bank` | the offset trim of `rep`: six binary groups of 63 small units and a ground group of 66 on the floating node `t`, one unit from `t` to `rep`, two units from `rep` to `vss`, the reset device of `t`, a dummy ring and a met1 shield |
+| `trim_bank` | the offset trim of `rep`: seven binary groups of 1 to 64 small units and six ground units on the floating node `t`, one unit from `rep` to `t` (`c_s`), two units from `rep` to `vss`, the reset device of `t`, a dummy ring and a met1 shield |
 | `diff_pair` | the comparator's input pair: eight fingers a side of nfet 4/0.5 um in the row dummy, 4 `inp`, 8 `inn`, 4 `inp`, dummy, in islands of two fingers around a shared drain, with a P tap at each end |
 | `strongarm` | the comparator below |
 | `cxdac` | the DAC block below |
@@ -121,7 +121,7 @@ both rails.
 | --- | --- | --- |
 | `b[10:0]` | in | bit controls; high puts the bottom plate on `vref` |
 | `rst` | in | high resets every floating node, `top`, `rep` and `t` to `vcm` |
-| `trim[5:0]` | in | offset trim code on `rep` |
+| `trim[6:0]` | in | offset trim code on `rep`; the flip of the comparator lies near code 64 |
 | `top` | out | comparator node |
 | `rep` | out | replica node for the comparator's other input |
 | `vcm` | in | reset level, vdd/2 |
@@ -131,10 +131,16 @@ both rails.
 The ladder sits at the origin. To its right, the switch of bit k sits in
 ladder row k + 2, so that its `p` meets the ladder's `p[k]`, with its
 inverter mirrored against it. The trim column beside it holds the `rstb`
-inverter, a NOR of `trim[5]` and `rst` and five NANDs of `trim[4:0]` and
-`rstb`, each driving a switch whose plate runs to `trim_bank`. While `rst` is
-high the trim plates sit at code 32, and they move to `trim[5:0]` once the
-reset devices have opened, so a held code acts again after every reset.
+inverter, four NORs of `trim[3:0]` and `rst` and three NANDs of `trim[6:4]`
+and `rstb`, each driving a switch whose plate runs to `trim_bank`, in the
+order of the bank's lanes from the bottom. While `rst` is high the trim
+plates sit at the held code 15, and they move to `trim[6:0]` once the reset
+devices have opened, so a held code acts again after every reset. The rise
+from 15 to the code is a fixed charge on `rep` at every release. It centres
+the systematic offset: after a reset with the bits low `top` sits about
+11 mV above `rep`, and with the comparator's threshold on the DAC `rep` must
+rise 38 to 47 trim steps, so the comparator flips near code 53 to 62 instead
+of 102 to 111 with the plates held at 64 (`dac_offset`, below).
 `guard_n` encloses both columns and `guard_p` encloses `guard_n`. `rep` runs
 from the ladder's band to the trim bank on met4 over `vss` metal. The ports
 `b`, `trim` and `vss` are on the bottom edge, `vcm`, `rst`, `vref` and `vdd`
@@ -145,9 +151,15 @@ Every floating node is reset by one `nfet_01v8_lvt` of 2/0.35 um in a window
 of 80 cycles of 5 ns (400 ns), with the comparator clocked in the last two.
 `doc/reset_study.md` compares the candidates. Each switch has two pfet
 fingers and one nfet finger, from the sweep of `doc/switch_sizing.md`. The
-trim step of at most w0/4 is far under the smallest MIM on `rep`, so the six
-trim bits drive the divider node `t` of `trim_bank`, which reaches `rep`
-through one small unit, and the ground group on `t` sets the step.
+trim step of at most w0/4 is far under the smallest MIM on `rep`, so the
+seven trim bits drive the divider node `t` of `trim_bank`, which reaches
+`rep` through one small unit (`c_s`), and the capacitance of `t` sets the
+step. The groups fill the bank from `q[0]` at the bottom to `q[6]`, at most
+two a row, so that each meets its switch row or jogs down to it. `c_s` has
+its top plate on `rep` and its bottom plate on `t`, because with the plates
+the other way the `q[6]` units below it coupled 0.19 fF to `rep` and made
+bit 6 0.74 w0 too heavy. Six ground units on `t` hold the step below
+0.25 w0 at the carry into bit 6.
 
 `rep` must follow `top` both in capacitance and in speed, because the
 comparator kicks both nodes by about 16 LSB of common mode at every
