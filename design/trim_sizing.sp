@@ -2,8 +2,8 @@ trim sizing: step of the trim at rep in units of w0 at top
 * run by make trim from the repository root, on build/extracted/cxc_ladder.spice
 * and both netlist/trim_bank.spice and build/extracted/trim_bank.spice
 * phases of 200 ns, each a reset and a step 10 ns after the release: p[0] for
-* w0, q[0] from code 0, and code 32 to code 0 and to code 63, as the trim
-* plates sit at mid-code during reset
+* w0, q[0] from code 0, and code 32 to code 0 and to code 63 of the six lower
+* bits, with q[6] held at vss as the ground group of the six-bit bank was
 .control
 set num_threads=1
 foreach bank netlist/trim_bank.spice build/extracted/trim_bank.spice
@@ -13,7 +13,7 @@ foreach bank netlist/trim_bank.spice build/extracted/trim_bank.spice
     circbyline .include build/extracted/cxc_ladder.spice
     circbyline .include $bank
     circbyline xladder p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 top rep 0 rst vcm 0 cxc_ladder
-    circbyline xbank q5 q4 q3 q2 q1 q0 rep rst vcm 0 trim_bank
+    circbyline xbank 0 q5 q4 q3 q2 q1 q0 rep rst vcm 0 trim_bank
     circbyline vvcm vcm 0 {vdd/2}
     circbyline vp10 p10 0 0
     circbyline vp9 p9 0 0

@@ -256,7 +256,9 @@ have rows in ``signoff/pending`` until then.
        group of 64 units, with six ground units left on ``t``. The plates
        sit at code 15 while ``rst`` is high, so the rise to the code at
        release lifts ``rep`` by a fixed charge, and the comparator on the
-       DAC flips near code 53 to 62 instead of 102 to 111.
+       DAC flips near code 53 to 62 instead of 102 to 111. The trim
+       switches have six pfet and two nfet fingers, so that ``rep`` settles
+       before the first clock edge after the release.
      - The ``trim_step``, ``trim_range_pos`` and ``trim_range_neg`` rows at
        tt, ss and ff, and the ``trim_centre`` rows of the ``dac_offset``
        bench (the flip code at least 6 mV at ``rep`` from both ends of the

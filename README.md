@@ -42,7 +42,7 @@ Other targets:
 | `make device` | reruns `design/device.sp` and rewrites `design/device.txt` |
 | `make load` | reruns `design/load.sp` on the extracted `strongarm` and rewrites `design/load.txt`, the comparator's load on `top` against the step of `top` |
 | `make lef` | copies the built LEF view to the committed `lef/cxdac.lef`, which the `rebuilt` check of sign-off compares with `build/lef/cxdac.lef` |
-| `make trim` | runs `design/trim_sizing.sp`: the trim step and the range of each sign in units of w0 at tt, ss and ff, on the schematic and the extracted `trim_bank` |
+| `make trim` | runs `design/trim_sizing.sp`: the trim step and the range of the six lower bits in units of w0 at tt, ss and ff, on the schematic and the extracted `trim_bank` |
 | `make headers` | writes the corner headers that `design/reset_study.tcl` reads |
 | `make check-layout` | runs the layout check `check/layout.py` on the built `cxc_ladder` and `cxdac` |
 
@@ -149,8 +149,13 @@ written by `make lef` from the built GDS.
 
 Every floating node is reset by one `nfet_01v8_lvt` of 2/0.35 um in a window
 of 80 cycles of 5 ns (400 ns), with the comparator clocked in the last two.
-`doc/reset_study.md` compares the candidates. Each switch has two pfet
-fingers and one nfet finger, from the sweep of `doc/switch_sizing.md`. The
+`doc/reset_study.md` compares the candidates. Each bit switch has two pfet
+fingers and one nfet finger, from the sweep of `doc/switch_sizing.md`. Each
+trim switch has six pfet fingers and two nfet fingers, because `q[6]`
+carries 64 small units (about 0.6 pF, three times the MSB plate) and the
+trim plates move at every release. With the bit switch's size, `rep` was
+still about 1 LSB from its final level at the first clock edge after the
+release, and `kickback` read 0.49 to 0.54 LSB. The
 trim step of at most w0/4 is far under the smallest MIM on `rep`, so the
 seven trim bits drive the divider node `t` of `trim_bank`, which reaches
 `rep` through one small unit (`c_s`), and the capacitance of `t` sets the
