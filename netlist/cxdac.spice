@@ -11,7 +11,7 @@ xn2 p in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 .ends
 
 * dac block: the c-xc ladder, a driver and a bottom-plate switch per bit,
-* and the offset trim on rep, gated to mid-code while rst is high
+* and the offset trim on rep, gated to the held code while rst is high
 .subckt cxdac b[10] b[9] b[8] b[7] b[6] b[5] b[4] b[3] b[2] b[1] b[0] rst trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] top rep vcm vref vdd vss
 xladder p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 top rep rb rst vcm vss cxc_ladder
 
