@@ -46,7 +46,7 @@ Architecture review
        reset with it; a five-bit trim on ``rep`` is searched first; the
        comparator is clocked during reset; the engine stops on a saturated
        direction.
-     - ``cxc_ladder`` holds ``rep`` (11 units and two small units in the trim bank, its own lvt reset device), and
+     - ``cxc_ladder`` holds ``rep`` (11 units and three small units in the trim bank, its own lvt reset device), and
        its LVS runs in every sign-off. Not built yet: ``cmp``, the trim, and
        the engine cases at plus and minus 4 w0.
    * - DR4
@@ -253,7 +253,7 @@ have rows in ``signoff/pending`` until then.
        ``rep`` after a reset, and the comparator's threshold on the DAC
        adds to it.
      - ``trim[6:0]``: the ground group of ``t`` became the seventh binary
-       group of 64 units, with six ground units left on ``t``. The plates
+       group of 64 units, with five ground units left on ``t``. The plates
        sit at code 15 while ``rst`` is high, so the rise to the code at
        release lifts ``rep`` by a fixed charge, and the comparator on the
        DAC flips near code 53 to 62 instead of 102 to 111. The trim

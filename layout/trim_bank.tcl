@@ -19,8 +19,8 @@ namespace eval trim_bank {
     variable cols 7
     variable bits 7
     variable rows 20
-    variable ground 6
-    variable fine 2
+    variable ground 5
+    variable fine 3
     variable base 4.6
     variable shield_y 4.3
     variable device_x 38.9

@@ -1,5 +1,5 @@
 * offset trim bank on rep: bits 0 to 6 of 1 to 64 units from t to q[k],
-* six units from t to vss, c_s of one unit from rep to t, two fine units
+* five units from t to vss, c_s of one unit from rep to t, three fine units
 * from rep to vss, the reset nfet of t, and 62 dummies, 58 in the ring and
 * 4 in the array; all units 2 um by 2 um
 .subckt trim_bank q[6] q[5] q[4] q[3] q[2] q[1] q[0] rep rst vcm vss
@@ -135,10 +135,10 @@ xg2 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xg3 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xg4 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xg5 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xg6 t vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs1 rep t sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xf1 rep vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xf2 rep vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xf3 rep vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xm1 t rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
 xd1 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xd2 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -202,8 +202,4 @@ xd59 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xd60 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xd61 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xd62 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xd63 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xd64 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xd65 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xd66 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends

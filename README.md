@@ -103,7 +103,7 @@ fault `shield_gone` draws link 5 without its shield, and sign-off requires
 | `guard_p` | P+ substrate ring on `vss` under a met1 ring |
 | `guard_n` | N-well ring with an N+ tap on `vdd` under a met1 ring |
 | `cap_small` | one 2 um by 2 um `sky130_fd_pr__cap_mim_m3_1` on a 5.0 um by 3.54 um pitch |
-| `trim_bank` | the offset trim of `rep`: seven binary groups of 1 to 64 small units and six ground units on the floating node `t`, one unit from `rep` to `t` (`c_s`), two units from `rep` to `vss`, the reset device of `t`, a dummy ring and a met1 shield |
+| `trim_bank` | the offset trim of `rep`: seven binary groups of 1 to 64 small units and five ground units on the floating node `t`, one unit from `rep` to `t` (`c_s`), three units from `rep` to `vss`, the reset device of `t`, a dummy ring and a met1 shield |
 | `diff_pair` | the comparator's input pair: eight fingers a side of nfet 4/0.5 um in the row dummy, 4 `inp`, 8 `inn`, 4 `inp`, dummy, in islands of two fingers around a shared drain, with a P tap at each end |
 | `strongarm` | the comparator below |
 | `cxdac` | the DAC block below |
@@ -163,13 +163,13 @@ step. The groups fill the bank from `q[0]` at the bottom to `q[6]`, at most
 two a row, so that each meets its switch row or jogs down to it. `c_s` has
 its top plate on `rep` and its bottom plate on `t`, because with the plates
 the other way the `q[6]` units below it coupled 0.19 fF to `rep` and made
-bit 6 0.74 w0 too heavy. Six ground units on `t` hold the step below
+bit 6 0.74 w0 too heavy. Five ground units on `t` hold the step below
 0.25 w0 at the carry into bit 6.
 
 `rep` must follow `top` both in capacitance and in speed, because the
 comparator kicks both nodes by about 16 LSB of common mode at every
-decision. Statically, 11 units of the ladder and two small units of the trim
-bank put `rep` within 1.4 % of `top` at tt, ss and ff. Dynamically, `top`
+decision. Statically, 11 units of the ladder and three small units of the
+trim bank follow `top` in capacitance. Dynamically, `top`
 reaches most of its capacitance through bottom plates that the bit switches
 hold, so a fast kick moved `top` up to 30 mV more than `rep` and the
 comparator on the DAC needed `top` 15 to 27 mV above `rep` to decide high.
@@ -177,6 +177,15 @@ Eight of the replica's units therefore sit on `rb`, which an always-on nfet
 of three 0.42/0.15 um fingers (gate on `vdd`) holds at `vss`, like a bit
 switch holds its plate. The threshold on the DAC then moved to within about
 2 mV (rows `offset_on_dac` and `kickback` below).
+
+The third small unit on `rep` came with the centred trim. Once the trim
+centred the offset, the balanced edges of `kickback` decided low, where
+they had decided high, and the kick of a low decision read 0.31 to 0.47 LSB
+at ss and ff with two small units. An added capacitance on `rep` in a
+diagnostic copy of the bench moved the worst kick at tt, ss and ff from
+0.23, 0.45 and 0.47 LSB (none) to 0.14, 0.38 and 0.33 LSB (3 fF), 0.16,
+0.23 and 0.05 LSB (9 fF) and 0.25, 0.15 and 0.17 LSB (12 fF), so one more
+2 um unit (about 9 fF) was drawn.
 
 ## Comparator
 
@@ -250,9 +259,9 @@ settled levels and no decision. The `cmp` bench also prints the input noise
 noise is about 0.2 w0, so three sigma of it alone exceeds the b4 range at
 ff, and `signoff/pending` carries the budget to the calib bench.
 
-`kickback` was 0.255 LSB at ss on the first ladder and is 0.241 LSB on the
-retuned one. No change was made to the comparator or the replica for it, and
-the margin is 0.009 LSB.
+`kickback` was 0.255 LSB at ss on the first ladder, with the balanced edges
+deciding high. Its record of attempts is kept in the section on the
+replica above.
 
 `msb_settle` is the slower of the two b10 edges, the rising one at every
 corner. `bit_settle` also times both edges of every lower bit, b0 to b9, one
@@ -304,7 +313,7 @@ parameters n = 8, m = 1, n_msb = 1, r_msb = 2 and epsilon = 0.05, after
 *Design and Implementation of a Digitally Compensated N-Bit C-xC SAR ADC
 Model*, sections 5.2.2 and 5.2.3: r_min 1.834008, r_max 1.909091, r_nom
 1.871549 and x 2.463867. The ladder uses a = 5 and b = 14 units, and `rep`
-is made of 11 units and two small units. `make ratio` takes the extracted
+is made of 11 units and three small units. `make ratio` takes the extracted
 parasitic of each link, the MIM corner parameters of the kit, the drain
 capacitance of the reset device at each corner (`design/device.txt`, 1.262
 fF at tt, 1.406 fF at ss and 1.124 fF at ff from `make device`) and the
