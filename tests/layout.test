@@ -182,7 +182,7 @@ test layout-6.1 {the trim bank puts each bit's units, the ground units, c_s and 
         lappend counts [llength [lsearch -exact -all $slots $net]]
     }
     list $status $counts [lsearch -exact $slots rep] [lsearch -exact -all $slots fine] [llength $slots]
-} -result {0 {1 2 4 8 16 32 64 6 1 2} 133 {134 135} 140}
+} -result {0 {1 2 4 8 16 32 64 5 1 3} 133 {134 135 136} 140}
 
 test layout-6.2 {a ground group larger than the array fails} -body {
     said [probe {trim_bank::slots 12 2}] "*slots do not fit 140*"

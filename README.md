@@ -139,8 +139,9 @@ devices have opened, so a held code acts again after every reset. The rise
 from 15 to the code is a fixed charge on `rep` at every release. It centres
 the systematic offset: after a reset with the bits low `top` sits about
 11 mV above `rep`, and with the comparator's threshold on the DAC `rep` must
-rise 38 to 47 trim steps, so the comparator flips near code 53 to 62 instead
-of 102 to 111 with the plates held at 64 (`dac_offset`, below).
+rise about 40 to 47 trim steps, so the comparator flips near code 51 to 62
+instead of 102 to 111 with the plates held at 64 (`signoff sim` of
+`dac_offset` on commit 68e5eab, and the results below).
 `guard_n` encloses both columns and `guard_p` encloses `guard_n`. `rep` runs
 from the ladder's band to the trim bank on met4 over `vss` metal. The ports
 `b`, `trim` and `vss` are on the bottom edge, `vcm`, `rst`, `vref` and `vdd`
@@ -225,30 +226,37 @@ bench with three hand values in `make test` (`cmp_pelgrom`,
 
 ## Results
 
-`.ci/run` on a clean clone of commit c98cd76 ends `signoff run
+`.ci/run` on a clean clone of commit 3daba23 ends `signoff run
 signoff/cxdac.toml` in SIGNOFF OPEN with only pending rows failing in spec.
 DRC, pex, lef and rebuilt pass for every cell, LVS for every cell but the
 two rings (below), and the three faults are caught. The figures below are
-from that run.
+from that run. (Its `make test` failed one case, layout-6.1, whose expected
+counts had not followed the five ground units and three small units; the
+case was corrected in the next commit.)
 
 | row | limit | tt | ss | ff | over 30 samples |
 | --- | --- | --- | --- | --- | --- |
-| `ratio_min` | at least 1.834008 | 1.85085 | 1.84083 | 1.86079 | 1.84906 (tt) |
-| `ratio_max` | at most 1.909091 | 1.88034 | 1.86975 | 1.89201 | 1.88293 (tt) |
-| `b4_range` (w0) | at least 0.70 | 0.8754 | 0.9754 | 0.7485 | 0.8634 (tt) |
-| `msb_settle` (ns) | at most 5 | 2.464 | 3.471 | 1.818 | 3.586 (ss) |
-| `bit_settle` (ns) | at most 5 | 2.464 | 3.471 | 1.818 | |
-| `dac_area` (um2) | at most 20,000 | 19,449 | | | |
-| `trim_step` (w0) | at most 0.25 | 0.2179 | 0.2126 | 0.2258 | |
-| `trim_range_pos` (w0) | at least 8 | 6.721 | 6.564 | 6.961 | |
-| `trim_range_neg` (w0) | at least 8 | 6.934 | 6.774 | 7.181 | |
+| `ratio_min` | at least 1.834008 | 1.85085 | 1.84085 | 1.86086 | 1.84789 (tt) |
+| `ratio_max` | at most 1.909091 | 1.88034 | 1.86975 | 1.89201 | 1.88292 (tt) |
+| `b4_range` (w0) | at least 0.70 | 0.8755 | 0.9755 | 0.7485 | 0.8652 (tt) |
+| `msb_settle` (ns) | at most 5 | 2.463 | 3.469 | 1.817 | 3.538 (ss) |
+| `bit_settle` (ns) | at most 5 | 2.463 | 3.469 | 1.817 | |
+| `dac_area` (um2) | at most 20,000 | 19,801 | | | |
+| `trim_step` (w0) | at most 0.25 | 0.2313 | 0.2218 | 0.2446 | |
+| `trim_range_pos` (w0) | at least 8 | 13.48 | 13.09 | 14.06 | |
+| `trim_range_neg` (w0) | at least 8 | 13.71 | 13.31 | 14.30 | |
+| `trim_centre` (mV) | at least 6 | 16.24 | 12.65 | 14.73 | 11.52 (tt) |
 | `reset_residue` (LSB) | at most 0.1 | under 1e-6 | 1.8e-4 | under 1e-6 | |
 | `droop` (LSB), at 125 C | at most 0.1 | | 0.0137 | 0.0464 | |
 | `offset` (mV) | -6 to 6 | -0.020 | -0.020 | -0.020 | -1.738 to 2.793 (tt) |
 | `offset_sigma` (mV) | at most 2 | | | | 1.438 (tt) |
 | `cmp_delay` (ns) | at most 1.5 | 0.702 | 1.130 | 0.457 | |
-| `kickback` (LSB) | at most 0.25 | 0.076 | 0.241 | 0.204 | |
-| `offset_on_dac` (mV) | -6 to 6 | -2.883 | -2.361 | -4.325 | |
+| `kickback` (LSB) | at most 0.25 | 0.211 | 0.137 | 0.055 | |
+| `offset_on_dac` (mV) | -6 to 6 | -0.930 | -0.630 | -1.952 | |
+
+The comparator on the DAC flips at trim code 62, 51 and 54 at tt, ss and
+ff, and at codes 44 to 72 over the 30 samples at tt (`trim_code` of the
+`dac_offset` bench).
 
 The `weights`, `settle`, `trim` and `reset` benches load `top` and `rep`
 with the extracted `strongarm`, its clock held low, because they read
