@@ -141,7 +141,8 @@ the systematic offset: after a reset with the bits low `top` sits about
 11 mV above `rep`, and with the comparator's threshold on the DAC `rep` must
 rise about 40 to 47 trim steps, so the comparator flips near code 51 to 62
 instead of 102 to 111 with the plates held at 64 (`signoff sim` of
-`dac_offset` on commit 68e5eab, and the results below).
+`dac_offset` on the seven-bit bank before the held code was set, and the
+results below).
 `guard_n` encloses both columns and `guard_p` encloses `guard_n`. `rep` runs
 from the ladder's band to the trim bank on met4 over `vss` metal. The ports
 `b`, `trim` and `vss` are on the bottom edge, `vcm`, `rst`, `vref` and `vdd`
