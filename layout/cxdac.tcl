@@ -371,28 +371,14 @@ proc cxdac::main {} {
     iwacx::rect metal2 1.3 1.0 [expr {$rst_x + 0.25}] 1.5
     iwacx::rect metal2 [expr {$rst_x - 0.25}] 1.0 [expr {$rst_x + 0.25}] [expr {$bank_rst + 0.25}]
     iwacx::rect metal2 [expr {$rst_x - 0.25}] [expr {$bank_rst - 0.25}] [expr {$x_bank + 0.5}] [expr {$bank_rst + 0.25}]
-    # rst feeds below the nand gates take the stub column; the nor gate of
-    # the top row takes a column of its own past the rstb line, since the
-    # stub column holds the nand inputs in between
-    set low_feeds {}
-    set high_feeds {}
-    foreach b_y $rst_feeds {
-        if {$b_y < [tcl::mathfunc::min {*}$rstb_feeds]} {
-            lappend low_feeds $b_y
-        } else {
-            lappend high_feeds $b_y
-        }
+    # the rst line runs up the stub column, which holds the nand inputs
+    # above it, so every nor row must sit below the nand rows
+    set rst_top [tcl::mathfunc::max {*}$rst_feeds]
+    if {[llength $rstb_feeds] && $rst_top > [tcl::mathfunc::min {*}$rstb_feeds]} {
+        error "a nor row of the held code $held lies above a nand row, where the rst line would cross rstb"
     }
     iwacx::stack $stub_x 1.25 2 4
-    met4_line $stub_x 1.25 $stub_x [tcl::mathfunc::max {*}$low_feeds]
-    if {[llength $high_feeds]} {
-        set rst_high_x [expr {$y_end + 0.9}]
-        iwacx::stack $rst_high_x 1.25 2 4
-        met4_line $rst_high_x 1.25 $rst_high_x [tcl::mathfunc::max {*}$high_feeds]
-        foreach b_y $high_feeds {
-            met4_line $stub_x $b_y $rst_high_x $b_y
-        }
-    }
+    met4_line $stub_x 1.25 $stub_x $rst_top
 
     # rep: the ladder's band on to the trim bank over a met3 vss strip,
     # tied to guard_p at both ends; the strip keeps capm.11 from the trim

@@ -229,6 +229,10 @@ test layout-7.1 {the dac labels each port of its schematic once, in the top cell
     list $status [expr {[lsort $labels] eq [lsort $ports]}] [llength $labels]
 } -result {0 1 25}
 
+test layout-7.3 {a held code whose nor row sits above a nand row fails} -body {
+    said [probe {set cxdac::held 64; cxdac::main}] "*nor row of the held code 64 lies above a nand row*"
+} -result 1
+
 test layout-7.2 {a trim column that leaves the bit column fails} -body {
     said [probe {set cxdac::trim_y 40.0; cxdac::main}] "*trim column (40.0 to 88.0 um) leaves the bit column*"
 } -result 1
