@@ -156,3 +156,58 @@ Run 7 gives the record's figures on the present ladder and the headers of `make 
 At 22 cycles and ss, -40 C, run 6 leaves n9 at 125 LSB and `top` at 25 LSB. The bench with its window shortened to 110 ns gives a residue of 134 LSB (run 10). At ss, 125 C the rails need 37 cycles in run 6 and 186 ns on n6 in run 8. At 80 cycles run 6 leaves at most 6.1e-4 LSB (n6 at ss, -40 C), and the bench gives 6.2e-4 LSB (run 9). The calibration transitions of run 6 close at `top` in 19 cycles, as in run 1.
 
 The window of 80 cycles therefore rests on the rail case, with 19 cycles of margin over the 61 that the slowest node needs at ss, -40 C. The findings and the choice above compare candidates by a rail case that forced only `top` and `rep`. Only the chosen device was run again with every node forced.
+
+## Calibration droop
+
+A calibration decision is the majority of K = 9 strobes, so each state of a measurement lasts K times as long as in a conversion (DR20). Phases d and e of the `reset` bench hold the two lowest-node states of the calibration for K x 55 ns (495 ns), which is the 55 ns window of `droop_lsb` stretched exactly K times. Ten decisions of K strobes of 5 ns would give 450 ns, and the longer window is kept so that the two rows differ by K alone. K is the bench's parameter `strobes`. Each state follows its own 80-cycle reset, and the bench prints the larger change of `top` of the two as `droop_calib_lsb`, together with each state's figure and its lowest node.
+
+| phase | state | lowest node |
+|---|---|---|
+| d | measurement of b10 upwards: b10 high, b9 to b7 kept low, b6 low on trial, b5 to b0 high (the state of `droop_lsb`) | n7 |
+| e | measurement of b4 upwards: b4 high, b3 to b1 kept low, b0 low on trial, b10 to b5 low | n1 |
+
+The decisions of phase e are those of an ideal comparator (`successive` in `design/reset_study.tcl`) on the weights of runs 12 and 13. At both ss and ff, 125 C, w1 + w2 + w3 lies below w4, so b3, b2 and b1 are kept, and b0 is dropped, and n1 is lowest in the b0 trial, when all four lower plates are low. At ss the margin that keeps b1 is only 0.025 w0 (0.26 w0 at ff), so a real decision can drop b1. The held state is then still the lowest that n1 reaches in this measurement.
+
+The two states run in a third transient after the two runs of the rail polarities, so the figures of phases a to c are unchanged. Its time step is limited to 1 ns instead of 0.1 ns, because the holds are slow ramps. At ss, 125 C this moves the b10 figure from 0.1188 LSB (0.1 ns) to 0.1183 LSB. The deck ran in 39 s at ss, 125 C before, against a budget of 10 s, and the third run adds about 8 s (run 17 alone), so run 14 took 44 s.
+
+### Results
+
+| run | command | time |
+|---|---|---|
+| 12 | `signoff sim signoff/cxdac.toml weights --corner ss --at temp=125 --samples 0` | 18 s |
+| 13 | the same with `--corner ff` | 19 s |
+| 14 | `signoff sim signoff/cxdac.toml reset --corner ss --at temp=125 --samples 0` | 44 s |
+| 15 | the same with `--corner ff` | 38 s |
+| 16 | `signoff sim signoff/cxdac.toml reset --samples 0` (tt, ss 125 C, ff -40 C, with the default jobs) | 56 s |
+| 17 | the run deck of run 14 or 15 with the two rail runs removed, the LSB of that run set, and every node read against `vcm` at the end of the fourth and fifth reset, with `ngspice -b` | 8 s each |
+| 18 | `signoff sim signoff/cxdac.toml reset --corner ff --at temp=125 --at rst_low=-0.3 --samples 0 -j 1` | 47 s |
+
+Droop of `top` over 495 ns in LSB, and the lowest node of each state in V. A figure past the 0.1 LSB limit is marked (fails).
+
+| corner | b10 up (d) | lowest, d | b4 up (e) | lowest, e | `droop_calib_lsb` | run |
+|---|---|---|---|---|---|---|
+| ss, 125 C | 0.118 (fails) | n7, -0.143 | 0.0057 | n1, -0.262 | 0.118 (fails) | 14, 16 |
+| ff, 125 C | 0.371 (fails) | n7, -0.144 | 0.0226 | n1, -0.284 | 0.371 (fails) | 15 |
+| tt, 27 C | 0.0206 | n7, -0.146 | 0.0091 | n1, -0.277 | 0.0206 | 16 |
+| ff, -40 C | 0.0058 | n7, -0.143 | 0.0098 | n1, -0.287 | 0.0098 | 16 |
+
+The n7 state decides at every hot corner. Its figure is somewhat less than K times `droop_lsb`, which would give 0.124 LSB at ss and 0.418 LSB at ff, 125 C. Charge lost at n1 reaches `top` through nine links, so the b4 state stays near 0.01 LSB although n1 is 0.12 to 0.14 V lower than n7. At 27 C and below both states are within the limit, The 0.01 LSB of the b4 state there is not leakage, since it is as large at ff, -40 C as at tt, and its cause was not looked into.
+
+### Trials
+
+The node voltages of a state depend only on the plate changes since the reset, because the nodes float between the reset and the state. Every order of the up measurement that reaches the same decisions therefore gives the same nodes, and no order keeps them above `vss`. The up direction subtracts the lower bits from w_i, so its lower plates must fall from a reset with them high. Three trials that leave the layout and the cell netlists unchanged were run instead (run 17, and run 18 for the last). The bench parameters `lift` and `rst_low` apply them from the fourth reset on, so phases a to c and their figures are unchanged.
+
+| trial | lowest node, ss 125 C / ff 125 C | `droop_calib_lsb`, ss 125 C / ff 125 C | residue at the end of the calibration resets | result |
+|---|---|---|---|---|
+| none (design) | n1, -0.262 / -0.284 V | 0.119 / 0.371 (fails) | 1.8e-4 LSB | fails |
+| `lift=0.3`: reset level `vcm` + 0.3 V | n1, +0.043 / +0.014 V | 0.029 / 0.061 | 10.4 LSB at ss, 125 C (fails) | every node above `vss`, but the reset does not close |
+| `lift=0.15`: reset level `vcm` + 0.15 V | n1, -0.112 / -0.137 V (n7 +0.008 V) | 0.028 / 0.053 | 0.013 LSB at ss, 125 C, 3.0 LSB at ss, -40 C (fails) | the reset does not close at ss, -40 C |
+| `rst_low=-0.3`: `rst` at -0.3 V while the nodes float | n1, -0.263 / -0.289 V | 0.022 / 0.047 (0.049 in run 18) | unchanged | meets the row, with a negative `rst` level |
+
+A higher reset level keeps every node above `vss` from a lift of about 0.3 V, but the lvt reset device then passes `vcm` too slowly at 1.62 V, and the 80-cycle window no longer closes (DR15). The lift of 0.15 V that lifts n7 alone meets the droop row at both hot corners and fails the residue at ss, -40 C. With a higher level, the b4 state rises from 0.006 to 0.03 LSB at ss and from 0.023 to 0.05 LSB at ff, in line with more reverse bias on the drain junctions. A low level of -0.3 V on `rst` holds the charge of the nodes below `vss` and leaves the reset window unchanged, so it meets both rows at ss and ff, 125 C (0.022 and 0.049 LSB). It needs an `rst` driver with a supply 0.3 V below `vss`, which the design does not have. None of the three is adopted.
+
+The remaining cures of DR20 change the cells, which these trials leave alone: a reset device that holds the node below `vss` and still closes DR15, or a calibration that keeps every floating node above `vss` by other means.
+
+### Not covered
+
+Only the two states above were held for K conversions. Other states of the up measurements, such as b9 with b8 to b6 kept low and b5 on trial, were not measured. The calibration resets of the trials were read at the end of the window, before `rst` falls. The trials ran at ss and ff, 125 C, and `lift=0.15` also at ss, -40 C. Mismatch was not run.
