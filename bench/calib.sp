@@ -5,20 +5,21 @@ calib: offset trim, bit weight estimation and analog weights on the dac with the
 * bench does. the input pair's noise at that strobe comes from .noise on
 * diff_pair, as in the cmp bench, and the frozen reset noise of top minus
 * rep from .noise on the dac in reset. the second transient is the
-* calibration: the strongarm stays on top and rep as their load with clk
-* low, and every decision is taken by the control script from
-* v(inp) - v(rep) + v(strobe_noise) against the offset of the first
-* transient, at strobes 2.5 ns into each 5 ns cycle. vx carries one value
-* of frozen_noise per reset. a strongarm clocked through the whole
-* calibration would cost about 0.4 s a strobe, past the 60 s of a run.
+* calibration: the strongarm stays on top and rep as their load, clocked
+* only in the last two cycles of each reset window, and every decision is
+* taken by the control script from v(inp) - v(rep) + v(strobe_noise)
+* against the offset of the first transient, at strobes 2.5 ns into each
+* 5 ns cycle. vx carries one value of frozen_noise per reset. a strongarm
+* clocked at every strobe would cost about 0.4 s a strobe, and the run
+* holds over a thousand strobes.
 .param strobe_sigma=0 frozen_sigma=0 clock_start=32.45n
 xdut b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 rst t6 t5 t4 t3 t2 t1 t0 top rep vcm vref vdd 0 cxdac
 xcmp inp rep clk outp outn vdd 0 strongarm
-vx inp top 0
 vvdd vdd 0 {vdd}
 vvref vref 0 {vdd}
 vvcm vcm 0 {vdd/2} ac 1
-vclk clk 0 pulse(0 {vdd} {clock_start} 0.1n 0.1n 2.4n 5n)
+vclk clk clk_windows pulse(0 {vdd} {clock_start} 0.1n 0.1n 2.4n 5n)
+vclk_windows clk_windows 0 pwl(0 0 1 0)
 
 * the control script alters these levels at its stops; each reaches its
 * input through an edge of 50 ps, because a bare step on rst stalls the solver
@@ -28,6 +29,9 @@ c1 out 0 50f
 .ends
 vrst rst_set 0 {vdd}
 xrst rst_set rst edge
+vx x_set 0 0
+xx x_set x_level edge
+ex inp top x_level 0 1
 vb0 b0_set 0 0
 xb0 b0_set b0 edge
 vb1 b1_set 0 0
@@ -79,6 +83,7 @@ vnoise_inn noise_inn 0 {vdd/2}
 vnoise_dp noise_dp 0 {vdd/2}
 vnoise_dn noise_dn 0 {vdd/2}
 inoise_tail noise_tail 0 100u
+rnoise_tail noise_tail 0 1meg
 hnoise_dp noise_out noise_mid vnoise_dp 1
 hnoise_dn noise_mid 0 vnoise_dn -1
 
@@ -101,7 +106,7 @@ set first_plot = $curplot
 alter vx dc = 40m
 save v(inp) v(rep) v(top) v(outp) v(xcmp.xp) v(xcmp.xn) v(xcmp.tail) v(clk)
 stop when time > 41n
-tran 10p 200n 0 30p
+tran 10p 107n 0 30p
 set tran_a = $curplot
 let latch_vth = {$first_plot}.@m.xvth.msky130_fd_pr__nfet_01v8[vth]
 let supply = {$first_plot}.v(vdd)
@@ -164,8 +169,10 @@ if failed
 end
 
 * threshold in v(inp) - v(rep), read just before the last rising edge.
-* the stop stays armed in later analyses unless deleted
+* the transient runs to its end, because a paused one stalls the next
+* after a reset
 delete all
+resume
 let edge_at = 2.45n + 5n * k
 let before_edge = time lt edge_at
 let edge = mean(before_edge) * length(before_edge) - 1
@@ -242,19 +249,21 @@ setplot $tran_a
 let frozen_noise_uv = {$noise_plot}.onoise_total * 1e6
 echo "frozen_noise_uv = $&frozen_noise_uv"
 
-* calibration transient with both noise sources on, the pair back at its
-* starting point
-alter vnoise_inp dc = half
-alter vnoise_inn dc = half
-alter vnoise_dp dc = half
-alter vnoise_dn dc = half
-alter inoise_tail dc = 100u
+* calibration transient with both noise sources on
 let sigma = strobe_noise_uv * 1e-6
 alterparam strobe_sigma = $&sigma
 let sigma = frozen_noise_uv * 1e-6
 alterparam frozen_sigma = $&sigma
 alterparam clock_start = 1
 reset
+
+* the pair is switched off, because a biased pair stalls the solver at the
+* first stop of this transient
+alter vnoise_inp dc = 0
+alter vnoise_inn dc = 0
+alter vnoise_dp dc = 0
+alter vnoise_dn dc = 0
+alter inoise_tail dc = 0
 alter vx dc = 0
 alter vrst dc = supply
 save v(top) v(rep) v(inp) v(vcm) v(strobe_noise) v(frozen_noise) v(rst) v(xdut.xtrim.t)
@@ -262,6 +271,52 @@ save v(top) v(rep) v(inp) v(vcm) v(strobe_noise) v(frozen_noise) v(rst) v(xdut.x
 + v(xdut.xladder.n5) v(xdut.xladder.n6) v(xdut.xladder.n7) v(xdut.xladder.n8) v(xdut.xladder.n9)
 + v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7)
 + v(xdut.p8) v(xdut.p9) v(xdut.p10)
+
+* the comparator is clocked in the last two cycles of every reset window of
+* the trim and bit weight measurements, and the reset opens during its last
+* clock fall, as in the dac_offset bench that centres the trim. the windows
+* follow from the fixed counts of cycles below
+let k_strobes = 9
+let count_strobes = 31
+let window = 80
+let releases = vector(16)
+let releases[0] = window
+let releases[1] = releases[0] + 7 * k_strobes + 3 * count_strobes + window
+let at = releases[1] + 2
+let slot = 2
+let i = 4
+while i le 10
+  foreach up 0 1
+    let releases[slot] = at + window
+    let at = releases[slot] + 1 + i * k_strobes
+    let slot = slot + 1
+  end
+  let i = i + 1
+end
+let edges = vector(256)
+let slot = 0
+while slot lt 16
+  let release_at = 5n * releases[slot] + 2.5n
+  let first = 16 * slot
+  let edges[first] = release_at - 7.6n
+  let edges[first + 1] = 0
+  let edges[first + 2] = release_at - 7.5n
+  let edges[first + 3] = supply
+  let edges[first + 4] = release_at - 5.05n
+  let edges[first + 5] = supply
+  let edges[first + 6] = release_at - 4.95n
+  let edges[first + 7] = 0
+  let edges[first + 8] = release_at - 2.6n
+  let edges[first + 9] = 0
+  let edges[first + 10] = release_at - 2.5n
+  let edges[first + 11] = supply
+  let edges[first + 12] = release_at - 0.05n
+  let edges[first + 13] = supply
+  let edges[first + 14] = release_at + 0.05n
+  let edges[first + 15] = 0
+  let slot = slot + 1
+end
+alter @vclk_windows[pwl] = [ $&edges ]
 
 * cycle c runs from 5 ns c; every read and every change is at 2.5 ns into
 * a cycle, so a change has one whole cycle before the next strobe. the
@@ -281,7 +336,10 @@ let k_strobes = 9
 let count_strobes = 31
 let window = 80
 
-* trim search over seven bits, one k-majority a trial code
+* trim search over seven bits, one k-majority a trial code. top - rep at
+* this release, clock edge included, is the reference of every later one
+let last = length(time) - 1
+let reference = v(top)[last] - v(rep)[last]
 alter vrst dc = 0
 let level = v(frozen_noise)[length(time) - 1]
 alter vx dc = level
@@ -312,13 +370,20 @@ while bit ge 0
 end
 let search_code = code
 
-* count at the codes around the flip; the share of high decisions nearest
-* one half picks the code
+* count at three codes around the flip, inside the range; the share of
+* high decisions nearest one half picks the code
 let trim_code = search_code
 let best = 1
-foreach shift -1 0 1
-  let trial = search_code + $shift
-  if (trial ge 0) and (trial le 127)
+let base = search_code - 1
+if base lt 0
+  let base = 0
+end
+if base gt 124
+  let base = 125
+end
+foreach shift 0 1 2
+  let trial = base + $shift
+  if 1
     foreach index 0 1 2 3 4 5 6
       let level = supply * (floor(trial / 2^$index) - 2 * floor(trial / 2^($index + 1)))
       alter vt$index dc = level
@@ -404,7 +469,7 @@ while i le 10
 
     * release with a new frozen value, then b_i moves
     let last = length(time) - 1
-    let residue = abs(v(top)[last] - v(rep)[last])
+    let residue = abs(v(top)[last] - v(rep)[last] - reference)
     if residue gt reset_residue
       let reset_residue = residue
     end
