@@ -208,16 +208,17 @@ Third review
        w0/2.
      - Seven trim bits (DR17) with a step of at most w0/4 on a divider
        node (``trim_bank``), and the b4 headroom row of ``calib``.
-     - The ``trim_step``, ``trim_range_pos`` and ``trim_range_neg`` rows.
-       ``b4_headroom_w0`` comes with ``calib``.
+     - The ``trim_step``, ``trim_range_pos`` and ``trim_range_neg`` rows,
+       and the ``b4_headroom`` rows of ``calib`` at tt, ss, ff and over 30
+       samples, which fail (README, Calibration).
 
 Fourth review
 -------------
 
 The fourth review found DR17 to DR20. DR19 is closed by the retuned ladder
-and DR17 by the seven-bit trim below. DR18 (majority decisions) and DR20
-(droop over a calibration conversion) come with the calibration work and
-have rows in ``signoff/pending`` until then.
+and DR17 by the seven-bit trim below. DR18 and DR20 are built into the
+``calib`` bench and the ``reset`` bench, and their rows fail as
+``signoff/pending`` lists.
 
 .. list-table::
    :header-rows: 1
@@ -243,10 +244,11 @@ have rows in ``signoff/pending`` until then.
        ``top`` and ``rep``: 0.875, 0.975 and 0.749 w0 at tt, ss and ff and
        at least 0.863 w0 over 30 samples in the CI run of commit c98cd76.
        ``make ratio`` prints the range at each corner.
-       The budget's other terms (the trim residue, the differential reset
-       residue, the frozen reset noise and the strobe noise left by a
-       majority) come with the ``calib`` bench and its ``b4_headroom_w0``
-       row (``iwacx:bench:calib``).
+       The ``calib`` bench injects the frozen noise from its own ``.noise``
+       of ``top`` minus ``rep`` in reset (164, 185 and 145 uV at tt, ss and
+       ff) as one ``trrandom`` value a reset, and its ``b4_headroom_w0``
+       counts three sigma of it with the strobe noise that the majority
+       leaves. ``tests/calib_post.test`` checks that sum by hand.
    * - DR17
      - Six trim bits cannot reach plus and minus 8 w0 at a step of w0/4, and
        the offset that the trim cancels is one-sided: ``top`` sits above
@@ -264,3 +266,25 @@ have rows in ``signoff/pending`` until then.
        bench (the flip code at least 6 mV at ``rep`` from both ends of the
        range, at tt, ss, ff and over 30 samples, each sample's code
        printed as ``trim_code``).
+   * - DR18
+     - The strobe noise of the comparator alone (about 0.2 w0 rms) exceeds
+       the b4 range at three sigma, and a search over whole trim codes ends
+       anywhere within one step.
+     - Every calibration decision is the majority of K = 9 strobes, the
+       strobe noise is a ``trrandom`` source with one value a strobe and the
+       size of the run's own ``.noise`` on the input pair, and the trim
+       search ends with 31 strobes at each of three codes around the flip.
+     - ``tests/majority.test`` (the inputs 3.0, 2.03, 1.62, 1.23 and 0.96
+       sigma for K = 1 to 15), ``tests/numpy_majority.py`` (a Monte Carlo
+       at K = 9 within 5 %), the noisy engine case of ``tests/bwe.test``,
+       and the ``b4_headroom`` rows.
+   * - DR20
+     - K strobes a decision hold the lowest-node state K times longer, so
+       the droop over a calibration conversion grows K times.
+     - The ``reset`` bench holds the n7 state of the b10 up measurement and
+       the n1 state of the b4 up measurement for K x 55 ns and prints
+       ``droop_calib_lsb``. No order of the up direction keeps every node
+       above ``vss``, because the nodes float after the reset and depend
+       only on the plate changes since it (``doc/reset_study.md``).
+     - The ``calib_droop`` row at ss and ff, 125 C, which fails with 0.118
+       and 0.371 LSB (``signoff/pending``).

@@ -10,8 +10,9 @@ and checked after extraction.
 The DAC block `cxdac` is built: the capacitor ladder, a bottom-plate switch
 and driver per bit, the offset trim on the replica node and the guard rings,
 with its LEF view. The StrongARM comparator `strongarm` is built on its
-common-centroid input pair `diff_pair`. The ROM and the calibration loop are
-not built yet. Every row, cell, bench and fault still missing is listed in
+common-centroid input pair `diff_pair`. The calibration bench `calib` and
+the estimation engine `calib/bwe.tcl` are built. The ROM and the behavioural
+loop are not built yet. Every row, cell, bench and fault still missing is listed in
 `signoff/pending`, which CI prints.
 
 ## Requirements
@@ -225,6 +226,89 @@ unequal nodes and a latch that never resolves. `check/cmp.tcl` compares the
 bench with three hand values in `make test` (`cmp_pelgrom`,
 `cmp_regeneration`, `cmp_noise`).
 
+## Calibration
+
+The `calib` bench (`bench/calib.sp`) runs on the extracted `cxdac` and
+`strongarm` and holds one mismatch draw through four analyses.
+
+1. A transient clocks the comparator on the DAC and bisects a source in
+   series with `inp` for its threshold, as `dac_offset` does.
+2. `.noise` on `diff_pair`, held at the operating point of the last strobe,
+   gives the strobe noise by the method of the `cmp` bench, and `.noise` on
+   the DAC in reset gives the frozen noise of `top` minus `rep`.
+3. The calibration transient runs the offset trim search, a count at three
+   codes around the flip, a fresh reset with the code held for
+   `trim_residue_mv`, and Bit Weight Estimation of b4 to b10 in both
+   directions, each decision the majority of K = 9 strobes. Each reset
+   window is 80 cycles of 5 ns, and the comparator is clocked in its last
+   two with the release during the last clock fall.
+4. After short resets, the settled step of each bit at `top` gives the
+   analog weights, as in the `weights` bench.
+
+The decisions of the calibration transient are taken by the control script
+from `v(inp) - v(rep)` plus a `trrandom` strobe noise source, one value a
+strobe, against the threshold of the first transient. A second `trrandom`
+source gives one frozen value a reset, applied in series with `inp`. A
+StrongARM clocked at every strobe costs about 0.4 s a strobe, and the run
+holds over a thousand strobes, so the StrongARM decides only in the first
+transient and is clocked only in the reset windows of the calibration.
+
+The bench writes `decisions.txt`, `analog.txt` and `calib.txt` in its run
+folder. `calib/post.tcl` then prints the budget, runs the engine and the
+cross-checks, and writes `weights.txt`.
+
+| figure | meaning |
+| --- | --- |
+| `b4_headroom_w0` | b4 range of the run's analog weights less the trim residue, the differential reset residue at release and the three-sigma noise input of a K-strobe majority with the frozen noise, in the run's w0 |
+| `r`, `digital_wN_lsb` | the engine's ratio and weights, scaled by equation 5.29 |
+| `analog_wN_lsb` | the analog weights, scaled the same way |
+| `ratio_error_pct` | r against the mean of the analog ratios w1/w0 to w4/w3 |
+| `weight_error_lsb` | largest difference between the two weight sets |
+
+The engine (`calib/bwe.tcl`) reads the decision file, one line per
+measured bit and direction, and stops with the line and bit named on a
+missing, short or garbled file, a value outside [0, 1], a saturated
+direction, two directions more than 2 w0 apart, or no root of r in
+(1.5, 2]. `calib/majority.tcl` gives the three-sigma input of a K-strobe
+majority from the binomial sum, and `calib/xcheck.tcl` the two
+cross-checks.
+
+`signoff sim signoff/cxdac.toml calib --samples 0` and `--corner tt
+--samples 30` on commit 659d143 gave these figures.
+
+| figure | tt | ss | ff | over 30 samples (tt) |
+| --- | --- | --- | --- | --- |
+| threshold on the DAC (mV) | -1.121 | -0.744 | -2.490 | |
+| strobe noise (uV rms) | 248.9 | 286.8 | 289.2 | |
+| frozen noise (uV rms) | 164.2 | 185.4 | 145.5 | |
+| trim code | 21 | 23 | 12 | 6 to 33 |
+| b4 range (w0) | 0.876 | 0.976 | 0.748 | 0.866 to 0.888 |
+| trim residue (w0) | 0.502 | 0.019 | 0.082 | -0.707 to 0.575 |
+| reset residue (w0) | 0.939 | 1.444 | 0.496 | 0.500 to 1.038 |
+| noise term (w0) | 0.464 | 0.543 | 0.448 | 0.459 to 0.469 |
+| `b4_headroom_w0` | -1.029 | -1.030 | -0.279 | -1.108 to -0.100 |
+| r | 1.84682 | 1.88594 | 1.88594 | 1.80736 to 1.88594 |
+| `ratio_error_pct` | -0.255 | +2.367 | +1.212 | -2.381 to +1.875 |
+| `weight_error_lsb` | 0.315 | 0.487 | 0.320 | 0.326 to 0.483 |
+
+The headroom fails at every corner. Its largest term is the difference of
+`top` minus `rep` at a release from that at the release before the trim
+search. The comparator decides in the last window cycle, and its decision
+sets the kick that the release traps. With the release 2.5 ns after that
+clock fall, the trim code reached 0 at tt and ss, because the centring of
+the trim relies on the charge that the fall leaves. r takes only three
+values, because one majority decision per direction fixes
+r^4 - r^3 - r^2 - r only to about 0.5 w0. These rows stand in
+`signoff/pending` with their figures.
+
+The strobe noise of the bench agrees with the `cmp` bench at tt (248.9
+against 248.4 uV) and ss (286.8 against 294 uV), and is 27 % higher at ff
+(289.2 against 227 uV), where the pair's operating point on the DAC differs
+from the stiff inputs of `cmp`. On one core the ngspice run takes 50.6,
+54.4 and 55.9 s at tt, ss and ff, against the 60 s budget of a run. A run at
+ff, 125 C (`--corner ff --at temp=125`) gave r = 1.88594, a headroom of
+-0.543 w0 with 436 uV of strobe noise, and a weight error of 0.332 LSB.
+
 ## Results
 
 `.ci/run` on a clean clone of commit 3daba23 ends `signoff run
@@ -286,7 +370,7 @@ edge is the b10 rise at every corner, and b10 falls in 1.382, 2.453 and
 edge of bit 3 at ss moved from 1.216 to 1.334 ns and `bit_settle` stayed at
 3.471 ns, so that fault stands in `signoff/pending`.
 
-The calib rows (INL, missing codes, ENOB) wait for the calibration. The two
+The calib rows of INL, missing codes and ENOB wait for the behavioural loop. The two
 trim range rows are out of reach with six bits: 31 steps above code 32 and
 32 below would need a step of 0.258 w0, past the 0.25 w0 limit of the
 step, and the retune raised w0 against the same bank. Both rows stand in
