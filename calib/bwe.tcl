@@ -19,15 +19,8 @@ namespace eval bwe {
 proc bwe::read_decisions {path} {
     variable bits
     variable directions
-    set text [ratio::read_text $path "decision file"]
     set decisions [dict create]
-    set number 0
-    foreach line [split [string trimright $text \n] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [ratio::data_lines $path "decision file"] {
         set values [lassign [regexp -all -inline {\S+} $line] bit direction]
         if {$bit ni $bits} {
             error "$path line $number: bit \"$bit\" is not one of [join $bits {, }]"
@@ -54,10 +47,11 @@ proc bwe::read_decisions {path} {
         }
         dict set decisions $bit $direction [dict create line $number values $checked]
     }
+    set last [llength [split [string trimright [ratio::read_text $path "decision file"] \n] \n]]
     foreach bit $bits {
         foreach direction $directions {
             if {![dict exists $decisions $bit $direction]} {
-                error "$path ends at line $number without bit $bit $direction"
+                error "$path ends at line $last without bit $bit $direction"
             }
         }
     }
@@ -240,18 +234,12 @@ proc bwe::read_result {path} {
     variable full_scale
     variable scaled_from
     variable result_tolerance
-    set text [ratio::read_text $path "weight file"]
     set count [expr {[lindex $bits end] + 1}]
     set r ""
     set omega {}
     set lsb {}
     set number 0
-    foreach line [split [string trimright $text \n] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [ratio::data_lines $path "weight file"] {
         set fields [regexp -all -inline {\S+} $line]
         if {$r eq ""} {
             if {[llength $fields] != 2 || [lindex $fields 0] ne "r"} {

@@ -8,50 +8,23 @@ namespace eval post {
     variable usage "usage: tclsh calib/post.tcl ?FOLDER?   (default \$SIGNOFF_DIR)"
 }
 
-# the key and value lines of calib.txt; every figure once, nothing else
+# the key and value lines of calib.txt, every figure once
 proc post::read_figures {path} {
     variable figures
-    set text [ratio::read_text $path "calib figures"]
-    set values [dict create]
-    set number 0
-    foreach line [split [string trimright $text \n] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2} {
-            error "$path line $number: expected a name and a value: \"$line\""
-        }
-        lassign $words name value
-        if {$name ni $figures} {
-            error "$path line $number: unknown figure \"$name\""
-        }
-        if {[dict exists $values $name]} {
-            error "$path line $number: $name given twice"
-        }
-        dict set values $name [ratio::number $value "$path line $number, $name"]
-    }
+    set values [ratio::key_values $path "calib figures" $figures]
     foreach name $figures {
         if {![dict exists $values $name]} {
             error "$path: no $name"
         }
+        dict set values $name [ratio::number [dict get $values $name] "$path: $name"]
     }
     return $values
 }
 
 # bit and weight lines of analog.txt, bits 0 to 10 in order
 proc post::read_analog {path} {
-    set text [ratio::read_text $path "analog weights"]
     set weights {}
-    set number 0
-    foreach line [split [string trimright $text \n] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [ratio::data_lines $path "analog weights"] {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] != 2 || [lindex $words 0] ne [llength $weights]} {
             error "$path line $number: expected bit [llength $weights] and its weight: \"$line\""

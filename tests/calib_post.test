@@ -95,11 +95,11 @@ test post-2.3 {a missing figure fails} -body {
 
 test post-2.4 {an unknown figure fails} -body {
     post [run_with unknown calib.txt "[replaced calib.txt {} {}]spare 1\n"]
-} -match glob -result {1 *unknown figure "spare"*}
+} -match glob -result {1 *unknown key "spare"*}
 
 test post-2.5 {a figure given twice fails} -body {
     post [run_with twice calib.txt "[replaced calib.txt {} {}]w0_mv 1.2\n"]
-} -match glob -result {1 *w0_mv given twice*}
+} -match glob -result {1 *"w0_mv" is given twice*}
 
 test post-2.6 {ten analog weights fail} -body {
     post [run_with ten analog.txt [replaced analog.txt "\n10 " "\n#10 "]]
