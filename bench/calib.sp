@@ -319,22 +319,24 @@ end
 alter @vclk_windows[pwl] = [ $&edges ]
 
 * cycle c runs from 5 ns c; every read and every change is at 2.5 ns into
-* a cycle, so a change has one whole cycle before the next strobe. the
-* first reset window ends in cycle 80
-let stop_at = 5n * 80 + 2.5n
+* a cycle, so a change has one whole cycle before the next strobe. every
+* release must fall on the cycle that the clock of the windows assumed
+let stop_at = 5n * window + 2.5n
 stop when time > $&stop_at
 tran 1n 14u 0 1n
 set tran_b = $curplot
 let vcm_level = v(vcm)[0]
-let c = 80
 let supply = {$tran_a}.supply
 let threshold = {$tran_a}.threshold
 let offset_mv = {$tran_a}.offset_mv
 let strobe_noise_uv = {$tran_a}.strobe_noise_uv
 let frozen_noise_uv = {$tran_a}.frozen_noise_uv
-let k_strobes = 9
-let count_strobes = 31
-let window = 80
+let k_strobes = {$tran_a}.k_strobes
+let count_strobes = {$tran_a}.count_strobes
+let window = {$tran_a}.window
+let releases = {$tran_a}.releases
+let c = window
+let release_index = 1
 
 * trim search over seven bits, one k-majority a trial code. top - rep at
 * this release, clock edge included, is the reference of every later one
@@ -418,6 +420,11 @@ echo "trim_code = $&trim_code"
 * residue after a fresh reset with the code held, two cycles after release
 alter vrst dc = supply
 let c = c + window
+if c ne releases[release_index]
+  echo "calibration sequence failed: release in cycle $&c, the clock assumed another"
+  quit 1
+end
+let release_index = release_index + 1
 delete all
 let stop_at = 5n * c + 2.5n
 stop when time > $&stop_at
@@ -462,6 +469,11 @@ while i le 10
       alter vb$index dc = level
     end
     let c = c + window
+    if c ne releases[release_index]
+      echo "calibration sequence failed: release in cycle $&c, the clock assumed another"
+      quit 1
+    end
+    let release_index = release_index + 1
     delete all
     let stop_at = 5n * c + 2.5n
     stop when time > $&stop_at
