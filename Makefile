@@ -13,7 +13,7 @@ LEF = build/lef/cxdac.lef
 .PHONY: headers all gds lef ratio device load test signoff weights trim check-layout clean
 .DELETE_ON_ERROR:
 
-all: gds $(LEF) build/ratio/parasitic.txt
+all: gds $(LEF) build/ratio/parasitic.txt build/model/cxc_sar.osdi
 
 gds: $(GDS)
 
@@ -29,6 +29,10 @@ build/lef/%.lef: build/gds/%.gds
 lef: $(LEF)
 	@mkdir -p lef
 	cp $(LEF) lef/
+
+build/model/cxc_sar.osdi: model/cxc_sar.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.out 2>&1 || { cat build/model/openvaf.out; exit 1; }
 
 # the sign-off's own extraction, as its benches simulate it
 build/extracted/cxc_ladder.spice: build/gds/cxc_ladder.gds $(wildcard netlist/*.spice) signoff/cxdac.toml

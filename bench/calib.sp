@@ -22,9 +22,9 @@ vclk clk clk_windows pulse(0 {vdd} {clock_start} 0.1n 0.1n 2.4n 5n)
 vclk_windows clk_windows 0 pwl(0 0 1 0)
 
 * the control script alters these levels at its stops; each reaches its
-* input through an edge of 50 ps, because a bare step on rst stalls the solver
+* input through a noiseless edge of 50 ps, because a bare step on rst stalls the solver
 .subckt edge set out
-r1 set out 1k
+r1 set out 1k noisy=0
 c1 out 0 50f
 .ends
 vrst rst_set 0 {vdd}
@@ -249,6 +249,15 @@ setplot $tran_a
 let frozen_noise_uv = {$noise_plot}.onoise_total * 1e6
 echo "frozen_noise_uv = $&frozen_noise_uv"
 
+* noise of top alone in the reset state, each device's share to top_noise.txt
+* for the check of the reset devices' share against kt/c from the weights
+noise v(top) vvcm dec 20 1k 100g 1
+set noise_plot = $curplot
+print all > top_noise.txt
+setplot $tran_a
+let top_noise_uv = {$noise_plot}.onoise_total * 1e6
+echo "top_noise_uv = $&top_noise_uv"
+
 * calibration transient with both noise sources on
 let sigma = strobe_noise_uv * 1e-6
 alterparam strobe_sigma = $&sigma
@@ -331,6 +340,7 @@ let threshold = {$tran_a}.threshold
 let offset_mv = {$tran_a}.offset_mv
 let strobe_noise_uv = {$tran_a}.strobe_noise_uv
 let frozen_noise_uv = {$tran_a}.frozen_noise_uv
+let top_noise_uv = {$tran_a}.top_noise_uv
 let k_strobes = {$tran_a}.k_strobes
 let count_strobes = {$tran_a}.count_strobes
 let window = {$tran_a}.window
@@ -611,6 +621,8 @@ echo "trim_residue_mv $&trim_residue_mv" >> calib.txt
 echo "reset_residue_mv $&reset_residue_mv" >> calib.txt
 echo "strobe_noise_uv $&strobe_noise_uv" >> calib.txt
 echo "frozen_noise_uv $&frozen_noise_uv" >> calib.txt
+echo "top_noise_uv $&top_noise_uv" >> calib.txt
+echo "seed $rndseed" >> calib.txt
 echo "b4_range_w0 $&b4_range_w0" >> calib.txt
 echo "lowest_node_mv $&lowest_node_mv" >> calib.txt
 .endc

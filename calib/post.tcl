@@ -1,10 +1,11 @@
 source [file join [file dirname [file normalize [info script]]] bwe.tcl]
 source [file join [file dirname [file normalize [info script]]] majority.tcl]
 source [file join [file dirname [file normalize [info script]]] xcheck.tcl]
+source [file join [file dirname [file normalize [info script]]] loop.tcl]
 
 namespace eval post {
     variable figures {k_strobes trim_code w0_mv offset_mv trim_residue_mv reset_residue_mv
-        strobe_noise_uv frozen_noise_uv b4_range_w0 lowest_node_mv}
+        strobe_noise_uv frozen_noise_uv top_noise_uv b4_range_w0 lowest_node_mv seed}
     variable usage "usage: tclsh calib/post.tcl ?FOLDER?   (default \$SIGNOFF_DIR)"
 }
 
@@ -75,6 +76,23 @@ proc post::run {folder} {
     lassign [xcheck::weight_error $digital $scaled] worst bit
     lappend lines "weight_error_lsb = [format %.6g $worst]"
     lappend lines "largest weight error at bit $bit"
+    puts [join $lines \n]
+    set lines {}
+
+    # top and rep are both sampled at every release, so the loop takes their
+    # difference, with the strobe noise added in power
+    set noise [expr {hypot([dict get $figures frozen_noise_uv], [dict get $figures strobe_noise_uv])}]
+    set lsb [expr {$w0 / [lindex $scaled 0]}]
+    set seed [dict get $figures seed]
+    if {$seed != round($seed) || $seed < 1} {
+        error "seed is not a positive integer: $seed"
+    }
+    lappend lines "noise_uv = [format %.6g $noise]"
+    lappend lines "lsb_mv = [format %.6g $lsb]"
+    lappend lines "noise_lsb = [format %.6g [expr {$noise / 1000.0 / $lsb}]]"
+    foreach {name value} [loop::run $folder $scaled $digital [expr {$noise / 1000.0 / $lsb}] [expr {int($seed)}]] {
+        lappend lines "$name = $value"
+    }
     puts [join $lines \n]
 }
 

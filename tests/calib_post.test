@@ -48,12 +48,12 @@ proc replaced {file from to} {
     string map [list $from $to] $text
 }
 
-# the tt run: by hand, trim 0.627728/1.25121 = 0.50170 w0, reset 1.17519/1.25121
-# = 0.93924 w0, noise hypot(3 * 0.131225, 1.23 * 0.198922) = 0.46351 w0, so
-# 0.875913 - 0.50170 - 0.93924 - 0.46351 = -1.02854 w0
+# the tt run: by hand, trim 0.657647/1.25121 = 0.52561 w0, reset 1.17473/1.25121
+# = 0.93888 w0, noise hypot(3 * 0.127695, 1.23 * 0.198923) = 0.45455 w0, so
+# 0.875913 - 0.52561 - 0.93888 - 0.45455 = -1.04313 w0
 test post-1.1 {headroom of the tt run against the hand sum} -body {
     lassign [post [run_with good]] status output
-    list $status [expr {abs([figure $output b4_headroom_w0] + 1.02854) < 1e-3}]
+    list $status [expr {abs([figure $output b4_headroom_w0] + 1.04313) < 1e-3}]
 } -result {0 1}
 
 test post-1.2 {engine and cross-check figures of the tt run} -body {
@@ -78,6 +78,28 @@ test post-1.5 {a code near the top end counts from 127} -body {
     lassign [post [run_with high calib.txt [replaced calib.txt "trim_code 21" "trim_code 120"]]] status output
     figure $output trim_code_margin
 } -result 7
+
+# the loop on the same run: hypot(159.773, 248.894) = 295.763 uV of noise
+test post-1.6 {loop figures of the tt run} -body {
+    lassign [post [run_with good]] status output
+    list $status [format %.3f [figure $output noise_uv]] [format %.3f [figure $output inl_max_lsb]] \
+        [format %.3f [figure $output inl_min_lsb]] [figure $output missing_codes] [format %.2f [figure $output enob_bits]]
+} -result {0 295.763 0.955 -0.959 0 7.69}
+
+test post-1.7 {the lsb in mV is w0 over the scaled w0} -body {
+    lassign [post [run_with good]] status output
+    format %.4f [expr {[figure $output lsb_mv] * [figure $output analog_w0_lsb] / 1.25121}]
+} -result 1.0000
+
+test post-1.8 {a seed that is not a whole number stops the loop} -body {
+    lassign [post [run_with badseed calib.txt [replaced calib.txt "seed 1" "seed 1.5"]]] status output
+    list $status [figure $output inl_max_lsb] [string match "*seed is not a positive integer*" $output]
+} -result {1 missing 1}
+
+test post-1.9 {a run without a seed stops before the figures} -body {
+    lassign [post [run_with noseed calib.txt [replaced calib.txt "seed 1\n" ""]]] status output
+    list $status [string match "*no seed*" $output]
+} -result {1 1}
 
 # missing and garbled inputs
 
