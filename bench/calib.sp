@@ -566,45 +566,53 @@ echo "reset_residue_mv = $&reset_residue_mv"
 echo "lowest node of the measurements $&lowest_node_mv mV"
 
 * analog weights: after a short reset with every bit low, bit k steps up
-* and the settled step of top over that of its plate is read 20 ns later
+* and the settled step of top over that of its plate is read 20 ns later;
+* then after a reset with bit k high it steps down. the weight is the mean
+* of both, because the capacitance at top falls as top rises, so that the
+* rising step of b10 is 3 w0 larger than the falling one at ss
 let bits = bits * 0
 foreach index 0 1 2 3 4 5 6 7 8 9 10
   alter vb$index dc = 0
 end
-let analog = vector(11)
+let analog = vector(11) * 0
+let w0_volts = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10
-  alter vrst dc = supply
-  let c = c + 4
-  delete all
-  let stop_at = 5n * c + 2.5n
-  stop when time > $&stop_at
-  resume
-  alter vrst dc = 0
-  let c = c + 1
-  delete all
-  let stop_at = 5n * c + 2.5n
-  stop when time > $&stop_at
-  resume
-  let last = length(time) - 1
-  let top_before = v(top)[last]
-  let plate_before = v(xdut.p$k)[last]
-  alter vb$k dc = supply
-  let c = c + 4
-  delete all
-  let stop_at = 5n * c + 2.5n
-  stop when time > $&stop_at
-  resume
-  let last = length(time) - 1
-  let analog[$k] = (v(top)[last] - top_before) / (v(xdut.p$k)[last] - plate_before)
-  let step = v(top)[last] - top_before
-  if $k eq 0
-    let w0_volts = step
+  foreach up 1 0
+    let held = supply * (1 - $up)
+    alter vb$k dc = held
+    alter vrst dc = supply
+    let c = c + 4
+    delete all
+    let stop_at = 5n * c + 2.5n
+    stop when time > $&stop_at
+    resume
+    alter vrst dc = 0
+    let c = c + 1
+    delete all
+    let stop_at = 5n * c + 2.5n
+    stop when time > $&stop_at
+    resume
+    let last = length(time) - 1
+    let top_before = v(top)[last]
+    let plate_before = v(xdut.p$k)[last]
+    let moved = supply * $up
+    alter vb$k dc = moved
+    let c = c + 4
+    delete all
+    let stop_at = 5n * c + 2.5n
+    stop when time > $&stop_at
+    resume
+    let last = length(time) - 1
+    let analog[$k] = analog[$k] + 0.5 * (v(top)[last] - top_before) / (v(xdut.p$k)[last] - plate_before)
+    if $k eq 0
+      let w0_volts = w0_volts + 0.5 * abs(v(top)[last] - top_before)
+    end
   end
   alter vb$k dc = 0
 end
 let w0_mv = w0_volts * 1000
 echo "w0_mv = $&w0_mv"
-echo "# analog weights, settled step of top over the step of the plate" > analog.txt
+echo "# analog weights, mean of the rising and falling settled steps of top over the step of the plate" > analog.txt
 foreach k 0 1 2 3 4 5 6 7 8 9 10
   let value = analog[$k]
   echo "$k $&value" >> analog.txt

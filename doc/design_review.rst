@@ -27,8 +27,11 @@ Architecture review
      - high
      - Every conversion uses all eleven bits; b2 to b10 are still scaled to
        255 and the code is clipped to 0 to 255.
-     - Not built yet: loop tests at r_min, r_nom and r_max, the nine-bit
-       floor case, and the ``calib`` rows over 30 samples.
+     - ``tests/metrics.test``: the eleven-bit loop with perfect weights
+       gives 0.649, 0.629 and 0.600 LSB at r_min, r_nom and r_max (limit
+       0.7), and nine bits with a truncated sum give -0.949 and +0.908 LSB
+       against the thesis's -0.99 and +0.93 (within 0.05). The ``calib``
+       rows of INL over 30 samples run in CI.
    * - DR2
      - Successive-approximation sums stop below their targets, so every
        measured sum is low by w0/2 and the solved ratio falls below r_min.
@@ -119,7 +122,9 @@ Architecture review
      - With nine conversion bits code 255 appears only at exact full scale.
      - low
      - Resolved by DR1.
-     - Not built yet: a metrics case at the top of the ramp.
+     - ``tests/metrics.test``: code 255 comes from the clipped sum at
+       the top of the eleven-bit ramp, and the nine-bit ramp never reaches
+       it and counts one missing code.
 
 Second review
 -------------
@@ -138,7 +143,12 @@ Second review
      - Each ``calib`` run also measures the settled step of every bit at
        ``top`` on the same netlist and mismatch draw; these are the loop's
        analog weights and the engine's file gives only the digital ones.
-     - Not built yet (``iwacx:bench:calib``).
+     - Each ``calib`` run measures the analog weights as the mean of a
+       rising and a falling step after a short reset, and the loop takes
+       them as its search weights. ``tests/metrics.test`` case 2.4: a
+       digital b10 weight 3 LSB high with the analog weights right fails
+       the INL row. ``iwacx:bench:calib`` stays open for the behavioural
+       decisions.
    * - DR11
      - Trim plates that do not move after reset leave ``rep`` untrimmed, so
        every reset erases the offset trim, and a code from 0 trims one sign

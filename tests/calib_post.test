@@ -45,22 +45,25 @@ proc replaced {file from to} {
     set channel [open [file join $::cases calib_run_tt $file] r]
     set text [read $channel]
     close $channel
+    if {$from ne "" && [string first $from $text] < 0} {
+        error "$file of the tt run holds no \"$from\""
+    }
     string map [list $from $to] $text
 }
 
-# the tt run: by hand, trim 0.657647/1.25121 = 0.52561 w0, reset 1.17473/1.25121
-# = 0.93888 w0, noise hypot(3 * 0.127695, 1.23 * 0.198923) = 0.45455 w0, so
-# 0.875913 - 0.52561 - 0.93888 - 0.45455 = -1.04313 w0
+# the tt run: by hand, trim 0.657647/1.25084 = 0.52577 w0, reset 1.17473/1.25084
+# = 0.93915 w0, noise hypot(3 * 0.127733, 1.23 * 0.198982) = 0.45469 w0, so
+# 0.875607 - 0.52577 - 0.93915 - 0.45469 = -1.04400 w0
 test post-1.1 {headroom of the tt run against the hand sum} -body {
     lassign [post [run_with good]] status output
-    list $status [expr {abs([figure $output b4_headroom_w0] + 1.04313) < 1e-3}]
+    list $status [expr {abs([figure $output b4_headroom_w0] + 1.04400) < 1e-3}]
 } -result {0 1}
 
 test post-1.2 {engine and cross-check figures of the tt run} -body {
     lassign [post [run_with good]] status output
     list $status [format %.4f [figure $output r]] [format %.3f [figure $output weight_error_lsb]] \
         [format %.3f [figure $output ratio_error_pct]]
-} -result {0 1.8468 0.315 -0.255}
+} -result {0 1.8468 0.091 -0.258}
 
 test post-1.3 {the result file is written and reads back} -body {
     set folder [run_with good]
@@ -84,11 +87,11 @@ test post-1.6 {loop figures of the tt run} -body {
     lassign [post [run_with good]] status output
     list $status [format %.3f [figure $output noise_uv]] [format %.3f [figure $output inl_max_lsb]] \
         [format %.3f [figure $output inl_min_lsb]] [figure $output missing_codes] [format %.2f [figure $output enob_bits]]
-} -result {0 295.763 0.955 -0.959 0 7.69}
+} -result {0 295.763 0.761 -0.769 0 7.83}
 
 test post-1.7 {the lsb in mV is w0 over the scaled w0} -body {
     lassign [post [run_with good]] status output
-    format %.4f [expr {[figure $output lsb_mv] * [figure $output analog_w0_lsb] / 1.25121}]
+    format %.4f [expr {[figure $output lsb_mv] * [figure $output analog_w0_lsb] / 1.25084}]
 } -result 1.0000
 
 test post-1.8 {a seed that is not a whole number stops the loop} -body {
@@ -108,7 +111,7 @@ test post-2.1 {no calib.txt fails} -body {
 } -result 1
 
 test post-2.2 {a garbled figure fails} -body {
-    post [run_with garbled calib.txt [replaced calib.txt "w0_mv 1.25121" "w0_mv 1.25x21"]]
+    post [run_with garbled calib.txt [replaced calib.txt "w0_mv 1.25084" "w0_mv 1.25x21"]]
 } -match glob -result {1 *w0_mv is not a number*}
 
 test post-2.3 {a missing figure fails} -body {
@@ -142,7 +145,7 @@ test post-2.9 {a saturated direction stops the engine after the budget} -body {
 } -result {1 1 1}
 
 test post-2.10 {a w0 of zero fails} -body {
-    post [run_with zero calib.txt [replaced calib.txt "w0_mv 1.25121" "w0_mv 0"]]
+    post [run_with zero calib.txt [replaced calib.txt "w0_mv 1.25084" "w0_mv 0"]]
 } -match glob -result {1 *w0_mv is not positive*}
 
 test post-2.11 {no folder and no SIGNOFF_DIR fails} -body {

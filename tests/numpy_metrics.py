@@ -72,8 +72,8 @@ def sine_lines(amplitude=HALF_DBFS, sigma=0.0, header=SINE_HEADER):
     is drawn once for each sample."""
     k = np.arange(SAMPLES)
     time = np.empty(2 * SAMPLES)
-    time[0::2] = k * PERIOD
-    time[1::2] = (k + 0.5) * PERIOD
+    time[0::2] = (k + metrics.FIRST) * PERIOD
+    time[1::2] = (k + metrics.FIRST + 0.5) * PERIOD
     x = sine_input(time, amplitude)
     x[0::2] += sigma * np.random.default_rng(SEED).standard_normal(SAMPLES)
     return table_lines(header, time, x, quantize(x))
@@ -210,7 +210,7 @@ class Enob(Folder):
     def test_samples_in_time_order(self):
         path = self.write("sine.txt", ideal_sine_lines())
         inputs, codes = metrics.read_sine(path)
-        expected = sine_input(np.arange(SAMPLES) * PERIOD, HALF_DBFS)
+        expected = sine_input((np.arange(SAMPLES) + metrics.FIRST) * PERIOD, HALF_DBFS)
         self.assertLess(np.max(np.abs(inputs - expected)), 1e-9)
         self.assertTrue(np.array_equal(codes, quantize(expected)))
 
@@ -407,13 +407,13 @@ class Command(Folder):
         self.assertEqual(figures(output, "metrics.py")["missing_codes"], 0)
 
     def test_sample_time_within_tolerance(self):
-        lines = edit(ideal_sine_lines(), 2 + 2 * 100, 0, f"{100 * PERIOD + 0.5e-15: .12e}")
+        lines = edit(ideal_sine_lines(), 2 + 2 * 100, 0, f"{101 * PERIOD + 0.5e-15: .12e}")
         inputs, codes = metrics.read_sine(self.write("sine.txt", lines))
         self.assertEqual(len(codes), SAMPLES)
 
     def test_rows_between_samples_left_out(self):
         lines = edit(ideal_sine_lines(), 3 + 2 * 50, 2, "3.7e+00")
-        lines.append(f" {SAMPLES * PERIOD: .12e}  1.0e+02  2.56e+02")
+        lines.append(f" {(SAMPLES + metrics.FIRST) * PERIOD: .12e}  1.0e+02  2.56e+02")
         inputs, codes = metrics.read_sine(self.write("sine.txt", lines))
         self.assertEqual(len(codes), SAMPLES)
         self.assertEqual(codes.max(), quantize(inputs).max())
@@ -481,13 +481,13 @@ class Inputs(Folder):
     def test_missing_sample_time(self):
         lines = list(ideal_sine_lines())
         del lines[1 + 2 * 1000]
-        self.fails("1 of 4096 samples missing, the first at 1e-06 s",
+        self.fails("1 of 4096 samples missing, the first at 1.001e-06 s",
                    sine=self.write("sine.txt", lines))
 
     def test_sample_time_past_tolerance(self):
         sine = self.edited("sine.txt", ideal_sine_lines(), 2 + 2 * 100, 0,
-                           f"{100 * PERIOD + 2e-15: .12e}")
-        self.fails("samples missing, the first at 1e-07 s", sine=sine)
+                           f"{101 * PERIOD + 2e-15: .12e}")
+        self.fails("samples missing, the first at 1.01e-07 s", sine=sine)
 
     def test_non_integer_ramp_code(self):
         ramp = self.edited("ramp.txt", ideal_ramp_lines(), 1000, 2, "4.500000000000e+00")
@@ -539,11 +539,11 @@ class Reading(Folder):
     def test_sample_twice(self):
         lines = list(ideal_sine_lines())
         lines.insert(1 + 2 * 9, lines[1 + 2 * 9])
-        with self.assertRaisesRegex(metrics.CheckError, "sample 9 at 9e-09 s is on lines 20, 21"):
+        with self.assertRaisesRegex(metrics.CheckError, "sample 9 at 1e-08 s is on lines 20, 21"):
             metrics.read_sine(self.write("sine.txt", lines))
 
     def test_constant_sine_fails(self):
-        lines = [SINE_HEADER] + [f" {k * PERIOD: .12e}  1.0e+02  1.0e+02" for k in range(SAMPLES)]
+        lines = [SINE_HEADER] + [f" {(k + metrics.FIRST) * PERIOD: .12e}  1.0e+02  1.0e+02" for k in range(SAMPLES)]
         _, codes = metrics.read_sine(self.write("sine.txt", lines))
         with self.assertRaisesRegex(metrics.CheckError, "no noise"):
             metrics.enob(codes)
@@ -580,6 +580,73 @@ class TclMetrics(Folder):
         self.assertEqual(tcl_figures["missing_codes"], numpy_figures["missing_codes"])
         self.assertAlmostEqual(tcl_figures["enob_bits"], numpy_figures["enob_bits"],
                                delta=0.01)
+
+
+class Against(Folder):
+    """The comparison with a log of the project's own figures."""
+
+    def run_against(self, log):
+        ramp = self.write("ramp.txt", ideal_ramp_lines())
+        sine = self.write("sine.txt", ideal_sine_lines())
+        return run(ramp, sine, "--against", self.write("post.log", log))
+
+    def own(self):
+        code, output, errors = run(self.write("ramp.txt", ideal_ramp_lines()),
+                                   self.write("sine.txt", ideal_sine_lines()))
+        self.assertEqual(code, 0, errors)
+        return figures(output, "metrics.py")
+
+    def log(self, **changes):
+        own = dict(self.own(), **changes)
+        return ["calib tt", *(f"{name} = {value}" for name, value in own.items()), "done"]
+
+    def test_same_figures_agree(self):
+        code, output, errors = self.run_against(self.log())
+        self.assertEqual(code, 0, errors)
+        self.assertIn("agrees with", output)
+
+    def test_inl_just_past_in_both_orders(self):
+        own = self.own()
+        for name in ("inl_max_lsb", "inl_min_lsb"):
+            for step in (0.0105, -0.0105):
+                code, output, _ = self.run_against(self.log(**{name: own[name] + step}))
+                self.assertEqual(code, 1, f"{name} {step}")
+                self.assertIn(f"disagrees: {name}", output)
+
+    def test_inl_just_inside(self):
+        own = self.own()
+        code, output, errors = self.run_against(self.log(inl_max_lsb=own["inl_max_lsb"] + 0.0095,
+                                                         inl_min_lsb=own["inl_min_lsb"] - 0.0095))
+        self.assertEqual(code, 0, output + errors)
+
+    def test_one_missing_code_apart(self):
+        code, output, _ = self.run_against(self.log(missing_codes=1))
+        self.assertEqual(code, 1)
+        self.assertIn("disagrees: missing_codes", output)
+
+    def test_enob_just_past_in_both_orders(self):
+        own = self.own()
+        for step in (0.0105, -0.0105):
+            code, output, _ = self.run_against(self.log(enob_bits=own["enob_bits"] + step))
+            self.assertEqual(code, 1, step)
+            self.assertIn("disagrees: enob_bits", output)
+
+    def test_log_without_a_figure_fails(self):
+        code, _, errors = self.run_against([line for line in self.log() if "enob" not in line])
+        self.assertEqual(code, 1)
+        self.assertIn("no enob_bits", errors)
+
+    def test_garbled_figure_fails(self):
+        code, _, errors = self.run_against(self.log(inl_max_lsb="0.9x5"))
+        self.assertEqual(code, 1)
+        self.assertIn("inl_max_lsb is not a number", errors)
+
+    def test_missing_log_fails(self):
+        ramp = self.write("ramp.txt", ideal_ramp_lines())
+        sine = self.write("sine.txt", ideal_sine_lines())
+        code, _, errors = run(ramp, sine, "--against", os.path.join(self.folder.name, "none.log"))
+        self.assertEqual(code, 1)
+        self.assertIn("none.log", errors)
 
 
 if __name__ == "__main__":

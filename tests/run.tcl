@@ -7,7 +7,7 @@ cd $root
 
 set suites {tests/ratio.test tests/parasitic.test tests/device.test tests/reset_study.test tests/layout.test
     tests/agree.test tests/settle.test tests/cmp.test tests/bench.test tests/bwe.test tests/calib_post.test tests/majority.test
-    tests/xcheck.test tests/numpy_weights.py tests/numpy_majority.py tests/numpy_metrics.py tests/layout_check.py}
+    tests/xcheck.test tests/metrics.test tests/noise.test tests/numpy_weights.py tests/numpy_majority.py tests/numpy_metrics.py tests/layout_check.py}
 # cmp_noise reads the ss run that cmp_regeneration makes just before it
 set checks {
     weights_agree {make --no-print-directory weights > build/weights.out 2>&1 && tclsh check/agree.tcl}
@@ -24,6 +24,10 @@ set checks {
         > build/cmp_ss.out 2>&1; echo $? > build/cmp_ss.status; \
         test "$(cat build/cmp_ss.status)" = 0 && tclsh check/cmp.tcl regeneration -corner ss}
     cmp_noise {test "$(cat build/cmp_ss.status)" = 0 && tclsh check/cmp.tcl noise -corner ss}
+    calib_noise {signoff sim signoff/cxdac.toml calib --corner tt --samples 0 > build/calib_tt.out 2>&1; \
+        tclsh check/noise.tcl build/signoff/cxdac.sim.calib/spec/calib/tt}
+    calib_loop_numpy {python3 xcheck/metrics.py build/signoff/cxdac.sim.calib/spec/calib/tt/ramp.txt \
+        build/signoff/cxdac.sim.calib/spec/calib/tt/sine.txt --against build/signoff/cxdac.sim.calib/spec/calib/tt/post.log}
 }
 
 proc listed {} {

@@ -20,6 +20,8 @@ RAMP_ROWS = 65536
 SAMPLES = 4096
 CYCLES = 401
 PERIOD = 1e-9
+# the noise source holds zero for the first half period, so sample 0 is at one period
+FIRST = 1
 # a row is a sample when its time lies within this share of the period of k * PERIOD
 TIME_TOLERANCE = 1e-6
 NUMBER_TEXT = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -101,13 +103,13 @@ def read_ramp(path, rows=RAMP_ROWS):
     return table["v(ramp_in)"], codes
 
 
-def read_sine(path, samples=SAMPLES, period=PERIOD):
-    """Input and code at t = k * period, k = 0 to samples - 1; the transient's
-    other time points are left out."""
+def read_sine(path, samples=SAMPLES, period=PERIOD, first=FIRST):
+    """Input and code at t = (k + first) * period, k = 0 to samples - 1; the
+    transient's other time points are left out."""
     table, lines = read_table(path, ["time", "v(sine_in)", "v(sine_code)"])
     time = table["time"]
-    index = numpy.rint(time / period)
-    on_sample = ((numpy.abs(time - index * period) <= TIME_TOLERANCE * period)
+    index = numpy.rint(time / period) - first
+    on_sample = ((numpy.abs(time - (index + first) * period) <= TIME_TOLERANCE * period)
                  & (index >= 0) & (index < samples))
     rows = numpy.nonzero(on_sample)[0]
     index = index[rows].astype(int)
@@ -116,11 +118,11 @@ def read_sine(path, samples=SAMPLES, period=PERIOD):
     if numpy.any(counts > 1):
         k = int(numpy.nonzero(counts > 1)[0][0])
         where = ", ".join(str(lines[row]) for row in rows[index == k])
-        raise CheckError(f"{path}: sample {k} at {k * period:.12g} s is on lines {where}")
+        raise CheckError(f"{path}: sample {k} at {(k + first) * period:.12g} s is on lines {where}")
     if numpy.any(counts == 0):
         missing = numpy.nonzero(counts == 0)[0]
         raise CheckError(f"{path}: {len(missing)} of {samples} samples missing, the first "
-                         f"at {missing[0] * period:.12g} s")
+                         f"at {(missing[0] + first) * period:.12g} s")
 
     order = rows[numpy.argsort(index)]
     codes = codes_of(table["v(sine_code)"][order], lines[order], path, "v(sine_code)")
@@ -171,12 +173,51 @@ def enob(codes, cycles=CYCLES):
     return (sinad - 1.76) / 6.02
 
 
+# largest difference from the project's own figures that still agrees
+TOLERANCES = {"inl_max_lsb": 0.01, "inl_min_lsb": 0.01, "missing_codes": 0, "enob_bits": 0.01}
+
+
+def read_figures(path):
+    """The four loop figures from "name = value" lines, each exactly once."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise CheckError(f"{path}: {error.strerror}") from error
+    found = {}
+    for number, line in enumerate(lines, 1):
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if not match or match.group(1) not in TOLERANCES:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise CheckError(f"{path} line {number}: {name} given twice")
+        try:
+            found[name] = float(value)
+        except ValueError as error:
+            raise CheckError(f"{path} line {number}: {name} is not a number: {value!r}") from error
+        if not math.isfinite(found[name]):
+            raise CheckError(f"{path} line {number}: {name} is not finite: {value!r}")
+    for name in TOLERANCES:
+        if name not in found:
+            raise CheckError(f"{path}: no {name}")
+    return found
+
+
+def disagreements(ours, theirs):
+    """Names whose figures differ by more than their tolerance."""
+    return [name for name, tolerance in TOLERANCES.items()
+            if abs(ours[name] - theirs[name]) > tolerance]
+
+
 def options(argv):
     parser = argparse.ArgumentParser(
         prog="metrics",
         description="INL, missing codes and ENOB of the loop's ramp and sine files")
     parser.add_argument("ramp", help="ramp file of the static run")
     parser.add_argument("sine", help="sine file of the dynamic run")
+    parser.add_argument("--against", metavar="FILE",
+                        help="a log with the same four figures, which must agree")
     return parser.parse_args(argv)
 
 
@@ -194,10 +235,22 @@ def main(argv):
     print(f"missing_codes = {missing}")
     print(f"enob_bits = {bits:.6f}")
 
+    if args.against:
+        theirs = read_figures(args.against)
+        ours = {"inl_max_lsb": highest, "inl_min_lsb": lowest, "missing_codes": missing,
+                "enob_bits": bits}
+        differ = disagreements(ours, theirs)
+        for name in differ:
+            print(f"disagrees: {name} {ours[name]:.6f} here, {theirs[name]:.6f} in {args.against}")
+        if differ:
+            return 1
+        print(f"agrees with {args.against}")
+    return 0
+
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1:])
+        sys.exit(main(sys.argv[1:]))
     except CheckError as error:
         print(f"metrics: {error}", file=sys.stderr)
         sys.exit(1)

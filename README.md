@@ -11,13 +11,14 @@ The DAC block `cxdac` is built: the capacitor ladder, a bottom-plate switch
 and driver per bit, the offset trim on the replica node and the guard rings,
 with its LEF view. The StrongARM comparator `strongarm` is built on its
 common-centroid input pair `diff_pair`. The calibration bench `calib` and
-the estimation engine `calib/bwe.tcl` are built. The ROM and the behavioural
-loop are not built yet. Every row, cell, bench and fault still missing is listed in
+the estimation engine `calib/bwe.tcl` are built, and each `calib` run ends
+in the behavioural loop of `model/cxc_sar.va`. The ROM is not built yet.
+Every row, cell, bench and fault still missing is listed in
 `signoff/pending`, which CI prints.
 
 ## Requirements
 
-The flow needs Magic 8.3, ngspice, Tcl 8.6 with tcllib, Python 3 with numpy,
+The flow needs Magic 8.3, ngspice, OpenVAF, Tcl 8.6 with tcllib, Python 3 with numpy,
 GNU make, patch, the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`) and
 `signoff`, the project's sign-off command. `signoff` is required. Its last
 line is the verdict, and only a last line `SIGNOFF PASS` means signed off. A
@@ -30,8 +31,8 @@ On a fresh machine, two commands build and test the project:
 
 | command | does |
 | --- | --- |
-| `make` | draws every cell to `build/gds`, writes the LEF view of `cxdac` to `build/lef`, extracts `cxc_ladder` and writes its per-link parasitics to `build/ratio/parasitic.txt` |
-| `make test` | runs the tests and six comparisons on the extracted cells: `weights_agree` (bench against the hand calculation of `design/ratio.tcl`), `numpy_weights` (bench against the numpy solve of `xcheck/weights.py`, with the comparator's load on `top` from `design/load.txt`), `settle_estimate` (settling against R_on times the MSB load), and `cmp_pelgrom`, `cmp_regeneration` and `cmp_noise` (the comparator's offset sigma, decision time and noise against Pelgrom's law, C/gm times ln of the gain, and 4 k T gamma / (gm t_int)); it ends in a line `N passed, N failed` |
+| `make` | draws every cell to `build/gds`, writes the LEF view of `cxdac` to `build/lef`, extracts `cxc_ladder` and writes its per-link parasitics to `build/ratio/parasitic.txt`, and compiles `model/cxc_sar.va` with OpenVAF to `build/model/cxc_sar.osdi` |
+| `make test` | runs the tests and eight comparisons on the extracted cells: `weights_agree` (bench against the hand calculation of `design/ratio.tcl`), `numpy_weights` (bench against the numpy solve of `xcheck/weights.py`, with the comparator's load on `top` from `design/load.txt`), `settle_estimate` (settling against R_on times the MSB load), `cmp_pelgrom`, `cmp_regeneration` and `cmp_noise` (the comparator's offset sigma, decision time and noise against Pelgrom's law, C/gm times ln of the gain, and 4 k T gamma / (gm t_int)), `calib_noise` (the reset devices' share of `.noise` at `top` against kT/C with C = C10 / w10) and `calib_loop_numpy` (the loop's INL, missing codes and ENOB recomputed by `xcheck/metrics.py`); it ends in a line `N passed, N failed` |
 
 Other targets:
 
@@ -308,6 +309,53 @@ from the stiff inputs of `cmp`. On one core the ngspice run takes 50.6,
 54.4 and 55.9 s at tt, ss and ff, against the 60 s budget of a run. A run at
 ff, 125 C (`--corner ff --at temp=125`) gave r = 1.88594, a headroom of
 -0.543 w0 with 436 uV of strobe noise, and a weight error of 0.332 LSB.
+
+## Behavioural loop
+
+Each `calib` run ends in a behavioural loop of the whole converter. The
+model `model/cxc_sar.va`, compiled by OpenVAF, is a static function of its
+input with no events. It runs the redundant search over all eleven bits on
+the run's analog weights, and its output is the sum of the set bits' digital
+weights from the engine, rounded and clipped to 0 to 255. Both weight sets
+are scaled by equation 5.29, so that b2 to b10 give 255 LSB.
+
+`calib/post.tcl` writes `loop_params.sp` in the run folder and runs
+`bench/loop.sp` after the engine, then `calib/metrics.tcl` reads the two
+files that the deck writes.
+
+| run | input | figures |
+| --- | --- | --- |
+| static | a DC sweep of 65536 points from 0 to 255 LSB (`ramp.txt`) | `inl_max_lsb` and `inl_min_lsb` against the least-squares line through every point (section 6.3.2 of the thesis), `missing_codes` over 0 to 255 |
+| dynamic | a sine of 401 cycles in 4096 samples at -0.5 dBFS (full scale 128 LSB), plus one Gaussian value per sample from `trrandom` type 2 on the run's seed (`sine.txt`) | `enob_bits` from the FFT of `math::fourier`, (SINAD - 1.76) / 6.02 with every bin but DC and the signal counted as noise |
+
+The loop's noise is `noise_uv`, the `.noise` of `top` minus `rep` in the
+reset state added in power to the strobe noise of the comparator. `top` and
+`rep` are both sampled at every release, so their difference is taken
+rather than `top` alone. The `.noise` of `top` in the same state also holds
+the wideband noise of the plate switches (75 uV at tt), which is not frozen
+at a release, so the figure errs high.
+
+The analog weights are the mean of a rising and a falling settled step of
+each bit after a short reset. The capacitance at `top` falls as `top` rises,
+and at ss, 125 C the rising step of b10 was 3.1 w0 larger than the falling
+one in a run with 300 ns resets. The mean cancels the first-order part, as
+the conversion decides with `top` near `vcm`. With the rising step alone the
+loop gave an INL of -1.048 LSB at ss, and with the mean -0.915 LSB (runs
+below).
+
+The thesis does not say how its code is formed. With perfect weights at
+r_nom and b2 to b10 only, a truncated sum gives -0.949 and +0.908 LSB
+against the thesis's calibrated -0.99 and +0.93 LSB, and a rounded sum
+gives -0.921 and +0.874 LSB, the floor of the first review. The eleven-bit
+conversion with perfect weights stays within 0.65 LSB at r_min, r_nom and
+r_max (`tests/metrics.test`).
+
+`make test` recomputes the figures of the tt run with `xcheck/metrics.py`
+(numpy) and compares them within 0.01 LSB and 0.01 bit, and compares the
+reset devices' share of the `.noise` of `top` with kT/C, where C is the
+drawn b10 capacitor over the run's w10.
+
+LOOP_FIGURES
 
 ## Results
 
