@@ -116,8 +116,9 @@ Architecture review
      - medium
      - One pass per direction, and a behavioural comparator above 60 s per
        ``calib`` run.
-     - ``.ci/run`` prints each stage's time. Not built yet: the timed
-       ``calib`` run.
+     - ``.ci/run`` prints each stage's time. One tt ``calib`` run of the
+       content of commit 3cb5630 took 55.4 s of ngspice and 3.7 s of post
+       script with the loop on one core.
    * - DR9
      - With nine conversion bits code 255 appears only at exact full scale.
      - low

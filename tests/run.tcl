@@ -69,8 +69,11 @@ foreach suite $suites {
     }
     incr passed $pass
     incr failed $fail
+    # tcltest names a failed case on two lines
     foreach {- name} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $output] {
-        lappend failures $name
+        if {$name ni $failures} {
+            lappend failures $name
+        }
     }
     if {$fail == 0 && $status != 0} {
         incr failed

@@ -243,8 +243,8 @@ The `calib` bench (`bench/calib.sp`) runs on the extracted `cxdac` and
    directions, each decision the majority of K = 9 strobes. Each reset
    window is 80 cycles of 5 ns, and the comparator is clocked in its last
    two with the release during the last clock fall.
-4. After short resets, the settled step of each bit at `top` gives the
-   analog weights, as in the `weights` bench.
+4. After short resets, the mean of a rising and a falling settled step of
+   each bit at `top` gives the analog weights (see the behavioural loop).
 
 The decisions of the calibration transient are taken by the control script
 from `v(inp) - v(rep)` plus a `trrandom` strobe noise source, one value a
@@ -275,22 +275,22 @@ majority from the binomial sum, and `calib/xcheck.tcl` the two
 cross-checks.
 
 `signoff sim signoff/cxdac.toml calib --samples 0` and `--corner tt
---samples 30` on commit 659d143 gave these figures.
+--samples 30` on the content of commit 3cb5630 gave these figures.
 
 | figure | tt | ss | ff | over 30 samples (tt) |
 | --- | --- | --- | --- | --- |
-| threshold on the DAC (mV) | -1.121 | -0.744 | -2.490 | |
-| strobe noise (uV rms) | 248.9 | 286.8 | 289.2 | |
-| frozen noise (uV rms) | 164.2 | 185.4 | 145.5 | |
+| threshold on the DAC (mV) | -1.121 | -0.744 | -2.490 | -3.543 to 1.894 |
+| strobe noise (uV rms) | 248.9 | 286.8 | 289.2 | 238.3 to 260.6 |
+| frozen noise (uV rms) | 159.8 | 179.5 | 141.8 | 159.6 to 160.0 |
 | trim code | 21 | 23 | 12 | 6 to 33 |
-| b4 range (w0) | 0.876 | 0.976 | 0.748 | 0.866 to 0.888 |
-| trim residue (w0) | 0.502 | 0.019 | 0.082 | -0.707 to 0.575 |
-| reset residue (w0) | 0.939 | 1.444 | 0.496 | 0.500 to 1.038 |
-| noise term (w0) | 0.464 | 0.543 | 0.448 | 0.459 to 0.469 |
-| `b4_headroom_w0` | -1.029 | -1.030 | -0.279 | -1.108 to -0.100 |
+| b4 range (w0) | 0.876 | 0.979 | 0.749 | 0.865 to 0.887 |
+| trim residue (w0) | 0.526 | 0.019 | 0.083 | -0.708 to 0.576 |
+| reset residue (w0) | 0.939 | 1.274 | 0.496 | 0.500 to 1.039 |
+| noise term (w0) | 0.455 | 0.530 | 0.442 | 0.450 to 0.460 |
+| `b4_headroom_w0` | -1.044 | -0.844 | -0.272 | -1.097 to -0.092 |
 | r | 1.84682 | 1.88594 | 1.88594 | 1.80736 to 1.88594 |
-| `ratio_error_pct` | -0.255 | +2.367 | +1.212 | -2.381 to +1.875 |
-| `weight_error_lsb` | 0.315 | 0.487 | 0.320 | 0.326 to 0.483 |
+| `ratio_error_pct` | -0.258 | +2.398 | +1.214 | -2.384 to +1.872 |
+| `weight_error_lsb` | 0.091 | 0.350 | 0.138 | 0.112 to 0.258 |
 
 The headroom fails at every corner. Its largest term is the difference of
 `top` minus `rep` at a release from that at the release before the trim
@@ -305,10 +305,11 @@ r^4 - r^3 - r^2 - r only to about 0.5 w0. These rows stand in
 The strobe noise of the bench agrees with the `cmp` bench at tt (248.9
 against 248.4 uV) and ss (286.8 against 294 uV), and is 27 % higher at ff
 (289.2 against 227 uV), where the pair's operating point on the DAC differs
-from the stiff inputs of `cmp`. On one core the ngspice run takes 50.6,
-54.4 and 55.9 s at tt, ss and ff, against the 60 s budget of a run. A run at
-ff, 125 C (`--corner ff --at temp=125`) gave r = 1.88594, a headroom of
--0.543 w0 with 436 uV of strobe noise, and a weight error of 0.332 LSB.
+from the stiff inputs of `cmp`. On one core the tt run of commit 3cb5630
+took 55.4 s of ngspice and 3.7 s of post script with the loop, 59.1 s
+against the 60 s budget of a run. A run at ff, 125 C (`--corner ff --at
+temp=125`) on commit 659d143 gave r = 1.88594, a headroom of -0.543 w0 with
+436 uV of strobe noise, and a weight error of 0.332 LSB.
 
 ## Behavioural loop
 
@@ -355,7 +356,31 @@ r_max (`tests/metrics.test`).
 reset devices' share of the `.noise` of `top` with kT/C, where C is the
 drawn b10 capacitor over the run's w10.
 
-LOOP_FIGURES
+`signoff sim signoff/cxdac.toml calib --samples 0` and `--corner tt
+--samples 30` on the content of commit 3cb5630 gave these loop figures.
+
+| figure | limit | tt | ss | ff | over 30 samples (tt) |
+| --- | --- | --- | --- | --- | --- |
+| `inl_max_lsb` | at most 1.0 | 0.761 | 0.869 | 0.724 | 0.741 to 0.868 |
+| `inl_min_lsb` | at least -1.0 | -0.769 | -0.915 | -0.720 | -0.873 to -0.755 |
+| `missing_codes` | 0 | 0 | 0 | 0 | 0 |
+| `enob_bits` | at least 7.3 | 7.829 | 7.747 | 7.826 | 7.743 to 7.838 |
+| `noise_uv` | | 295.8 | 338.4 | 322.1 | 287.0 to 305.6 |
+| `noise_lsb` | | 0.055 | 0.068 | 0.057 | 0.053 to 0.057 |
+| `.noise` of `top` (uV) | | 119.6 | 135.8 | 104.3 | 119.4 to 119.9 |
+| reset devices' share, kT/C by hand (uV) | | 92.1, 92.4 | 99.9, 99.8 | 85.9, 86.9 | |
+
+The worst samples are 27 for `inl_min_lsb` (-0.873 LSB), 16 for
+`inl_max_lsb` (0.868 LSB) and 5 for `enob_bits` (7.743 bit). The hand
+values take C10 as five units of the kit's MIM model at the corner over the
+run's w10 (485.8, 551.8 and 426.0 fF at `top`); `check/noise.tcl` gave them
+for the three corner runs above.
+
+With the rising step alone as the analog weight (the content of commit
+a6cc822), the same runs gave -1.048 LSB at ss and a weight error of 0.487
+LSB there. Of the 30 samples only the first 7 ran before that run was
+stopped for the change, and 3 of them passed -1.0 or +1.0 LSB (sample 5 at
+-1.053 LSB).
 
 ## Results
 
@@ -418,7 +443,8 @@ edge is the b10 rise at every corner, and b10 falls in 1.382, 2.453 and
 edge of bit 3 at ss moved from 1.216 to 1.334 ns and `bit_settle` stayed at
 3.471 ns, so that fault stands in `signoff/pending`.
 
-The calib rows of INL, missing codes and ENOB wait for the behavioural loop. The two
+The calib rows of INL, missing codes and ENOB are in the section on the
+behavioural loop. The two
 trim range rows are out of reach with six bits: 31 steps above code 32 and
 32 below would need a step of 0.258 w0, past the 0.25 w0 limit of the
 step, and the retune raised w0 against the same bank. Both rows stand in
