@@ -537,3 +537,14 @@ the b4 range above 0.70 w0 and the slowest edge within 5 ns:
 The `reset` bench at ss, -40 C (`signoff sim signoff/cxdac.toml reset
 --corner ss --at temp=-40 --samples 0` on the same cells) gives a residue
 of 6.2e-4 LSB.
+
+The `cmp` bench on the extracted `strongarm` ran at the same crossings
+(`tclsh design/crossings.tcl cmp` on the content of commit 23fec2a, no
+mismatch). The decision time stays within the 1.5 ns of `cmp_delay`:
+
+| crossing | delay (ns) | t_int (ns) | noise (uV rms) |
+| --- | --- | --- | --- |
+| ss, -40 C, 1.62 V | 1.322 | 0.462 | 176.2 |
+| ff, 125 C, 1.62 V | 0.779 | 0.250 | 325.5 |
+| ss, 125 C, 1.62 V, low passives | 1.131 | 0.366 | 294.8 |
+| ff, -40 C, 1.98 V, high passives | 0.457 | 0.126 | 222.7 |
