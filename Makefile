@@ -5,12 +5,12 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_EXE ?= python3
 
 CELLS = cap_unit cap_xunit cxc_link dummy_ring cxc_ladder bp_switch drv_inv drv_nand2 drv_nor2 guard_p guard_n \
-	cap_small trim_bank cxdac diff_pair strongarm
+	cap_small trim_bank cxdac diff_pair strongarm rom_array
 SOURCES = $(wildcard layout/*.tcl) design/ladder.tcl
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = build/lef/cxdac.lef
 
-.PHONY: headers all gds lef ratio device load test signoff weights trim check-layout clean
+.PHONY: headers all gds lef ratio device load test signoff weights trim check-layout rom-netlist clean
 .DELETE_ON_ERROR:
 
 all: gds $(LEF) build/ratio/parasitic.txt build/model/cxc_sar.osdi
@@ -21,6 +21,9 @@ build/gds/%.gds: $(SOURCES)
 	@mkdir -p build/gds build/magic
 	CELL=$* $(MAGIC) layout/build.tcl > build/magic/$*.out 2>&1 || { cat build/magic/$*.out; exit 1; }
 
+# the array's vias come from the contents
+build/gds/rom_array.gds: rom/contents.hex rom/words.tcl
+
 build/lef/%.lef: build/gds/%.gds
 	@mkdir -p build/lef build/magic
 	CELL=$* VIEW=lef $(MAGIC) layout/build.tcl > build/magic/$*.lef.out 2>&1 || { cat build/magic/$*.lef.out; exit 1; }
@@ -29,6 +32,10 @@ build/lef/%.lef: build/gds/%.gds
 lef: $(LEF)
 	@mkdir -p lef
 	cp $(LEF) lef/
+
+# rewrites the committed array schematic from rom/contents.hex
+rom-netlist:
+	tclsh rom/schematic.tcl
 
 build/model/cxc_sar.osdi: model/cxc_sar.va
 	@mkdir -p build/model
