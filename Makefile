@@ -10,7 +10,7 @@ SOURCES = $(wildcard layout/*.tcl) design/ladder.tcl
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = build/lef/cxdac.lef
 
-.PHONY: headers all gds lef ratio device load test signoff weights trim check-layout clean
+.PHONY: headers all gds lef ratio device load test signoff weights trim check-layout rom-contents clean
 .DELETE_ON_ERROR:
 
 all: gds $(LEF) build/ratio/parasitic.txt build/model/cxc_sar.osdi
@@ -71,6 +71,10 @@ trim: headers build/extracted/cxc_ladder.spice build/extracted/trim_bank.spice
 	@mkdir -p build/trim
 	ngspice -b design/trim_sizing.sp > build/trim/sizing.log 2>&1 || { cat build/trim/sizing.log; exit 1; }
 	@grep -E '^(tt|ss|ff) ' build/trim/sizing.log
+
+# rewrites the committed rom/contents.hex and the read bench's expected words
+rom-contents:
+	tclsh rom/contents.tcl
 
 # layout rules of the specification on the ladder and the block
 check-layout: build/gds/cxc_ladder.gds build/gds/cxdac.gds
