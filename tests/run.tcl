@@ -7,7 +7,8 @@ cd $root
 
 set suites {tests/ratio.test tests/parasitic.test tests/device.test tests/reset_study.test tests/layout.test
     tests/agree.test tests/settle.test tests/cmp.test tests/bench.test tests/bwe.test tests/calib_post.test tests/majority.test
-    tests/xcheck.test tests/metrics.test tests/noise.test tests/numpy_weights.py tests/numpy_majority.py tests/numpy_metrics.py tests/layout_check.py}
+    tests/xcheck.test tests/metrics.test tests/noise.test tests/rom_contents.test tests/rom_read.test tests/rom_access.test
+    tests/numpy_weights.py tests/numpy_majority.py tests/numpy_metrics.py tests/layout_check.py}
 # cmp_noise reads the ss run that cmp_regeneration makes just before it
 set checks {
     weights_agree {make --no-print-directory weights > build/weights.out 2>&1 && tclsh check/agree.tcl}
@@ -28,6 +29,8 @@ set checks {
         tclsh check/noise.tcl build/signoff/cxdac.sim.calib/spec/calib/tt}
     calib_loop_numpy {python3 xcheck/metrics.py build/signoff/cxdac.sim.calib/spec/calib/tt/ramp.txt \
         build/signoff/cxdac.sim.calib/spec/calib/tt/sine.txt --against build/signoff/cxdac.sim.calib/spec/calib/tt/post.log}
+    rom_access {signoff extract signoff/rom.toml rom_array rom_column rom_decoder > build/rom_extract.out 2>&1 && \
+        signoff sim signoff/rom.toml read --corner ss --samples 0 > build/read_ss.out 2>&1 && tclsh check/rom_access.tcl -corner ss}
 }
 
 proc listed {} {

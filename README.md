@@ -12,7 +12,8 @@ and driver per bit, the offset trim on the replica node and the guard rings,
 with its LEF view. The StrongARM comparator `strongarm` is built on its
 common-centroid input pair `diff_pair`. The calibration bench `calib` and
 the estimation engine `calib/bwe.tcl` are built, and each `calib` run ends
-in the behavioural loop of `model/cxc_sar.va`. The ROM is not built yet.
+in the behavioural loop of `model/cxc_sar.va`. The ROM contents, its read
+bench and its access check are written, and its cells are not built yet.
 Every row, cell, bench and fault still missing is listed in
 `signoff/pending`, which CI prints.
 
@@ -32,7 +33,7 @@ On a fresh machine, two commands build and test the project:
 | command | does |
 | --- | --- |
 | `make` | draws every cell to `build/gds`, writes the LEF view of `cxdac` to `build/lef`, extracts `cxc_ladder` and writes its per-link parasitics to `build/ratio/parasitic.txt`, and compiles `model/cxc_sar.va` with OpenVAF to `build/model/cxc_sar.osdi` |
-| `make test` | runs the tests and eight comparisons on the extracted cells: `weights_agree` (bench against the hand calculation of `design/ratio.tcl`), `numpy_weights` (bench against the numpy solve of `xcheck/weights.py`, with the comparator's load on `top` from `design/load.txt`), `settle_estimate` (settling against R_on times the MSB load), `cmp_pelgrom`, `cmp_regeneration` and `cmp_noise` (the comparator's offset sigma, decision time and noise against Pelgrom's law, C/gm times ln of the gain, and 4 k T gamma / (gm t_int)), `calib_noise` (the reset devices' share of `.noise` at `top` against kT/C with C = C10 / w10) and `calib_loop_numpy` (the loop's INL, missing codes and ENOB recomputed by `xcheck/metrics.py`); it ends in a line `N passed, N failed` |
+| `make test` | runs the tests and nine comparisons on the extracted cells: `weights_agree` (bench against the hand calculation of `design/ratio.tcl`), `numpy_weights` (bench against the numpy solve of `xcheck/weights.py`, with the comparator's load on `top` from `design/load.txt`), `settle_estimate` (settling against R_on times the MSB load), `cmp_pelgrom`, `cmp_regeneration` and `cmp_noise` (the comparator's offset sigma, decision time and noise against Pelgrom's law, C/gm times ln of the gain, and 4 k T gamma / (gm t_int)), `calib_noise` (the reset devices' share of `.noise` at `top` against kT/C with C = C10 / w10) `calib_loop_numpy` (the loop's INL, missing codes and ENOB recomputed by `xcheck/metrics.py`) and `rom_access` (the `read` bench at ss against bitline RC plus two gate delays); it ends in a line `N passed, N failed` |
 
 Other targets:
 
@@ -47,6 +48,7 @@ Other targets:
 | `make trim` | runs `design/trim_sizing.sp`: the trim step and the range of the six lower bits in units of w0 at tt, ss and ff, on the schematic and the extracted `trim_bank` |
 | `make headers` | writes the corner headers that `design/reset_study.tcl` reads |
 | `make check-layout` | runs the layout check `check/layout.py` on the built `cxc_ladder` and `cxdac` |
+| `make rom-contents` | rewrites the committed `rom/contents.hex` and `bench/read_expected.sp` from `rom/weights_tt.txt` |
 
 Design sweeps run through `design/sweep.tcl`, which puts a corner's models in
 front of a deck (`tclsh design/sweep.tcl design/settle_sweep.sp ss`), and
@@ -381,6 +383,66 @@ a6cc822), the same runs gave -1.048 LSB at ss and a weight error of 0.487
 LSB there. Of the 30 samples only the first 7 ran before that run was
 stopped for the change, and 3 of them passed -1.0 or +1.0 LSB (sample 5 at
 -1.053 LSB).
+
+## Weight ROM
+
+The ROM holds sixteen words of twelve bits. `rom/contents.tcl` writes them
+to `rom/contents.hex` from the tt weights of the `weights` bench, which are
+kept in `rom/weights_tt.txt` with the command and commit of their run. The
+eleven weights are scaled by equation 5.29 of the thesis, so that w2 to w10
+sum to 255, and stored in unsigned Q8.4. The ratio r is the mean of the link
+ratios w1/w0 to w4/w3, as in the calibration cross-check, stored in Q1.11.
+Values are rounded to the nearest step, and a value exactly half way rounds
+up. A value that rounds to 2^12 or more does not fit, and the script stops.
+The checksum makes the sum of all sixteen words 0 modulo 4096.
+
+| word | value | hex | meaning |
+| --- | --- | --- | --- |
+| 0 | 0.2500 (0.2330) | `004` | w0 scaled |
+| 1 | 0.4375 (0.4313) | `007` | w1 scaled |
+| 2 | 0.8125 (0.7992) | `00D` | w2 scaled |
+| 3 | 1.5000 (1.4793) | `018` | w3 scaled |
+| 4 | 2.7500 (2.7389) | `02C` | w4 scaled |
+| 5 | 5.1250 (5.1291) | `052` | w5 scaled |
+| 6 | 9.6250 (9.6361) | `09A` | w6 scaled |
+| 7 | 18.1250 (18.1192) | `122` | w7 scaled |
+| 8 | 34.0625 (34.0671) | `221` | w8 scaled |
+| 9 | 63.9375 (63.9561) | `3FF` | w9 scaled |
+| 10 | 119.0625 (119.0749) | `771` | w10 scaled |
+| 11 | 1.8515625 (1.8515794) | `ED0` | r |
+| 12 | | `AAA` | test pattern |
+| 13 | | `555` | test pattern |
+| 14 | | `F0F` | test pattern |
+| 15 | | `227` | checksum |
+
+The value column gives the stored value and, in parentheses, the scaled
+weight or r before rounding, from the tt run of commit 23fec2a.
+
+The `read` bench reads all sixteen words of the extracted `rom16x12` in one
+transient. The clock period is 10 ns with 0.1 ns edges. The address of each
+word changes 0.2 ns after a rising edge and is read in the high phase after
+the next one, so the address latches must hold it (DR12). Each output carries
+20 fF. Each bit is sampled 0.1 ns before the falling edge and compared with
+the expected words, which `make rom-contents` writes to
+`bench/read_expected.sp` from the contents file. The bench prints
+`words_ok`, `bit_errors` and `access_ns`, the largest time from the 50 %
+point of a rising clock edge to the last 50 % crossing of a bit that changes
+from the word before. `tests/rom_read.test` runs the bench on an ideal
+stand-in of the top cell (`tests/cases/read_rom16x12.spice`), which sign-off
+never uses.
+
+`check/rom_access.tcl` compares `access_ns` at ss with a hand estimate. The
+bitline falls to half through one cell nfet, so its part is ln 2 R_on C.
+R_on is that of one 0.84/0.15 nfet at ss, 1.62 V and 125 C from
+`design/rom_devices.sp`, and C is the largest bitline of the extracted
+`rom_array` (its capacitors and the diffusions of the cells with a via and of
+the precharge pfet), plus the worse bitline pin of the extracted `rom_column`
+with its mux device and the sense node. The wordline driver and the sense
+inverter each add ln 2 R C, with R the on-resistance of the pull-up that
+makes the edge, scaled from the unit pfet by width, and C the capacitors,
+gates and diffusions on the driven net. Gate and drain capacitances are
+scaled from the unit devices of `design/rom_devices.sp` by gate area and by
+width. The bench must lie within a factor of 2 of the estimate either way.
 
 ## Results
 
