@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 
 CELLS = cap_unit cap_xunit cxc_link dummy_ring cxc_ladder bp_switch drv_inv drv_nand2 drv_nor2 guard_p guard_n \
 	cap_small trim_bank cxdac diff_pair strongarm \
-	rom_array rom_decoder rom_alatch rom_clkbuf
+	rom_array rom_decoder rom_alatch rom_clkbuf rom16x12
 SOURCES = $(wildcard layout/*.tcl) design/ladder.tcl
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = build/lef/cxdac.lef
@@ -24,6 +24,10 @@ build/gds/%.gds: $(SOURCES)
 
 # the array's vias come from the contents
 build/gds/rom_array.gds: rom/contents.hex rom/words.tcl
+
+# the top reads its cells from their built gds
+build/gds/rom16x12.gds: build/gds/rom_array.gds build/gds/rom_decoder.gds build/gds/rom_alatch.gds \
+	build/gds/rom_clkbuf.gds build/gds/rom_column.gds
 
 build/lef/%.lef: build/gds/%.gds
 	@mkdir -p build/lef build/magic
