@@ -5,7 +5,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_EXE ?= python3
 
 CELLS = cap_unit cap_xunit cxc_link dummy_ring cxc_ladder bp_switch drv_inv drv_nand2 drv_nor2 guard_p guard_n \
-	cap_small trim_bank cxdac diff_pair strongarm
+	cap_small trim_bank cxdac diff_pair strongarm rom_column
 SOURCES = $(wildcard layout/*.tcl) design/ladder.tcl
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = build/lef/cxdac.lef
