@@ -271,8 +271,8 @@ proc rom16x12::main {} {
     }
     iwacx::rect metal1 [expr {$x_vss - 0.16}] $y_buffer $x_buffer [expr {$y_buffer + 0.3}]
     iwacx::rect metal1 [expr {$x_vdd - 0.16}] [expr {$buffer_top - 0.3}] $x_buffer $buffer_top
-    via1 $x_vss [expr {$y_buffer + 0.15}]
-    via1 $x_vdd [expr {$buffer_top - 0.15}]
+    via1 $x_vss [expr {$y_buffer + 0.16}]
+    via1 $x_vdd [expr {$buffer_top - 0.16}]
 
     # the decoder's vdd rails lie between row pairs, its vss rails under
     # the array's even rows, whose vss rails reach its left edge
