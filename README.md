@@ -418,6 +418,33 @@ The checksum makes the sum of all sixteen words 0 modulo 4096.
 The value column gives the stored value and, in parentheses, the scaled
 weight or r before rounding, from the tt run of commit 23fec2a.
 
+The top cell `rom16x12` is 107.3 by 60.6 um (6502 um2). `layout/rom16x12.tcl`
+reads the five cells from their built GDS and places them from their sizes
+and pins. The decoder sits left of the array, with its wordline pins on the
+array's, and the twelve columns abut the array's bottom edge, column b under
+bitlines 2b and 2b + 1. Below the decoder the four address latches are
+stacked, mirrored, so that the decoder's address and clock tracks run down
+between their met2 stripes and jog into the q and qb of their latch in the
+gap above it. The latch of A[0] is level with the columns' select tracks and
+shares its vss rail with theirs. The clock buffer is at the bottom, under
+the latches' clk and clkb. Its clkp reaches the decoder's clk track on met3,
+and that track carries it up to the array's precharge gates and, on met3,
+over to the columns.
+
+| cell | placed at (x, y) in um |
+| --- | --- |
+| `rom_decoder` | (0.5, 25.4) |
+| `rom_array` | (11.3, 25.4) |
+| `rom_column` b | (11.3 + 8 b, 15.1) |
+| `rom_alatch` of A[1], A[0], A[2], A[3], mirrored | (0.38, 20.6), (0.38, 15.3), (0.38, 10.05), (0.38, 4.8) |
+| `rom_clkbuf` | (5.83, 0) |
+
+| port | layer and edge |
+| --- | --- |
+| `a[0]` to `a[3]`, `clk` | met3, left edge, at the height of their latch or of the clock buffer |
+| `q[0]` to `q[11]` | met2, bottom edge, at x = 15.3 + 8 b |
+| `vdd`, `vss` | met2, bottom edge, at x = 0.4 and 1.01 |
+
 The `read` bench reads all sixteen words of the extracted `rom16x12` in one
 transient. The clock period is 10 ns with 0.1 ns edges. The address of each
 word changes 0.2 ns after a rising edge and is read in the high phase after
@@ -430,6 +457,15 @@ point of a rising clock edge to the last 50 % crossing of a bit that changes
 from the word before. `tests/rom_read.test` runs the bench on an ideal
 stand-in of the top cell (`tests/cases/read_rom16x12.spice`), which sign-off
 never uses.
+
+`signoff sim signoff/rom.toml read --samples 0` on the content of commit
+47cb889 gives these figures.
+
+| corner | `words_ok` | `bit_errors` | `access_ns` |
+| --- | --- | --- | --- |
+| tt | 16 | 0 | 0.882 |
+| ss | 16 | 0 | 1.315 |
+| ff | 16 | 0 | 0.640 |
 
 `check/rom_access.tcl` compares `access_ns` at ss with a hand estimate. The
 bitline falls to half through one cell nfet, so its part is ln 2 R_on C.
