@@ -5,12 +5,13 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_EXE ?= python3
 
 CELLS = cap_unit cap_xunit cxc_link dummy_ring cxc_ladder bp_switch drv_inv drv_nand2 drv_nor2 guard_p guard_n \
-	cap_small trim_bank cxdac diff_pair strongarm
+	cap_small trim_bank cxdac diff_pair strongarm \
+	rom_array rom_decoder rom_alatch rom_clkbuf rom_column rom16x12
 SOURCES = $(wildcard layout/*.tcl) design/ladder.tcl
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = build/lef/cxdac.lef
 
-.PHONY: headers all gds lef ratio device load test signoff weights trim check-layout clean
+.PHONY: headers all gds lef ratio device load test signoff weights trim check-layout rom-netlist rom-contents clean
 .DELETE_ON_ERROR:
 
 all: gds $(LEF) build/ratio/parasitic.txt build/model/cxc_sar.osdi
@@ -21,6 +22,13 @@ build/gds/%.gds: $(SOURCES)
 	@mkdir -p build/gds build/magic
 	CELL=$* $(MAGIC) layout/build.tcl > build/magic/$*.out 2>&1 || { cat build/magic/$*.out; exit 1; }
 
+# the array's vias come from the contents
+build/gds/rom_array.gds: rom/contents.hex rom/words.tcl
+
+# the top reads its cells from their built gds
+build/gds/rom16x12.gds: build/gds/rom_array.gds build/gds/rom_decoder.gds build/gds/rom_alatch.gds \
+	build/gds/rom_clkbuf.gds build/gds/rom_column.gds
+
 build/lef/%.lef: build/gds/%.gds
 	@mkdir -p build/lef build/magic
 	CELL=$* VIEW=lef $(MAGIC) layout/build.tcl > build/magic/$*.lef.out 2>&1 || { cat build/magic/$*.lef.out; exit 1; }
@@ -29,6 +37,10 @@ build/lef/%.lef: build/gds/%.gds
 lef: $(LEF)
 	@mkdir -p lef
 	cp $(LEF) lef/
+
+# rewrites the committed array schematic from rom/contents.hex
+rom-netlist:
+	tclsh rom/schematic.tcl
 
 build/model/cxc_sar.osdi: model/cxc_sar.va
 	@mkdir -p build/model
@@ -71,6 +83,10 @@ trim: headers build/extracted/cxc_ladder.spice build/extracted/trim_bank.spice
 	@mkdir -p build/trim
 	ngspice -b design/trim_sizing.sp > build/trim/sizing.log 2>&1 || { cat build/trim/sizing.log; exit 1; }
 	@grep -E '^(tt|ss|ff) ' build/trim/sizing.log
+
+# rewrites the committed rom/contents.hex and the read bench's expected words
+rom-contents:
+	tclsh rom/contents.tcl
 
 # layout rules of the specification on the ladder and the block
 check-layout: build/gds/cxc_ladder.gds build/gds/cxdac.gds
