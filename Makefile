@@ -14,7 +14,7 @@ LEF = build/lef/cxdac.lef
 .PHONY: headers all gds lef ratio device load test signoff weights trim check-layout rom-netlist rom-contents clean
 .DELETE_ON_ERROR:
 
-all: gds $(LEF) build/ratio/parasitic.txt build/model/cxc_sar.osdi
+all: rom/contents.hex netlist/rom_array.spice gds $(LEF) build/ratio/parasitic.txt build/model/cxc_sar.osdi
 
 gds: $(GDS)
 
@@ -37,6 +37,13 @@ build/lef/%.lef: build/gds/%.gds
 lef: $(LEF)
 	@mkdir -p lef
 	cp $(LEF) lef/
+
+# the committed contents, expected words and rom schematics follow their sources
+rom/contents.hex bench/read_expected.sp &: rom/weights_tt.txt rom/contents.tcl
+	tclsh rom/contents.tcl
+
+netlist/rom_array.spice netlist/rom16x12.spice &: rom/contents.hex rom/schematic.tcl rom/words.tcl
+	tclsh rom/schematic.tcl
 
 # rewrites the committed array schematic from rom/contents.hex
 rom-netlist:
