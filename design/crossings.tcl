@@ -1,6 +1,6 @@
-# runs a bench of signoff/cxdac.toml once at each crossing of the
-# specification's ranges, outside ci, on the extracted cells that the last
-# `signoff sim` of that bench simulated
+# runs a bench of signoff/cxdac.toml or signoff/rom.toml once at each
+# crossing of the specification's ranges, outside ci, on the extracted cells
+# that the last `signoff sim` of that bench simulated
 #
 # usage: tclsh design/crossings.tcl BENCH ?CORNER ...?
 
@@ -13,13 +13,14 @@ namespace eval crossings {
 
 proc crossings::run {bench corners} {
     variable root
-    set cells [lindex [lsort [glob -nocomplain [file join $root build signoff cxdac.sim.$bench spec $bench * cells.spice]]] 0]
+    set cells [lindex [lsort [glob -nocomplain [file join $root build signoff *.sim.$bench spec $bench * cells.spice]]] 0]
     if {$cells eq ""} {
-        error "no extracted cells for $bench; run `signoff sim signoff/cxdac.toml $bench --corner tt --samples 0` first"
+        error "no extracted cells for $bench; run `signoff sim signoff/CONFIG.toml $bench --corner tt --samples 0` first"
     }
     set path [file join $root bench $bench.sp]
     set channel [open $path r]
-    set lines [split [read $channel] \n]
+    # sign-off puts the project's root for $ROOT in its decks
+    set lines [split [string map [list {$ROOT} $root] [read $channel]] \n]
     close $channel
     set folder [file join $root build crossings]
     file mkdir $folder

@@ -167,7 +167,12 @@ Second review
        the ROM returns a mix of two words.
      - A[3:0] pass latches that are transparent while ``clk`` is low; the
        ``read`` bench changes the address just after each rising edge.
-     - Not built yet (``iwacx:cell:rom16x12``, ``iwacx:bench:read``).
+     - The ``read`` bench on the extracted ``rom16x12`` reads all sixteen
+       words at tt, ss and ff with each address changed 0.2 ns after a
+       rising edge. ``tests/rom_logic.test`` runs the latches and the decoder
+       with the address changed 0.1 ns after each rising edge; with the
+       latch made always transparent (a throwaway edit, not committed) the
+       next address's wordline rose in the high phase.
    * - DR13
      - Reset leakage in the lowest-node calibration state, with node 7 below
        ``vss``, droops ``top`` during a conversion.

@@ -12,9 +12,9 @@ and driver per bit, the offset trim on the replica node and the guard rings,
 with its LEF view. The StrongARM comparator `strongarm` is built on its
 common-centroid input pair `diff_pair`. The calibration bench `calib` and
 the estimation engine `calib/bwe.tcl` are built, and each `calib` run ends
-in the behavioural loop of `model/cxc_sar.va`. The ROM contents, its read
-bench and its access check are written, and its cells are not built yet.
-Every row, cell, bench and fault still missing is listed in
+in the behavioural loop of `model/cxc_sar.va`. The weight ROM `rom16x12`
+is built from its array, decoder, address latches, clock buffer and column
+cells, with its contents, read bench and fault. Every row, cell, bench and fault still missing is listed in
 `signoff/pending`, which CI prints.
 
 ## Requirements
@@ -111,9 +111,16 @@ fault `shield_gone` draws link 5 without its shield, and sign-off requires
 | `diff_pair` | the comparator's input pair: eight fingers a side of nfet 4/0.5 um in the row dummy, 4 `inp`, 8 `inn`, 4 `inp`, dummy, in islands of two fingers around a shared drain, with a P tap at each end |
 | `strongarm` | the comparator below |
 | `cxdac` | the DAC block below |
+| `rom_array` | the 8-row by 24-bitline NOR array, one nfet 0.84/0.15 um per bit with a via1 from its drain strap to the bitline for a stored 0, and a precharge pfet 0.84/0.15 um per bitline on `clk` |
+| `rom_decoder` | eight 4 um rows of a NAND4 of `clk` and three address lines and a wordline inverter (nfet 2.4 um, pfet 4.0 um) |
+| `rom_alatch` | address latch, transparent while `clk` is low, with `q` and `qb` |
+| `rom_clkbuf` | `clkb` in one stage and the buffered `clkp` in two |
+| `rom_column` | one output bit: a 2:1 nfet mux of two bitlines, a precharged sense node, a skewed inverter with a 0.42/1.0 um keeper, and an output latch transparent while `clk` is high |
+| `rom16x12` | the weight ROM below |
 
-Each cell has a Magic script in `layout/` and a hand-written netlist of the
-same name in `netlist/`. The unit counts of the ladder are set once in
+Each cell has a Magic script in `layout/` and a netlist of the same name in
+`netlist/`, hand-written except `rom_array` and `rom16x12`, which
+`rom/schematic.tcl` writes from the contents. The unit counts of the ladder are set once in
 `design/ladder.tcl`. The switch and driver cells are slices one ladder row
 (6.0 um) tall with their nfets over a P tap and their pfets in an N-well
 strip that runs through the slice, so that stacked slices share the well and
@@ -646,3 +653,14 @@ mismatch). The decision time stays within the 1.5 ns of `cmp_delay`:
 | ff, 125 C, 1.62 V | 0.779 | 0.250 | 325.5 |
 | ss, 125 C, 1.62 V, low passives | 1.131 | 0.366 | 294.8 |
 | ff, -40 C, 1.98 V, high passives | 0.457 | 0.126 | 222.7 |
+
+The `read` bench on the extracted `rom16x12` ran at the same crossings
+(`tclsh design/crossings.tcl read` on the content of commit 6c51517) and
+read all sixteen words at each, with no bit error:
+
+| crossing | `words_ok` | `access_ns` |
+| --- | --- | --- |
+| ss, -40 C, 1.62 V | 16 | 1.282 |
+| ff, 125 C, 1.62 V | 16 | 0.932 |
+| ss, 125 C, 1.62 V, low passives | 16 | 1.312 |
+| ff, -40 C, 1.98 V, high passives | 16 | 0.653 |
