@@ -6,15 +6,20 @@ source [file join [file dirname [file normalize [info script]]] settle.tcl]
 namespace eval rom_access {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable factor 2.0
-    variable device_figures {ron_nfet ron_pfet ron_ref cgate_nfet cgate_pfet cdrain_nfet cdrain_pfet cref}
+    variable device_figures {idsat_nfet idsat_pfet ron_ref supply vswitch sense_wp sense_wn
+        cgate_nfet cgate_pfet cdrain_nfet cdrain_pfet cref}
     variable references {ron_ref 1000.0 cref 10.0}
     variable reference_tolerance 0.001
     # the devices of design/rom_devices.sp
     variable unit_width 0.84
     variable unit_length 0.15
     variable models {sky130_fd_pr__nfet_01v8 nfet sky130_fd_pr__pfet_01v8 pfet}
+    variable rails {nfet vss pfet vdd}
+    # the read bench's load on each q, in fF
+    variable output_load 20.0
+    variable cells {array column decoder clkbuf}
     variable usage "usage: tclsh check/rom_access.tcl ?-corner tt|ss|ff? ?-log FILE | -access NS? ?-array FILE?
-       ?-column FILE? ?-decoder FILE? ?-devices FILE?"
+       ?-column FILE? ?-decoder FILE? ?-clkbuf FILE? ?-devices FILE?"
 }
 
 # devices and capacitors of one flat subcircuit: devices as
@@ -107,7 +112,8 @@ proc rom_access::read_netlist {path cell} {
     dict create devices $devices capacitors $capacitors
 }
 
-proc rom_access::read_devices {path temp} {
+# the device figures of the corner, with the supply the deck ran at
+proc rom_access::read_devices {path temp vdd} {
     variable device_figures
     variable references
     variable reference_tolerance
@@ -116,6 +122,12 @@ proc rom_access::read_devices {path temp} {
         if {abs([dict get $units $name] / $value - 1.0) > $reference_tolerance} {
             error [format "%s: the %g reference reads %g" $path $value [dict get $units $name]]
         }
+    }
+    if {abs([dict get $units supply] / $vdd - 1.0) > 1e-6} {
+        error [format "%s: ran at %g V, the corner is at %g V" $path [dict get $units supply] $vdd]
+    }
+    if {[dict get $units vswitch] >= $vdd} {
+        error [format "%s: vswitch %g V is not below the supply" $path [dict get $units vswitch]]
     }
     return $units
 }
@@ -189,17 +201,10 @@ proc rom_access::diffusions {units devices} {
     return $total
 }
 
-# on-resistance in ohm of parallel devices of one type, from the unit
-# device by length over width
-proc rom_access::resistance {units type devices} {
-    variable unit_width
-    variable unit_length
-    set conductance 0.0
-    foreach device $devices {
-        lassign $device - - - - - width length
-        set conductance [expr {$conductance + $width * $unit_length / ($length * $unit_width)}]
-    }
-    expr {[dict get $units ron_$type] / $conductance}
+# everything on a net in fF: its capacitors, diffusions and gates
+proc rom_access::load {netlist units net} {
+    expr {[wiring $netlist $net] + [diffusions $units [on_diffusion $netlist $net]] \
+              + [gates $units [on_gate $netlist $net]]}
 }
 
 proc rom_access::of_type {devices type} {
@@ -209,12 +214,6 @@ proc rom_access::of_type {devices type} {
         }
         set device
     }
-}
-
-# the other diffusion of a device with one on net
-proc rom_access::other_side {device net} {
-    lassign $device name drain - source
-    expr {$drain eq $net ? $source : $drain}
 }
 
 # nets of a pattern such as {^bl\[(\d+)\]$}, in index order
@@ -235,124 +234,311 @@ proc rom_access::indexed_nets {netlist pattern} {
     lmap entry [lsort -integer -index 0 $found] {lindex $entry 1}
 }
 
-# the largest bitline in the array: wiring, the cells with a via and the
-# precharge device; a dict of net, wiring and devices in fF
-proc rom_access::array_bitline {array units} {
-    set nets [indexed_nets $array {^bl\[(\d+)\]$}]
-    if {[llength $nets] == 0} {
-        error "rom_array has no bitline bl\[j\]"
+# devices of one type as branches {gate one two width length names}:
+# fingers with the same gate, nets and length are one branch of their
+# summed width
+proc rom_access::branches {netlist type} {
+    set widths {}
+    set names {}
+    foreach device [of_type [dict get $netlist devices] $type] {
+        lassign $device name drain gate source - width length
+        if {$drain eq $source} {
+            continue
+        }
+        set key [list $gate {*}[lsort [list $drain $source]] $length]
+        dict set widths $key [expr {[dict exists $widths $key] ? [dict get $widths $key] + $width : $width}]
+        dict lappend names $key $name
     }
+    lmap key [dict keys $widths] {
+        lassign $key gate one two length
+        list $gate $one $two [dict get $widths $key] $length [dict get $names $key]
+    }
+}
+
+# series paths of branches of one type from net to net, through no rail
+# on the way; each path a list of branches, from the first net on
+proc rom_access::paths {netlist type from to} {
+    variable rails
+    set result {}
+    set open [list [list $from {} [list $from]]]
+    while {[llength $open]} {
+        set open [lassign $open entry]
+        lassign $entry net path visited
+        foreach branch [branches $netlist $type] {
+            lassign $branch - one two
+            if {$one eq $net} {
+                set next $two
+            } elseif {$two eq $net} {
+                set next $one
+            } else {
+                continue
+            }
+            if {$next eq $to} {
+                lappend result [list {*}$path $branch]
+            } elseif {$next ni $visited && $next ni [dict values $rails]} {
+                lappend open [list $next [list {*}$path $branch] [list {*}$visited $next]]
+            }
+        }
+    }
+    return $result
+}
+
+# standard switching resistance in ohm of one device type at the unit
+# size, 3/4 vdd over the saturation current
+proc rom_access::unit_ohm {units type} {
+    expr {0.75 * [dict get $units supply] / ([dict get $units idsat_$type] * 1e-6)}
+}
+
+# switching resistance in ohm of a series path, each branch scaled from the
+# unit device by width; the saturation current holds for the unit length only
+proc rom_access::path_ohm {units type path cell} {
+    variable unit_width
+    variable unit_length
+    set total 0.0
+    foreach branch $path {
+        lassign $branch - - - width length names
+        if {abs($length / $unit_length - 1.0) > 1e-6} {
+            error "$cell: [join $names {, }] has l=$length, the saturation current is read at l=$unit_length"
+        }
+        set total [expr {$total + [unit_ohm $units $type] * $unit_width / $width}]
+    }
+    return $total
+}
+
+# paths that hold a branch gated by net
+proc rom_access::through {paths net} {
+    lmap path $paths {
+        if {$net ni [lmap branch $path {lindex $branch 0}]} {
+            continue
+        }
+        set path
+    }
+}
+
+# the slowest of a set of paths, as {ohm path}
+proc rom_access::slowest {units type paths cell} {
     set worst {}
-    foreach net $nets {
-        set wiring [wiring $array $net]
-        set devices [diffusions $units [on_diffusion $array $net]]
-        if {$worst eq "" || $wiring + $devices > [dict get $worst wiring] + [dict get $worst devices]} {
-            set worst [dict create net $net wiring $wiring devices $devices]
+    foreach path $paths {
+        set ohm [path_ohm $units $type $path $cell]
+        if {$worst eq "" || $ohm > [lindex $worst 0]} {
+            set worst [list $ohm $path]
         }
     }
     return $worst
 }
 
-# the column below a bitline: its own piece of the bitline and the mux
-# device up to the sense node, the worse of bl0 and bl1, then the sense node
-# with the mux, precharge and keeper diffusions and the inverter's gates
-proc rom_access::column_nodes {column units} {
-    set sense ""
-    set worst {}
-    foreach line {bl0 bl1} select {s0 s1} {
-        set mux [lmap device [of_type [on_diffusion $column $line] nfet] {
-            if {[lindex $device 2] ne $select} {
-                continue
-            }
-            set device
-        }]
-        if {[llength $mux] != 1} {
-            error "rom_column: [llength $mux] nfets from $line with their gate on $select, expected one"
-        }
-        set node [other_side [lindex $mux 0] $line]
-        if {$sense ne "" && $node ne $sense} {
-            error "rom_column: the mux joins bl0 to $sense and bl1 to $node, expected one sense node"
-        }
-        set sense $node
-        set wiring [wiring $column $line]
-        set devices [diffusions $units [on_diffusion $column $line]]
-        if {$worst eq "" || $wiring + $devices > [dict get $worst wiring] + [dict get $worst devices]} {
-            set worst [dict create net $line wiring $wiring devices $devices]
-        }
+# the one input net of the pull-ups or pull-downs from net to its rail
+proc rom_access::driver {netlist units type net cell} {
+    variable rails
+    set paths [paths $netlist $type $net [dict get $rails $type]]
+    if {[llength $paths] == 0} {
+        error "$cell: no $type drives $net"
     }
-    set inverter [of_type [on_gate $column $sense] pfet]
-    if {[llength $inverter] == 0} {
-        error "rom_column: no pfet with its gate on the sense node $sense"
+    set inputs [lsort -unique [lmap path $paths {lindex $path 0 0}]]
+    if {[llength $inputs] != 1} {
+        error "$cell: $net is driven by ${type}s on [join $inputs {, }], expected one input"
     }
-    set outputs [lsort -unique [lmap device $inverter {
-        lassign $device - drain - source
-        expr {$drain eq "vdd" ? $source : $drain}
-    }]]
-    if {[llength $outputs] != 1 || $outputs eq "vdd"} {
-        error "rom_column: the pfets gated by $sense drive [join $outputs {, }], expected one net apart from vdd"
-    }
-    set output [lindex $outputs 0]
-    dict create line $worst sense [dict create net $sense wiring [wiring $column $sense] \
-        devices [expr {[diffusions $units [on_diffusion $column $sense]] + [gates $units [on_gate $column $sense]]}]] \
-        inverter [dict create net $output ohm [resistance $units pfet $inverter] \
-        load [expr {[wiring $column $output] + [diffusions $units [on_diffusion $column $output]] \
-                    + [gates $units [on_gate $column $output]]}]]
+    lassign [slowest $units $type $paths $cell] ohm path
+    dict create input [lindex $inputs 0] ohm $ohm devices [llength $path]
 }
 
-# the wordline whose driver pfet and load give the largest time constant:
-# wiring and cell gates in the array, wiring and the driver's diffusions in
-# the decoder
-proc rom_access::wordline {array decoder units} {
+proc rom_access::delay {ohm femto} {
+    expr {log(2.0) * $ohm * $femto * 1e-6}
+}
+
+# clk to clkn through the first inverter, clkn to clkp through the second;
+# clkp drives the clk pins of the decoder, the array and every column
+proc rom_access::clock {clkbuf decoder array column columns units} {
+    set rise [driver $clkbuf $units pfet clkp rom_clkbuf]
+    set inner [dict get $rise input]
+    set fall [slowest $units nfet [through [paths $clkbuf nfet $inner vss] clk] rom_clkbuf]
+    if {$fall eq ""} {
+        error "rom_clkbuf: no nfet from $inner to vss gated by clk"
+    }
+    foreach cell {decoder array column} {
+        if {[llength [on_gate [set $cell] clk]] == 0} {
+            error "rom_$cell: no gate on clk"
+        }
+    }
+    set first [load $clkbuf $units $inner]
+    set second [expr {[load $clkbuf $units clkp] + [load $decoder $units clk] + [load $array $units clk] \
+                          + $columns * [load $column $units clk]}]
+    list [dict create name "clock buffer, clk to $inner" ohm [lindex $fall 0] load $first \
+              delay [delay [lindex $fall 0] $first]] \
+        [dict create name "clock buffer, $inner to clkp" ohm [dict get $rise ohm] load $second \
+             delay [delay [dict get $rise ohm] $second]]
+}
+
+# the decoder row with the slowest nand and wordline inverter: the nand's
+# pull-down into the inverter's input, the inverter's pull-up into the
+# wordline, its cell gates and wiring in the array and the decoder
+proc rom_access::row {array decoder units} {
     set nets [indexed_nets $array {^wl\[(\d+)\]$}]
     if {[llength $nets] == 0} {
         error "rom_array has no wordline wl\[i\]"
     }
     set worst {}
     foreach net $nets {
-        set drivers [of_type [on_diffusion $decoder $net] pfet]
-        if {[llength $drivers] == 0} {
-            error "rom_decoder: no pfet drives $net"
+        set rise [driver $decoder $units pfet $net rom_decoder]
+        set input [dict get $rise input]
+        set fall [slowest $units nfet [paths $decoder nfet $input vss] rom_decoder]
+        if {$fall eq ""} {
+            error "rom_decoder: no nfet path from $input to vss"
         }
-        set ohm [resistance $units pfet $drivers]
-        set load [expr {[wiring $array $net] + [gates $units [on_gate $array $net]] \
-                        + [wiring $decoder $net] + [diffusions $units [on_diffusion $decoder $net]]}]
-        if {$worst eq "" || $ohm * $load > [dict get $worst ohm] * [dict get $worst load]} {
-            set worst [dict create net $net ohm $ohm load $load]
+        set nand [load $decoder $units $input]
+        set wordline [expr {[load $array $units $net] + [load $decoder $units $net]}]
+        set stages [list \
+            [dict create name "nand into $input" ohm [lindex $fall 0] load $nand \
+                 delay [delay [lindex $fall 0] $nand] devices [llength [lindex $fall 1]]] \
+            [dict create name "wordline inverter into $net" ohm [dict get $rise ohm] load $wordline \
+                 delay [delay [dict get $rise ohm] $wordline]]]
+        set sum [expr {[dict get [lindex $stages 0] delay] + [dict get [lindex $stages 1] delay]}]
+        if {$worst eq "" || $sum > [lindex $worst 0]} {
+            set worst [list $sum $stages]
         }
+    }
+    lindex $worst 1
+}
+
+# the mux of each column line, the sense node they share, and the sense
+# inverter, whose widths must be those that the device deck repeats
+proc rom_access::column_nodes {column units} {
+    set sense ""
+    set lines {}
+    foreach line {bl0 bl1} select {s0 s1} {
+        set mux [lmap branch [branches $column nfet] {
+            lassign $branch gate one two
+            if {$gate ne $select || ($one ne $line && $two ne $line)} {
+                continue
+            }
+            set branch
+        }]
+        if {[llength $mux] != 1} {
+            error "rom_column: [llength $mux] nfets from $line with their gate on $select, expected one"
+        }
+        lassign [lindex $mux 0] - one two
+        set node [expr {$one eq $line ? $two : $one}]
+        if {$sense ne "" && $node ne $sense} {
+            error "rom_column: the mux joins bl0 to $sense and bl1 to $node, expected one sense node"
+        }
+        set sense $node
+        dict set lines $line [list [lindex $mux 0]]
+    }
+    set outputs [lsort -unique [lmap device [of_type [on_gate $column $sense] pfet] {
+        lassign $device - drain - source
+        expr {$drain eq "vdd" ? $source : $drain}
+    }]]
+    if {[llength $outputs] == 0} {
+        error "rom_column: no pfet with its gate on the sense node $sense"
+    }
+    if {[llength $outputs] != 1 || $outputs eq "vdd"} {
+        error "rom_column: the pfets gated by $sense drive [join $outputs {, }], expected one net apart from vdd"
+    }
+    set output [lindex $outputs 0]
+    set widths {}
+    foreach type {pfet nfet} rail {vdd vss} {
+        set width 0.0
+        foreach path [through [paths $column $type $output $rail] $sense] {
+            if {[llength $path] == 1} {
+                set width [expr {$width + [lindex $path 0 3]}]
+            }
+        }
+        lappend widths $width
+    }
+    lassign $widths wp wn
+    if {abs($wp - [dict get $units sense_wp]) > 1e-6 || abs($wn - [dict get $units sense_wn]) > 1e-6} {
+        error [format "rom_column: the sense inverter is %g/%g um, the device deck repeats %g/%g um" \
+                   $wp $wn [dict get $units sense_wp] [dict get $units sense_wn]]
+    }
+    dict create lines $lines sense $sense output $output
+}
+
+# the bitline that reaches the sense inverter's switching point last: the
+# cell nfet in series with the mux discharges the bitline, the column line
+# and the sense node from vdd at 3/4 vdd over the pair's summed switching
+# resistance. the keeper (0.42/1) is left out.
+proc rom_access::bitline {array column nodes units} {
+    set nets [indexed_nets $array {^bl\[(\d+)\]$}]
+    if {[llength $nets] == 0} {
+        error "rom_array has no bitline bl\[j\]"
+    }
+    set sense [dict get $nodes sense]
+    set swing [expr {[dict get $units supply] - [dict get $units vswitch]}]
+    set worst {}
+    foreach net $nets {
+        set cells [lmap path [paths $array nfet $net vss] {
+            if {[llength $path] != 1 || ![regexp {^wl\[\d+\]$} [lindex $path 0 0]]} {
+                continue
+            }
+            set path
+        }]
+        if {[llength $cells] == 0} {
+            continue
+        }
+        regexp {\[(\d+)\]} $net -> index
+        set line bl[expr {$index % 2}]
+        set cell [slowest $units nfet $cells rom_array]
+        set ohm [expr {[lindex $cell 0] + [path_ohm $units nfet [dict get $nodes lines $line] rom_column]}]
+        set current [expr {0.75 * [dict get $units supply] / $ohm}]
+        set femto [expr {[load $array $units $net] + [load $column $units $line] + [load $column $units $sense]}]
+        set stage [dict create name "bitline $net through $line to $sense" ohm $ohm load $femto \
+                       delay [expr {$femto * 1e-15 * $swing / $current * 1e9}] swing $swing current $current]
+        if {$worst eq "" || [dict get $stage delay] > [dict get $worst delay]} {
+            set worst $stage
+        }
+    }
+    if {$worst eq ""} {
+        error "rom_array: no cell nfet pulls a bitline down"
     }
     return $worst
 }
 
-# hand estimate in ns and its parts as report lines: the bitline falls to
-# half through one cell in ln 2 RC, and each gate takes ln 2 RC of its pull-up
-# and load
-proc rom_access::estimate {array column decoder units} {
-    set bitline [array_bitline $array $units]
+# the sense inverter's pull-up, and the latch's forward pull-down from q
+# through the gate on the inverter's output into q and the bench's load
+proc rom_access::sense_and_latch {column nodes units} {
+    variable output_load
+    set output [dict get $nodes output]
+    set rise [slowest $units pfet [through [paths $column pfet $output vdd] [dict get $nodes sense]] rom_column]
+    set inverter [load $column $units $output]
+    set fall [slowest $units nfet [through [paths $column nfet q vss] $output] rom_column]
+    if {$fall eq ""} {
+        error "rom_column: no nfet path from q to vss through a gate on $output"
+    }
+    set latch [expr {[load $column $units q] + $output_load}]
+    list [dict create name "sense inverter into $output" ohm [lindex $rise 0] load $inverter \
+              delay [delay [lindex $rise 0] $inverter]] \
+        [dict create name "output latch into q" ohm [lindex $fall 0] load $latch \
+             delay [delay [lindex $fall 0] $latch] devices [llength [lindex $fall 1]]]
+}
+
+# the stages of the access path in order, from clk to a falling q
+proc rom_access::stages {array column decoder clkbuf units} {
+    set bitlines [llength [indexed_nets $array {^bl\[(\d+)\]$}]]
+    if {$bitlines == 0 || $bitlines % 2} {
+        error "rom_array has $bitlines bitlines, expected two for each column"
+    }
     set nodes [column_nodes $column $units]
-    set line [dict get $nodes line]
-    set sense [dict get $nodes sense]
-    set inverter [dict get $nodes inverter]
-    set driver [wordline $array $decoder $units]
-    set cell [resistance $units nfet [list [list cell - - - nfet $rom_access::unit_width $rom_access::unit_length]]]
-    set capacitance [expr {[dict get $bitline wiring] + [dict get $bitline devices] + [dict get $line wiring] \
-                               + [dict get $line devices] + [dict get $sense wiring] + [dict get $sense devices]}]
-    set parts [list \
-        bitline [expr {log(2.0) * $cell * $capacitance * 1e-6}] \
-        wordline [expr {log(2.0) * [dict get $driver ohm] * [dict get $driver load] * 1e-6}] \
-        sense [expr {log(2.0) * [dict get $inverter ohm] * [dict get $inverter load] * 1e-6}]]
+    list {*}[clock $clkbuf $decoder $array $column [expr {$bitlines / 2}] $units] \
+        {*}[row $array $decoder $units] [bitline $array $column $nodes $units] \
+        {*}[sense_and_latch $column $nodes $units]
+}
+
+# hand estimate in ns and its stages as report lines
+proc rom_access::estimate {array column decoder clkbuf units} {
+    set stages [stages $array $column $decoder $clkbuf $units]
     set lines {}
-    lappend lines [format "bitline %s: wiring %.3f fF, devices %.3f fF; column %s: wiring %.3f fF, devices %.3f fF" \
-        [dict get $bitline net] [dict get $bitline wiring] [dict get $bitline devices] \
-        [dict get $line net] [dict get $line wiring] [dict get $line devices]]
-    lappend lines [format "sense node %s: wiring %.3f fF, devices %.3f fF" \
-        [dict get $sense net] [dict get $sense wiring] [dict get $sense devices]]
-    lappend lines [format "bitline: cell R_on %.1f ohm, C %.3f fF, ln 2 RC %.4f ns" \
-        $cell $capacitance [dict get $parts bitline]]
-    lappend lines [format "wordline driver on %s: R_on %.1f ohm, C %.3f fF, ln 2 RC %.4f ns" \
-        [dict get $driver net] [dict get $driver ohm] [dict get $driver load] [dict get $parts wordline]]
-    lappend lines [format "sense inverter into %s: R_on %.1f ohm, C %.3f fF, ln 2 RC %.4f ns" \
-        [dict get $inverter net] [dict get $inverter ohm] [dict get $inverter load] [dict get $parts sense]]
-    list [tcl::mathop::+ {*}[dict values $parts]] $lines
+    set total 0.0
+    foreach stage $stages {
+        set line [format "%-40s R_eq %7.0f ohm  C %7.3f fF  %.4f ns" [dict get $stage name] \
+                      [dict get $stage ohm] [dict get $stage load] [dict get $stage delay]]
+        if {[dict exists $stage swing]} {
+            append line [format "  (%.3f V at %.1f uA)" [dict get $stage swing] [expr {[dict get $stage current] * 1e6}]]
+        }
+        lappend lines $line
+        set total [expr {$total + [dict get $stage delay]}]
+    }
+    lappend lines [format "%-40s %44.4f ns" total $total]
+    list $total $lines
 }
 
 # 1 where the bench lies outside a factor of 2 of the estimate, either way
@@ -366,12 +552,13 @@ proc rom_access::main {argv} {
     variable root
     variable usage
     variable factor
-    set options [ratio::options $argv {corner ss log "" access "" array "" column "" decoder "" devices ""} $usage]
+    variable cells
+    set options [ratio::options $argv {corner ss log "" access "" array "" column "" decoder "" clkbuf "" devices ""} $usage]
     set corner [dict get $options corner]
     if {$corner ni {tt ss ff}} {
         error "unknown corner \"$corner\", expected tt, ss or ff\n$usage"
     }
-    lassign [dict get $sweep::corners $corner] - - temp
+    lassign [dict get $sweep::corners $corner] - - temp vdd
     set log [dict get $options log]
     set access [dict get $options access]
     if {$log ne "" && $access ne ""} {
@@ -381,7 +568,7 @@ proc rom_access::main {argv} {
         set log [file join $root build signoff rom.sim.read spec read $corner run.log]
     }
     set paths {}
-    foreach cell {array column decoder} {
+    foreach cell $cells {
         set path [dict get $options $cell]
         if {$path eq ""} {
             set path [file join $root build extracted rom_$cell.spice]
@@ -398,17 +585,19 @@ proc rom_access::main {argv} {
     }
 
     set access [read_access $log $access $temp]
-    set units [read_devices $devices_log $temp]
+    set units [read_devices $devices_log $temp $vdd]
     set netlists {}
     dict for {cell path} $paths {
         dict set netlists $cell [read_netlist $path rom_$cell]
     }
-    lassign [estimate [dict get $netlists array] [dict get $netlists column] [dict get $netlists decoder] $units] \
+    lassign [estimate {*}[lmap cell {array column decoder clkbuf} {dict get $netlists $cell}] $units] \
         estimate lines
     puts "rom access at $corner: [expr {$log eq "" ? "access given" : $log}]"
     dict for {cell path} $paths {
         puts "  rom_$cell: $path"
     }
+    puts [format "R_eq of 0.84/0.15: nfet %.0f ohm, pfet %.0f ohm; sense inverter switches at %.3f V" \
+              [unit_ohm $units nfet] [unit_ohm $units pfet] [dict get $units vswitch]]
     puts [join $lines \n]
     puts [format "bench %.4f ns, hand estimate %.4f ns, ratio %.3f" $access $estimate [expr {$access / $estimate}]]
     if {[miss $access $estimate]} {

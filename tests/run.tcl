@@ -30,7 +30,7 @@ set checks {
         tclsh check/noise.tcl build/signoff/cxdac.sim.calib/spec/calib/tt}
     calib_loop_numpy {python3 xcheck/metrics.py build/signoff/cxdac.sim.calib/spec/calib/tt/ramp.txt \
         build/signoff/cxdac.sim.calib/spec/calib/tt/sine.txt --against build/signoff/cxdac.sim.calib/spec/calib/tt/post.log}
-    rom_access {signoff extract signoff/rom.toml rom_array rom_column rom_decoder > build/rom_extract.out 2>&1 && \
+    rom_access {signoff extract signoff/rom.toml rom_array rom_column rom_decoder rom_clkbuf > build/rom_extract.out 2>&1 && \
         signoff sim signoff/rom.toml read --corner ss --samples 0 > build/read_ss.out 2>&1 && tclsh check/rom_access.tcl -corner ss}
 }
 
