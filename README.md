@@ -33,7 +33,7 @@ On a fresh machine, two commands build and test the project:
 | command | does |
 | --- | --- |
 | `make` | draws every cell to `build/gds`, writes the LEF view of `cxdac` to `build/lef`, extracts `cxc_ladder` and writes its per-link parasitics to `build/ratio/parasitic.txt`, and compiles `model/cxc_sar.va` with OpenVAF to `build/model/cxc_sar.osdi` |
-| `make test` | runs the tests and nine comparisons on the extracted cells: `weights_agree` (bench against the hand calculation of `design/ratio.tcl`), `numpy_weights` (bench against the numpy solve of `xcheck/weights.py`, with the comparator's load on `top` from `design/load.txt`), `settle_estimate` (settling against R_on times the MSB load), `cmp_pelgrom`, `cmp_regeneration` and `cmp_noise` (the comparator's offset sigma, decision time and noise against Pelgrom's law, C/gm times ln of the gain, and 4 k T gamma / (gm t_int)), `calib_noise` (the reset devices' share of `.noise` at `top` against kT/C with C = C10 / w10) `calib_loop_numpy` (the loop's INL, missing codes and ENOB recomputed by `xcheck/metrics.py`) and `rom_access` (the `read` bench at ss against bitline RC plus two gate delays); it ends in a line `N passed, N failed` |
+| `make test` | runs the tests and nine comparisons on the extracted cells: `weights_agree` (bench against the hand calculation of `design/ratio.tcl`), `numpy_weights` (bench against the numpy solve of `xcheck/weights.py`, with the comparator's load on `top` from `design/load.txt`), `settle_estimate` (settling against R_on times the MSB load), `cmp_pelgrom`, `cmp_regeneration` and `cmp_noise` (the comparator's offset sigma, decision time and noise against Pelgrom's law, C/gm times ln of the gain, and 4 k T gamma / (gm t_int)), `calib_noise` (the reset devices' share of `.noise` at `top` against kT/C with C = C10 / w10) `calib_loop_numpy` (the loop's INL, missing codes and ENOB recomputed by `xcheck/metrics.py`) and `rom_access` (the `read` bench at ss against the stage sum of the access path); it ends in a line `N passed, N failed` |
 
 Other targets:
 
@@ -467,18 +467,48 @@ never uses.
 | ss | 16 | 0 | 1.315 |
 | ff | 16 | 0 | 0.640 |
 
-`check/rom_access.tcl` compares `access_ns` at ss with a hand estimate. The
-bitline falls to half through one cell nfet, so its part is ln 2 R_on C.
-R_on is that of one 0.84/0.15 nfet at ss, 1.62 V and 125 C from
-`design/rom_devices.sp`, and C is the largest bitline of the extracted
-`rom_array` (its capacitors and the diffusions of the cells with a via and of
-the precharge pfet), plus the worse bitline pin of the extracted `rom_column`
-with its mux device and the sense node. The wordline driver and the sense
-inverter each add ln 2 R C, with R the on-resistance of the pull-up that
-makes the edge, scaled from the unit pfet by width, and C the capacitors,
-gates and diffusions on the driven net. Gate and drain capacitances are
-scaled from the unit devices of `design/rom_devices.sp` by gate area and by
-width. The bench must lie within a factor of 2 of the estimate either way.
+`check/rom_access.tcl` compares `access_ns` at ss with a hand calculation
+of the slowest read, a rising clk that ends in a falling q. The path is cut
+into seven stages, and each takes 0.69 R_eq C, with R_eq = (3/4) VDD / I_DSAT
+of the device that makes the edge and the R_eq of series devices added. C
+holds the net's capacitors in the extracted cells and the gates and
+diffusions on it, and the clkp net adds the clk pins of the decoder, the
+array and all twelve columns. The bitline stage discharges the bitline, its
+column pin and the sense node through the cell and mux nfets in series, at
+(3/4) VDD over their summed R_eq, from VDD to the switching point of the
+sense inverter. I_DSAT, the gate and drain capacitance of a 0.84/0.15 fet and
+that switching point (the inverter with its input tied to its output) come
+from an operating point and an AC run of `design/rom_devices.sp` at the
+corner, and are scaled by width or by gate area. The slowest row, bitline
+and column pin are taken. The bench must lie within a factor of 2 of the sum
+either way.
+
+The `rom_access` entry of `tests/run.tcl` extracts `rom_array`,
+`rom_column`, `rom_decoder` and `rom_clkbuf`, runs `signoff sim
+signoff/rom.toml read --corner ss --samples 0` and then `tclsh
+check/rom_access.tcl -corner ss`. On the content of commit 1ce9470, R_eq is
+5224 ohm for the unit nfet and 10771 ohm for the unit pfet, the inverter
+switches at 0.902 V, and the bench's 1.315 ns is 1.553 times the sum. The
+last column gives the stage delays of word 4 (bit 4 falls on bl[8]) in a
+diagnostic copy of the ss run on the content of commit 47cb889.
+
+| stage | R_eq (ohm) | C (fF) | hand (ns) | ss run (ns) |
+| --- | --- | --- | --- | --- |
+| clock buffer, clk to clkn | 4388 | 21.5 | 0.066 | 0.280 for both |
+| clock buffer, clkn to clkp | 1131 | 169.0 | 0.133 | |
+| nand4 into the wordline inverter | 17554 | 14.6 | 0.178 | 0.222 |
+| wordline inverter into wl[1] | 2262 | 64.8 | 0.102 | 0.192 |
+| bitline bl[12] to 0.902 V at the sense node | 10449 | 23.7 | 0.146 | 0.281 |
+| sense inverter | 5385 | 9.8 | 0.037 | 0.089 |
+| output latch into q and 20 fF | 10449 | 25.8 | 0.187 | 0.239 |
+| total | | | 0.847 | 1.303 |
+
+The wordline inverter, the bitline and the sense inverter take 1.9 to 2.4
+times their hand figure in the run. The hand calculation leaves out the slope
+of each stage's input, the mux's threshold drop, which keeps the sense node
+up until the bitline is a threshold below VDD, and the keeper on the sense
+node. The routes of the top cell are not in the cell extractions either
+(about 7 fF more on clkp in the extracted `rom16x12`).
 
 ## Results
 
