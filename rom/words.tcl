@@ -21,11 +21,17 @@ proc rom::read_words {path} {
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
+        if {$line eq ""} {
             continue
         }
-        if {![regexp {^[0-9A-Fa-f]{3}$} $line]} {
-            error "$path line $number: \"$line\" is not three hex digits"
+        if {[string index $line 0] eq "#"} {
+            if {[llength $result] > 0} {
+                error "$path line $number: comment after the first word"
+            }
+            continue
+        }
+        if {![regexp {^[0-9A-F]{3}$} $line]} {
+            error "$path line $number: \"$line\" is not three hex digits in upper case"
         }
         lappend result [scan $line %x]
     }

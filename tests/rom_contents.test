@@ -45,7 +45,7 @@ proc scaled_w1 {value} {
 proc round_trip {weights name} {
     set path [file join $::work $name.hex]
     contents::write $path [contents::hex_text [contents::words $weights] test]
-    contents::read_hex $path
+    rom::read_words $path
 }
 
 # largest distance of words 0 to 10 from the scaled weights in 1/16, and of
@@ -212,7 +212,7 @@ test rom_contents-4.5 {the committed contents file is what the generator writes}
 } -result {1 1}
 
 test rom_contents-4.6 {the committed file reads back within the rounding} -body {
-    set words [contents::read_hex [file join $root rom contents.hex]]
+    set words [rom::read_words [file join $root rom contents.hex]]
     lassign [distances $tt $words] weight ratio
     list [llength $words] [expr {$weight <= 1.0 / 32}] [expr {$ratio <= 2.0 ** -12}] \
         [expr {[tcl::mathop::+ {*}$words] % 4096}]
@@ -225,27 +225,27 @@ test rom_contents-4.7 {the file says that it is generated and by what} -body {
 # reading the contents file
 
 test rom_contents-5.1 {fifteen words fail} -body {
-    contents::read_hex [case rom_hex_short.txt]
-} -returnCodes error -match glob -result {*rom_hex_short.txt: 15 words, expected 16}
+    rom::read_words [case rom_hex_short.txt]
+} -returnCodes error -match glob -result {*rom_hex_short.txt holds 15 words, not 16}
 
 test rom_contents-5.2 {seventeen words fail} -body {
-    contents::read_hex [case rom_hex_long.txt]
-} -returnCodes error -match glob -result {*rom_hex_long.txt: 17 words, expected 16}
+    rom::read_words [case rom_hex_long.txt]
+} -returnCodes error -match glob -result {*rom_hex_long.txt holds 17 words, not 16}
 
 test rom_contents-5.3 {four digits fail} -body {
-    contents::read_hex [case rom_hex_garbled.txt]
-} -returnCodes error -match glob -result {*rom_hex_garbled.txt:15: expected three upper-case hex digits, got "5555"}
+    rom::read_words [case rom_hex_garbled.txt]
+} -returnCodes error -match glob -result {*rom_hex_garbled.txt line 15: "5555" is not three hex digits in upper case}
 
 test rom_contents-5.4 {lower-case digits fail} -body {
-    contents::read_hex [case rom_hex_lower.txt]
-} -returnCodes error -match glob -result {*rom_hex_lower.txt:4: expected three upper-case hex digits, got "00d"}
+    rom::read_words [case rom_hex_lower.txt]
+} -returnCodes error -match glob -result {*rom_hex_lower.txt line 4: "00d" is not three hex digits in upper case}
 
 test rom_contents-5.5 {a comment between words fails} -body {
-    contents::read_hex [case rom_hex_comment.txt]
-} -returnCodes error -match glob -result {*rom_hex_comment.txt:6: comment after the first word}
+    rom::read_words [case rom_hex_comment.txt]
+} -returnCodes error -match glob -result {*rom_hex_comment.txt line 6: comment after the first word}
 
 test rom_contents-5.6 {a missing file fails} -body {
-    contents::read_hex [case rom_hex_none.txt]
+    rom::read_words [case rom_hex_none.txt]
 } -returnCodes error -match glob -result {contents file */rom_hex_none.txt not found}
 
 tcltest::cleanupTests
