@@ -694,3 +694,17 @@ read all sixteen words at each, with no bit error:
 | ff, 125 C, 1.62 V | 16 | 0.932 |
 | ss, 125 C, 1.62 V, low passives | 16 | 1.312 |
 | ff, -40 C, 1.98 V, high passives | 16 | 0.653 |
+
+The `trim`, `dac_offset`, `kickback` and `calib` benches ran at the two
+crossings that `signoff sim` reaches with `--at` (`--corner ss --at
+temp=-40` and `--corner ff --at temp=125 --at vdd=1.62`, content of commit
+b625159). `trim` and `dac_offset` meet their rows at both. Two benches fail,
+and both stand in `signoff/pending`:
+
+| crossing | bench | result |
+| --- | --- | --- |
+| ss, -40 C, 1.62 V | `kickback` | 0.482 LSB, against the 0.25 LSB of the row |
+| ss, -40 C, 1.62 V | `calib` | the engine stops: the b10 directions lie 2.89 w0 apart (limit 2 w0); headroom -1.29 w0 with a reset residue of 1.82 w0 |
+| ff, 125 C, 1.62 V | `calib` | the engine stops on a saturated b4 down direction; headroom -1.59 w0 with a trim residue of -0.83 w0 |
+
+The passive crossings of these four benches were not run.
