@@ -11,10 +11,10 @@ SOURCES = $(wildcard layout/*.tcl) design/ladder.tcl
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = build/lef/cxdac.lef
 
-.PHONY: headers all gds lef ratio device load test signoff weights trim check-layout rom-netlist rom-contents clean
+.PHONY: headers all gds lef ratio device load test signoff weights trim check-layout rom-netlist rom-contents results clean
 .DELETE_ON_ERROR:
 
-all: rom/contents.hex netlist/rom_array.spice gds $(LEF) build/ratio/parasitic.txt build/model/cxc_sar.osdi
+all: rom/contents.hex netlist/rom_array.spice gds $(LEF) build/ratio/parasitic.txt build/model/cxc_sar.osdi doc/datasheet.md
 
 gds: $(GDS)
 
@@ -44,6 +44,31 @@ rom/contents.hex bench/read_expected.sp &: rom/weights_tt.txt rom/contents.tcl
 
 netlist/rom_array.spice netlist/rom16x12.spice &: rom/contents.hex rom/schematic.tcl rom/words.tcl
 	tclsh rom/schematic.tcl
+
+# the committed datasheet follows the port tables, netlists, corners and results
+doc/datasheet.md: doc/datasheet.tcl README.md netlist/cxdac.spice netlist/strongarm.spice netlist/rom16x12.spice \
+	signoff/cxdac.limits.toml signoff/rom.limits.toml doc/results/cxdac.md doc/results/rom.md
+	tclsh doc/datasheet.tcl
+
+# rewrites the committed results of the datasheet from the tables of the last
+# full sign-off runs in RESULTS_FROM; RUN names the run
+RESULTS_FROM ?= build/signoff
+RUN ?= on commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- || echo ' with uncommitted changes')
+results:
+	@for name in cxdac rom; do \
+		table=$(RESULTS_FROM)/$$name/spec/table.md; \
+		report=$(RESULTS_FROM)/$$name/report.json; \
+		for file in $$table $$report; do \
+			test -f $$file || { echo "results: $$file not found"; exit 1; }; \
+		done; \
+		! grep -q '"verdict": *"PARTIAL"' $$report || { echo "results: $$report is of a partial run"; exit 1; }; \
+	done
+	@mkdir -p doc/results
+	@for name in cxdac rom; do \
+		{ echo "signoff run signoff/$$name.toml $(RUN)"; echo; cat $(RESULTS_FROM)/$$name/spec/table.md; } \
+			> doc/results/$$name.md || exit 1; \
+		echo "wrote doc/results/$$name.md"; \
+	done
 
 # rewrites the committed array schematic from rom/contents.hex
 rom-netlist:

@@ -8,7 +8,7 @@ cd $root
 set suites {tests/ratio.test tests/parasitic.test tests/device.test tests/reset_study.test tests/layout.test tests/rom_array.test
     tests/agree.test tests/settle.test tests/cmp.test tests/bench.test tests/bwe.test tests/calib_post.test tests/majority.test
     tests/xcheck.test tests/metrics.test tests/noise.test tests/rom_logic.test tests/rom_contents.test tests/rom_read.test
-    tests/rom_access.test tests/rom_sense.test tests/numpy_weights.py tests/numpy_majority.py tests/numpy_metrics.py
+    tests/rom_access.test tests/rom_sense.test tests/datasheet.test tests/numpy_weights.py tests/numpy_majority.py tests/numpy_metrics.py
     tests/layout_check.py}
 # cmp_noise reads the ss run that cmp_regeneration makes just before it
 set checks {

@@ -32,7 +32,7 @@ On a fresh machine, two commands build and test the project:
 
 | command | does |
 | --- | --- |
-| `make` | draws every cell to `build/gds`, writes the LEF view of `cxdac` to `build/lef`, extracts `cxc_ladder` and writes its per-link parasitics to `build/ratio/parasitic.txt`, and compiles `model/cxc_sar.va` with OpenVAF to `build/model/cxc_sar.osdi` |
+| `make` | draws every cell to `build/gds`, writes the LEF view of `cxdac` to `build/lef`, extracts `cxc_ladder` and writes its per-link parasitics to `build/ratio/parasitic.txt`, compiles `model/cxc_sar.va` with OpenVAF to `build/model/cxc_sar.osdi`, and writes the datasheet `doc/datasheet.md` with `doc/datasheet.tcl` from the port tables below, the netlists, the corners of the limits files and the committed results in `doc/results` |
 | `make test` | runs the tests and nine comparisons on the extracted cells: `weights_agree` (bench against the hand calculation of `design/ratio.tcl`), `numpy_weights` (bench against the numpy solve of `xcheck/weights.py`, with the comparator's load on `top` from `design/load.txt`), `settle_estimate` (settling against R_on times the MSB load), `cmp_pelgrom`, `cmp_regeneration` and `cmp_noise` (the comparator's offset sigma, decision time and noise against Pelgrom's law, C/gm times ln of the gain, and 4 k T gamma / (gm t_int)), `calib_noise` (the reset devices' share of `.noise` at `top` against kT/C with C = C10 / w10) `calib_loop_numpy` (the loop's INL, missing codes and ENOB recomputed by `xcheck/metrics.py`) and `rom_access` (the `read` bench at ss against the stage sum of the access path); it ends in a line `N passed, N failed` |
 
 Other targets:
@@ -49,6 +49,7 @@ Other targets:
 | `make headers` | writes the corner headers that `design/reset_study.tcl` reads |
 | `make check-layout` | runs the layout check `check/layout.py` on the built `cxc_ladder` and `cxdac` |
 | `make rom-contents` | rewrites the committed `rom/contents.hex` and `bench/read_expected.sp` from `rom/weights_tt.txt` |
+| `make results` | copies the results tables of the last full `signoff run` of both configurations from `build/signoff` to the committed `doc/results`, each under a line with the command and commit, and fails if a table is missing or the run was partial; `RESULTS_FROM` names another folder and `RUN` describes the run |
 
 Design sweeps run through `design/sweep.tcl`, which puts a corner's models in
 front of a deck (`tclsh design/sweep.tcl design/settle_sweep.sp ss`), and
@@ -392,6 +393,13 @@ stopped for the change, and 3 of them passed -1.0 or +1.0 LSB (sample 5 at
 -1.053 LSB).
 
 ## Weight ROM
+
+| port | direction | function |
+| --- | --- | --- |
+| `a[3:0]` | in | word address, taken at the rising edge of `clk` |
+| `clk` | in | high reads the addressed word, low precharges the bitlines |
+| `q[11:0]` | out | the word, valid within the access time after the rising edge of `clk` and held while `clk` is low |
+| `vdd`, `vss` | supply | |
 
 The ROM holds sixteen words of twelve bits. `rom/contents.tcl` writes them
 to `rom/contents.hex` from the tt weights of the `weights` bench, which are
