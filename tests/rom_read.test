@@ -29,7 +29,7 @@ proc known {delay} {
     expr {$delay + $tau * log(2.0 * $tau / $ramp * (exp($ramp / $tau) - 1.0)) - 0.05}
 }
 
-set contents [contents::read_hex [file join $root rom contents.hex]]
+set contents [rom::read_words [file join $root rom contents.hex]]
 
 # the bench at tt on the stand-in holding stored, with the stand-in's
 # settings and, where given, another expected-words file in place of the
