@@ -1,5 +1,6 @@
 package require math::fourier
 package require math::statistics
+source [file join [file dirname [file dirname [file normalize [info script]]]] design ratio.tcl]
 
 namespace eval metrics {
     variable ramp_points 65536
@@ -11,12 +12,7 @@ namespace eval metrics {
 
 # columns of a wrdata file by their header names
 proc metrics::read_columns {path names} {
-    if {![file exists $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [ratio::read_text $path "loop output"]] \n]
     if {[llength $lines] < 2} {
         error "$path: no header and data"
     }
@@ -164,12 +160,7 @@ proc metrics::enob {codes cycles} {
 
 # limits of the calib figures from the specification's limits file
 proc metrics::limits {path} {
-    if {![file exists $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [ratio::read_text $path "limits file"]
     set limits {}
     foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
         set start [lindex $block 1]

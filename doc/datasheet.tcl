@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] design ratio.tcl]
+
 namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable usage "usage: tclsh doc/datasheet.tcl ?-root DIR? ?-out FILE?"
@@ -17,16 +19,6 @@ namespace eval datasheet {
 
     variable columns {Row Limit Worst Unit Where Least Greatest Status}
     variable statuses {met missed {not measured}}
-}
-
-proc datasheet::read_text {path} {
-    if {![file exists $path]} {
-        error "$path not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc datasheet::relative {root path} {
@@ -58,7 +50,7 @@ proc datasheet::inputs {} {
 proc datasheet::subckt_ports {path cell} {
     set ports {}
     set inside 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [ratio::read_text $path "datasheet input"] \n] {
         if {$inside} {
             if {[regexp {^\+(.*)$} $line -> rest]} {
                 lappend ports {*}$rest
@@ -117,7 +109,7 @@ proc datasheet::expand {names where} {
 
 # rows {ports direction function} of the port table in a readme section
 proc datasheet::readme_ports {path section} {
-    set lines [split [read_text $path] \n]
+    set lines [split [ratio::read_text $path "datasheet input"] \n]
     set start [lsearch -exact $lines "## $section"]
     if {$start < 0} {
         error "$path: no section \"$section\""
@@ -234,7 +226,7 @@ proc datasheet::corners {path} {
     set corner {}
     set inside 0
     set line_number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [ratio::read_text $path "datasheet input"] \n] {
         incr line_number
         set line [string trim [regsub {\s#.*$|^#.*$} $line ""]]
         if {$line eq ""} {
@@ -282,7 +274,7 @@ proc datasheet::corners {path} {
 proc datasheet::results {path name} {
     variable columns
     variable statuses
-    set lines [split [string trimright [read_text $path] \n] \n]
+    set lines [split [string trimright [ratio::read_text $path "datasheet input"] \n] \n]
     set run [lindex $lines 0]
     if {![string match "signoff run signoff/$name.toml *" $run]} {
         error "$path:1: expected \"signoff run signoff/$name.toml\" and the commit, got \"$run\""

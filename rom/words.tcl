@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] design ratio.tcl]
+
 namespace eval rom {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable words 16
@@ -9,12 +11,7 @@ namespace eval rom {
 # the 16 words of a contents file as integers, word 0 first
 proc rom::read_words {path} {
     variable words
-    if {![file isfile $path]} {
-        error "contents file $path not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [ratio::read_text $path "contents file"]
 
     set result {}
     set number 0

@@ -208,7 +208,7 @@ test metrics-4.7 {one missing code fails its row} -body {
 
 test metrics-5.1 {a missing ramp file fails} -body {
     metrics::read_ramp [file join $work none.txt]
-} -returnCodes error -match glob -result {*no such file}
+} -returnCodes error -match glob -result {* not found}
 
 test metrics-5.2 {a garbled number fails with its line} -body {
     set path [write_ramp [file join $work garbled.txt] [ramp_inputs] [quantize [ramp_inputs]]]
@@ -262,6 +262,6 @@ test metrics-5.8 {ten weights stop the loop} -body {
 
 test metrics-5.9 {the limits file must exist} -body {
     metrics::limits [file join $work none.toml]
-} -returnCodes error -match glob -result {*no such file}
+} -returnCodes error -match glob -result {* not found}
 
 tcltest::cleanupTests
