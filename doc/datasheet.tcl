@@ -17,6 +17,21 @@ namespace eval datasheet {
         rom {Weight ROM}
     }
 
+    # what a reader of a configuration's rows must know
+    variable notes {
+        cxdac {
+            "The rows of INL, missing codes and ENOB after calibration come from the `calib` bench,"
+            "whose calibration decisions are taken by its control script"
+            "against the strongarm's threshold on the DAC with the bits low."
+            "With the strongarm deciding every strobe, the calibration fails at tt, ss and ff,"
+            "at ff 125 C 1.98 V, at ff with high passives and on mismatch samples,"
+            "because the engine stops on its direction check at b8 to b10."
+            "The strongarm's threshold on the DAC rises when b9 or b10 is high,"
+            "so the down and up measurements of these bits are decided against different thresholds."
+            "These rows stand open in `signoff/pending`."
+        }
+    }
+
     variable columns {Row Limit Worst Unit Where Least Greatest Status}
     variable statuses {met missed {not measured}}
 }
@@ -372,6 +387,7 @@ proc datasheet::text {root} {
     variable blocks
     variable configurations
     variable columns
+    variable notes
 
     # corners, the same in every configuration
     set corners {}
@@ -453,6 +469,9 @@ proc datasheet::text {root} {
         lappend out "The rows below come from `$command` $where." ""
         lappend out [table $columns $rows] ""
         lappend out [count $rows] ""
+        if {[dict exists $notes $name]} {
+            lappend out [join [dict get $notes $name]] ""
+        }
     }
     join [lrange $out 0 end-1] \n
 }

@@ -133,7 +133,7 @@ both rails.
 | --- | --- | --- |
 | `b[10:0]` | in | bit controls; high puts the bottom plate on `vref` |
 | `rst` | in | high resets every floating node, `top`, `rep` and `t` to `vcm` |
-| `trim[6:0]` | in | offset trim code on `rep`; the flip of the comparator lies near code 64 |
+| `trim[6:0]` | in | offset trim code on `rep`; the flip of the comparator lies near codes 51 to 62 with the comparator clocked in every reset cycle, the timing at which `trim_centre` is measured, and near codes 12 to 23 with the calibration's timing (clocked in the last two cycles of a window, released at the last clock fall) |
 | `top` | out | comparator node |
 | `rep` | out | replica node for the comparator's other input |
 | `vcm` | in | reset level, vdd/2 |
@@ -151,8 +151,9 @@ devices have opened, so a held code acts again after every reset. The rise
 from 15 to the code is a fixed charge on `rep` at every release. It centres
 the systematic offset: after a reset with the bits low `top` sits about
 11 mV above `rep`, and with the comparator's threshold on the DAC `rep` must
-rise about 40 to 47 trim steps, so the comparator flips near code 51 to 62
-instead of 102 to 111 with the plates held at 64 (`signoff sim` of
+rise about 40 to 47 trim steps, so the comparator, clocked in every reset
+cycle, flips near code 51 to 62 instead of 102 to 111 with the plates held
+at 64 (`signoff sim` of
 `dac_offset` on the seven-bit bank before the held code was set, and the
 results below).
 `guard_n` encloses both columns and `guard_p` encloses `guard_n`. `rep` runs
@@ -189,8 +190,9 @@ hold, so a fast kick moved `top` up to 30 mV more than `rep` and the
 comparator on the DAC needed `top` 15 to 27 mV above `rep` to decide high.
 Eight of the replica's units therefore sit on `rb`, which an always-on nfet
 of three 0.42/0.15 um fingers (gate on `vdd`) holds at `vss`, like a bit
-switch holds its plate. The threshold on the DAC then moved to within about
-2 mV (rows `offset_on_dac` and `kickback` below).
+switch holds its plate. With the bits low, the threshold on the DAC then
+moved to within about 2 mV (rows `offset_on_dac` and `kickback` below, both
+measured with the bits low). The threshold rises when b9 or b10 is high.
 
 The third small unit on `rep` came with the centred trim. Once the trim
 centred the offset, the balanced edges of `kickback` decided low, where
@@ -258,7 +260,8 @@ The `calib` bench (`bench/calib.sp`) runs on the extracted `cxdac` and
 
 The decisions of the calibration transient are taken by the control script
 from `v(inp) - v(rep)` plus a `trrandom` strobe noise source, one value a
-strobe, against the threshold of the first transient. A second `trrandom`
+strobe, against the threshold of the first transient, which has the bits
+low. A second `trrandom`
 source gives one frozen value a reset, applied in series with `inp`. A
 StrongARM clocked at every strobe costs about 0.4 s a strobe, and the run
 holds over a thousand strobes, so the StrongARM decides only in the first
@@ -367,7 +370,16 @@ reset devices' share of the `.noise` of `top` with kT/C, where C is the
 drawn b10 capacitor over the run's w10.
 
 `signoff sim signoff/cxdac.toml calib --samples 0` and `--corner tt
---samples 30` on the content of commit 3cb5630 gave these loop figures.
+--samples 30` on the content of commit 3cb5630 gave these loop figures. They
+come from the decisions of the control script. With the strongarm deciding
+every strobe, in runs outside the project's benches, the calibration fails
+at tt, ss and ff, at ff 125 C 1.98 V, at ff with high passives and on
+mismatch samples, because the engine stops on its direction check at b8 to
+b10. Bit i is low during the trials of its down measurement and high during
+those of its up measurement, and the strongarm's threshold on the DAC rises
+when b9 or b10 is high, so the two directions of these bits are decided
+against different thresholds. The rows of INL, missing codes and ENOB therefore stand open in
+`signoff/pending`.
 
 | figure | limit | tt | ss | ff | over 30 samples (tt) |
 | --- | --- | --- | --- | --- | --- |
@@ -396,7 +408,7 @@ stopped for the change, and 3 of them passed -1.0 or +1.0 LSB (sample 5 at
 
 | port | direction | function |
 | --- | --- | --- |
-| `a[3:0]` | in | word address, taken at the rising edge of `clk` |
+| `a[3:0]` | in | word address, taken at the rising edge of `clk`; it must be held 0.2 ns after that edge, as in the `read` bench |
 | `clk` | in | high reads the addressed word, low precharges the bitlines |
 | `q[11:0]` | out | the word, valid within the access time after the rising edge of `clk` and held while `clk` is low |
 | `vdd`, `vss` | supply | |

@@ -21,7 +21,7 @@ Every block runs from the single supply `vdd`, 1.8 V nominal, over a range of 1.
 | --- | --- | --- |
 | `b[10:0]` | in | bit controls; high puts the bottom plate on `vref` |
 | `rst` | in | high resets every floating node, `top`, `rep` and `t` to `vcm` |
-| `trim[6:0]` | in | offset trim code on `rep`; the flip of the comparator lies near code 64 |
+| `trim[6:0]` | in | offset trim code on `rep`; the flip of the comparator lies near codes 51 to 62 with the comparator clocked in every reset cycle, the timing at which `trim_centre` is measured, and near codes 12 to 23 with the calibration's timing (clocked in the last two cycles of a window, released at the last clock fall) |
 | `top` | out | comparator node |
 | `rep` | out | replica node for the comparator's other input |
 | `vcm` | in | reset level, vdd/2 |
@@ -42,7 +42,7 @@ Every block runs from the single supply `vdd`, 1.8 V nominal, over a range of 1.
 
 | port | direction | function |
 | --- | --- | --- |
-| `a[3:0]` | in | word address, taken at the rising edge of `clk` |
+| `a[3:0]` | in | word address, taken at the rising edge of `clk`; it must be held 0.2 ns after that edge, as in the `read` bench |
 | `clk` | in | high reads the addressed word, low precharges the bitlines |
 | `q[11:0]` | out | the word, valid within the access time after the rising edge of `clk` and held while `clk` is low |
 | `vdd`, `vss` | supply |  |
@@ -97,6 +97,8 @@ The rows below come from `signoff run signoff/cxdac.toml` in .ci/run on a clean 
 | top minus rep at which the strongarm flips when it sits on the dac, bits low, by bisection of a source in series with inp; the bound of the offset rows | at least -6, at most 6 | -1.952 | mV | ff | -1.952 | -0.6298 | met |
 
 Of the 38 rows, 31 are met, 7 are missed and 0 are not measured.
+
+The rows of INL, missing codes and ENOB after calibration come from the `calib` bench, whose calibration decisions are taken by its control script against the strongarm's threshold on the DAC with the bits low. With the strongarm deciding every strobe, the calibration fails at tt, ss and ff, at ff 125 C 1.98 V, at ff with high passives and on mismatch samples, because the engine stops on its direction check at b8 to b10. The strongarm's threshold on the DAC rises when b9 or b10 is high, so the down and up measurements of these bits are decided against different thresholds. These rows stand open in `signoff/pending`.
 
 ### Weight ROM
 
