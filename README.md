@@ -153,9 +153,8 @@ the systematic offset: after a reset with the bits low `top` sits about
 11 mV above `rep`, and with the comparator's threshold on the DAC `rep` must
 rise about 40 to 47 trim steps, so the comparator, clocked in every reset
 cycle, flips near code 51 to 62 instead of 102 to 111 with the plates held
-at 64 (`signoff sim` of
-`dac_offset` on the seven-bit bank before the held code was set, and the
-results below).
+at 64 (`signoff sim` of `dac_offset` on the seven-bit bank before the held
+code was set, and the results below).
 `guard_n` encloses both columns and `guard_p` encloses `guard_n`. `rep` runs
 from the ladder's band to the trim bank on met4 over `vss` metal. The ports
 `b`, `trim` and `vss` are on the bottom edge, `vcm`, `rst`, `vref` and `vdd`
@@ -261,8 +260,8 @@ The `calib` bench (`bench/calib.sp`) runs on the extracted `cxdac` and
 The decisions of the calibration transient are taken by the control script
 from `v(inp) - v(rep)` plus a `trrandom` strobe noise source, one value a
 strobe, against the threshold of the first transient, which has the bits
-low. A second `trrandom`
-source gives one frozen value a reset, applied in series with `inp`. A
+low. A second `trrandom` source gives one frozen value a reset, applied in
+series with `inp`. A
 StrongARM clocked at every strobe costs about 0.4 s a strobe, and the run
 holds over a thousand strobes, so the StrongARM decides only in the first
 transient and is clocked only in the reset windows of the calibration.
@@ -375,10 +374,10 @@ come from the decisions of the control script. With the strongarm deciding
 every strobe, in runs outside the project's benches, the calibration fails
 at tt, ss and ff, at ff 125 C 1.98 V, at ff with high passives and on
 mismatch samples, because the engine stops on its direction check at b8 to
-b10. Bit i is low during the trials of its down measurement and high during
-those of its up measurement, and the strongarm's threshold on the DAC rises
-when b9 or b10 is high, so the two directions of these bits are decided
-against different thresholds. The rows of INL, missing codes and ENOB therefore stand open in
+b10. Bit i is low during its down measurement and high during its up
+measurement, and the threshold on the DAC rises when b9 or b10 is high (DAC
+block), so the two directions are decided against different thresholds. The
+rows of INL, missing codes and ENOB therefore stand open in
 `signoff/pending`.
 
 | figure | limit | tt | ss | ff | over 30 samples (tt) |
